@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# Makefile   Simulation, tests and sign-off of the kakdif channel
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/kakdif.toml
+BENCHES := step dim ramp dark tester noise power loop
+SEED    ?= 7
+PYTHON  ?= python3
+
+.PHONY: typ corners mc tester test pytest signoff pending layout ext model datasheet clean
+
+# whole channel at typical
+typ:
+	@mkdir -p build/typ
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee build/typ/$$bench.txt || exit 1; \
+	  rm -rf build/typ/$$bench; \
+	  cp -r build/signoff/kakdif.sim.$$bench/spec/$$bench/tt build/typ/$$bench; \
+	done
+
+# process, supply and temperature
+corners:
+	@mkdir -p build/corners
+	@for bench in $(BENCHES); do \
+	  for corner in slow fast; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 | tee build/corners/$$bench.$$corner.txt || exit 1; \
+	  done; \
+	done
+
+# mismatch at typical
+mc:
+	@mkdir -p build/mc
+	@for bench in step ramp tester; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 --seed $(SEED) | tee build/mc/$$bench.txt || exit 1; \
+	done
+
+# production procedure
+tester:
+	signoff sim $(CONFIG) tester --corner tt --samples 0
+
+# tests and sign-off
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/cases
+
+signoff:
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# not built yet
+layout ext model datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+* kakdif dim testbench
+* ---------------------------------------------------------------------------
+* dim.sp   50 pA steps on an 80 pA background
+* ---------------------------------------------------------------------------
+
+.include cells/kakdif_channel.spice
+
+* supplies
+* The photodiode, the reference and the readout pull-up have their own
+* supplies, so that vdd carries the channel's current alone.
+vdd    vdd   0  {vdd}
+vpd    vpd   0  {vdd}
+vrs    vrs   0  {vdd}
+vpu    vpu   0  {vdd}
+
+* photodiode, 80 pA, steps with 100 us edges
+iph    vpd   a  pwl(0 80p 5m 80p 5.1m 130p 30m 130p 30.1m 80p)
+xpd    a     vpd  dpantenna w=8u l=8u
+
+* reference and readout
+iref   vrs   iref 10n
+rpu    vpu   evt  1meg
+cevt   evt   0    1p
+
+* test pins held low through the tester's 10 kohm
+vtst   tlow  0    0
+rten   tlow  ten  10k
+rtst   tlow  tstp 10k
+rsel   tlow  asel 10k
+cana   ana_out 0  10p
+
+xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10u 55m 0 20u
+wrdata wave.txt v(vdd) v(evt) v(a)
+.endc
+
+.end

@@ -1,0 +1,41 @@
+* kakdif noise testbench
+* ---------------------------------------------------------------------------
+* noise.sp   Input-referred noise current at node A
+* ---------------------------------------------------------------------------
+
+.include cells/kakdif_channel.spice
+
+* supplies
+* The photodiode, the reference and the readout pull-up have their own
+* supplies, so that vdd carries the channel's current alone.
+vdd    vdd   0  {vdd}
+vpd    vpd   0  {vdd}
+vrs    vrs   0  {vdd}
+vpu    vpu   0  {vdd}
+
+* photodiode, 1 nA, noise input
+iph    vpd   a  dc 1n ac 1
+xpd    a     vpd  dpantenna w=8u l=8u
+
+* reference and readout
+iref   vrs   iref 10n
+rpu    vpu   evt  1meg
+cevt   evt   0    1p
+
+* test pins held low through the tester's 10 kohm
+vtst   tlow  0    0
+rten   tlow  ten  10k
+rtst   tlow  tstp 10k
+rsel   tlow  asel 10k
+cana   ana_out 0  10p
+
+xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
+
+.control
+noise v(a) iph dec 20 1 1k
+setplot noise2
+let in_rms_pa = inoise_total * 1e12
+echo "in_rms_pa = $&in_rms_pa"
+.endc
+
+.end

@@ -1,0 +1,380 @@
+# ---------------------------------------------------------------------------
+# test_measure.py   Synthetic waveforms with known figures for measure.py
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "kakdif" / "measure.py"
+VDD = 1.2
+LINE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def grid(end, step=5e-6, extra=()):
+    points = np.concatenate((np.arange(0.0, end, step), [end], np.asarray(extra, dtype=float)))
+    return np.unique(np.round(points, 12))
+
+
+def pwl(time, corners):
+    corner_t, corner_v = zip(*corners)
+    return np.interp(time, corner_t, corner_v)
+
+
+def evt_line(time, low_spans, edge=2e-6):
+    # Released at VDD, pulled to 0 inside each span, with linear edges centred on the span ends
+    corners = [(0.0, VDD)]
+    for start, end in low_spans:
+        corners += [(start - edge / 2, VDD), (start + edge / 2, 0.0),
+                    (end - edge / 2, 0.0), (end + edge / 2, VDD)]
+    corners.append((time[-1] + 1.0, VDD))
+    return pwl(time, corners)
+
+
+def span_edges(low_spans, edge=2e-6):
+    return [t for start, end in low_spans for t in (start - edge / 2, start + edge / 2,
+                                                    end - edge / 2, end + edge / 2)]
+
+
+def write_wave(folder, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(folder / "wave.txt", "w") as handle:
+        handle.write("".join(f" {name:<15}" for name in names) + "\n")
+        for row in data:
+            handle.write("".join(f" {value: .8e}" for value in row) + " \n")
+    return folder / "wave.txt"
+
+
+def run(folder, *arguments, env=None):
+    command = [sys.executable, str(SCRIPT), *arguments]
+    if folder is not None:
+        command += ["--dir", str(folder)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = []
+    for line in result.stdout.splitlines():
+        if line.startswith("note:"):
+            continue
+        match = LINE.match(line)
+        assert match, f"stray output line {line!r}"
+        values.append((match.group(1), float(match.group(2))))
+    return values
+
+
+def named(values, name):
+    return [value for key, value in values if key == name]
+
+
+def step_wave(folder, node, low_spans, end=55e-3, extra=()):
+    time = grid(end, extra=[*span_edges(low_spans), *extra])
+    write_wave(folder, {"time": time, "v(vdd)": np.full(time.size, VDD),
+                        "v(evt)": evt_line(time, low_spans), "v(a)": node(time)})
+
+
+def step_args(steps="5e-3,30e-3", end="55e-3"):
+    return ["step", "--steps", steps, "--end", end]
+
+
+# ---------------------------------------------------------------------------
+# Double exponential response
+# ---------------------------------------------------------------------------
+
+# With tau_fall = 2 tau_rise the response is K (x - x^2), x = exp(-t / tau_fall),
+# so the peak is K / 4 and the 1/sqrt(2) points solve x - x^2 = 1 / (4 sqrt(2)).
+TAU_FALL = 2e-3
+TAU_RISE = 1e-3
+BASE = 0.45
+
+
+def double_exponential(time, start, amplitude):
+    age = np.clip(time - start, 0.0, None)
+    return amplitude * (np.exp(-age / TAU_FALL) - np.exp(-age / TAU_RISE))
+
+
+def expected_width():
+    root = math.sqrt(1 - 1 / math.sqrt(2))
+    high, low = (1 + root) / 2, (1 - root) / 2
+    return TAU_FALL * math.log(high / low)
+
+
+def test_step_double_exponential(tmp_path):
+    def node(time):
+        return BASE + double_exponential(time, 5e-3, 0.6) + double_exponential(time, 30e-3, -0.6)
+
+    step_wave(tmp_path, node, [(5.8e-3, 9.6e-3), (31.5e-3, 37e-3)])
+    values = figures(run(tmp_path, *step_args()))
+
+    assert [key for key, _ in values] == ["flagged"] + ["evt_delay_ms", "response_ms", "undershoot_pct",
+                                                       "peak_mv", "release_ms"] * 2
+    assert named(values, "flagged") == [2]
+    assert named(values, "evt_delay_ms") == pytest.approx([0.8, 1.5], abs=1e-6)
+    assert named(values, "release_ms") == pytest.approx([4.6, 7.0], abs=1e-6)
+    assert named(values, "peak_mv") == pytest.approx([150.0, 150.0], rel=1e-3)
+    assert named(values, "response_ms") == pytest.approx([expected_width() * 1e3] * 2, rel=2e-3)
+    assert named(values, "undershoot_pct") == pytest.approx([0.0, 0.0], abs=1e-3)
+
+
+def test_negative_step(tmp_path):
+    def node(time):
+        return BASE + double_exponential(time, 5e-3, -0.4)
+
+    step_wave(tmp_path, node, [(6e-3, 8e-3)], end=30e-3)
+    values = figures(run(tmp_path, *step_args("5e-3", "30e-3")))
+    assert named(values, "peak_mv") == pytest.approx([100.0], rel=1e-3)
+    assert named(values, "response_ms") == pytest.approx([expected_width() * 1e3], rel=2e-3)
+    assert named(values, "undershoot_pct") == pytest.approx([0.0], abs=1e-3)
+    assert all(value >= 0 for key, value in values)
+
+
+# ---------------------------------------------------------------------------
+# Unequal values in both orders
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delays", [(0.8e-3, 2.0e-3), (2.0e-3, 0.8e-3)])
+def test_delays_in_both_orders(tmp_path, delays):
+    def node(time):
+        return BASE + double_exponential(time, 5e-3, 0.6) + double_exponential(time, 30e-3, -0.6)
+
+    spans = [(5e-3 + delays[0], 12e-3), (30e-3 + delays[1], 40e-3)]
+    step_wave(tmp_path, node, spans)
+    values = figures(run(tmp_path, *step_args()))
+    assert named(values, "flagged") == [2]
+    assert named(values, "evt_delay_ms") == pytest.approx([delays[0] * 1e3, delays[1] * 1e3], abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["small_first", "large_first"])
+def test_peak_is_largest_lobe(tmp_path, order):
+    # Lobes of +60 mV and -100 mV, triangular, 2 ms wide at the base
+    lobes = [(0.060, 6e-3), (-0.100, 10e-3)] if order == "small_first" else [(-0.100, 6e-3), (0.060, 10e-3)]
+    corners = [(0.0, BASE), (5e-3, BASE)]
+    for height, centre in lobes:
+        corners += [(centre - 1e-3, BASE), (centre, BASE + height), (centre + 1e-3, BASE)]
+    corners.append((1.0, BASE))
+
+    step_wave(tmp_path, lambda time: pwl(time, corners), [(5.5e-3, 8e-3)], end=30e-3)
+    values = figures(run(tmp_path, *step_args("5e-3", "30e-3")))
+    assert named(values, "peak_mv") == pytest.approx([100.0], rel=1e-6)
+    # Triangle of 1 ms rise: the 1/sqrt(2) points are 2 (1 - 1/sqrt(2)) ms apart
+    assert named(values, "response_ms") == pytest.approx([2 * (1 - 1 / math.sqrt(2))], rel=1e-6)
+    expected = 0.0 if order == "small_first" else 60.0
+    assert named(values, "undershoot_pct") == pytest.approx([expected], abs=1e-6)
+
+
+def test_front_is_last_crossing_before_peak(tmp_path):
+    # A shoulder at 80 mV dips to 50 mV before the 100 mV peak, so the level of
+    # 70.7 mV is crossed three times before the peak
+    corners = [(0.0, BASE), (5e-3, BASE), (5.8e-3, BASE + 0.08), (6.1e-3, BASE + 0.05),
+               (6.6e-3, BASE + 0.1), (7.6e-3, BASE), (1.0, BASE)]
+    step_wave(tmp_path, lambda time: pwl(time, corners), [(5.5e-3, 8e-3)], end=30e-3)
+    values = figures(run(tmp_path, *step_args("5e-3", "30e-3")))
+    level = 0.1 / math.sqrt(2)
+    front = 6.1e-3 + 0.5e-3 * (level - 0.05) / 0.05
+    back = 6.6e-3 + 1e-3 * (0.1 - level) / 0.1
+    assert named(values, "response_ms") == pytest.approx([(back - front) * 1e3], rel=1e-6)
+
+
+def test_first_of_two_assertions(tmp_path):
+    def node(time):
+        return BASE + double_exponential(time, 5e-3, 0.6) + double_exponential(time, 30e-3, -0.6)
+
+    step_wave(tmp_path, node, [(5.8e-3, 6.5e-3), (9e-3, 10e-3), (31e-3, 33e-3)])
+    values = figures(run(tmp_path, *step_args()))
+    assert named(values, "flagged") == [2]
+    assert named(values, "evt_delay_ms") == pytest.approx([0.8, 1.0], abs=1e-6)
+    assert named(values, "release_ms") == pytest.approx([1.5, 3.0], abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Undershoot
+# ---------------------------------------------------------------------------
+
+def test_no_undershoot_with_final_offset(tmp_path):
+    # Peak 100 mV, then a monotonic return that settles 10 mV below the pre-step level
+    corners = [(0.0, BASE), (5e-3, BASE), (6e-3, BASE + 0.1), (12e-3, BASE - 0.01), (1.0, BASE - 0.01)]
+    step_wave(tmp_path, lambda time: pwl(time, corners), [(5.5e-3, 8e-3)], end=30e-3)
+    values = figures(run(tmp_path, *step_args("5e-3", "30e-3")))
+    assert named(values, "undershoot_pct") == pytest.approx([0.0], abs=1e-9)
+    assert named(values, "peak_mv") == pytest.approx([100.0], rel=1e-6)
+
+
+def test_known_undershoot(tmp_path):
+    # Peak 100 mV, dip to 3 mV below the pre-step level, settle 5 mV above it: 8 %
+    corners = [(0.0, BASE), (5e-3, BASE), (6e-3, BASE + 0.1), (8e-3, BASE - 0.003),
+               (12e-3, BASE + 0.005), (1.0, BASE + 0.005)]
+    step_wave(tmp_path, lambda time: pwl(time, corners), [(5.5e-3, 8e-3)], end=30e-3)
+    values = figures(run(tmp_path, *step_args("5e-3", "30e-3")))
+    assert named(values, "undershoot_pct") == pytest.approx([8.0], rel=1e-6)
+    assert named(values, "peak_mv") == pytest.approx([100.0], rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# EVT stuck or silent
+# ---------------------------------------------------------------------------
+
+def test_evt_stuck_low_at_step(tmp_path):
+    def node(time):
+        return BASE + double_exponential(time, 5e-3, 0.6) + double_exponential(time, 30e-3, -0.6)
+
+    step_wave(tmp_path, node, [(4e-3, 7e-3), (31e-3, 33e-3)])
+    result = run(tmp_path, *step_args())
+    values = figures(result)
+    assert named(values, "flagged") == [1]
+    assert named(values, "evt_delay_ms") == pytest.approx([25.0, 1.0], abs=1e-6)
+    assert named(values, "release_ms") == pytest.approx([25.0, 3.0], abs=1e-6)
+    assert "already asserted" in result.stdout
+
+
+def test_no_event_in_window(tmp_path):
+    def node(time):
+        return BASE + double_exponential(time, 5e-3, 0.6) + double_exponential(time, 30e-3, -0.6)
+
+    step_wave(tmp_path, node, [(6e-3, 9e-3)])
+    result = run(tmp_path, *step_args())
+    values = figures(result)
+    assert named(values, "flagged") == [1]
+    assert named(values, "evt_delay_ms") == pytest.approx([1.0, 25.0], abs=1e-6)
+    assert result.stdout.count("note:") == 1
+    assert "no EVT assertion" in result.stdout
+
+
+def ramp_wave(folder, low_spans, node_corners):
+    time = grid(0.5, step=20e-6, extra=span_edges(low_spans))
+    write_wave(folder, {"time": time, "v(vdd)": np.full(time.size, VDD),
+                        "v(evt)": evt_line(time, low_spans), "v(a)": pwl(time, node_corners)})
+
+
+def test_ramp_stuck_low(tmp_path):
+    ramp_wave(tmp_path, [(0.05, 0.49)], [(0.0, BASE), (1.0, BASE)])
+    values = figures(run(tmp_path, "ramp", "--start", "0.1", "--end", "0.45"))
+    assert named(values, "events") == [1]
+    assert named(values, "excursion_mv") == [0.0]
+
+
+@pytest.mark.parametrize("order", [(0.020, -0.035), (-0.035, 0.020)])
+def test_ramp_excursion_both_orders(tmp_path, order):
+    corners = [(0.0, BASE), (0.1, BASE), (0.2, BASE + order[0]), (0.3, BASE + order[1]), (1.0, BASE)]
+    ramp_wave(tmp_path, [(0.25, 0.26)], corners)
+    values = figures(run(tmp_path, "ramp", "--start", "0.1", "--end", "0.45"))
+    assert named(values, "events") == [1]
+    assert named(values, "excursion_mv") == pytest.approx([35.0], rel=1e-6)
+
+
+def test_dark_release_and_events(tmp_path):
+    time = grid(0.4, step=20e-6, extra=span_edges([(0.05, 0.12), (0.3, 0.31)]))
+    write_wave(tmp_path, {"time": time, "v(vdd)": np.full(time.size, VDD),
+                          "v(evt)": evt_line(time, [(0.05, 0.12), (0.3, 0.31)])})
+    values = figures(run(tmp_path, "dark", "--edge", "0.04", "--settle", "0.2", "--end", "0.4"))
+    assert values == [("release_ms", pytest.approx(80.0, abs=1e-6)), ("events", 1)]
+
+
+# ---------------------------------------------------------------------------
+# Tester procedure
+# ---------------------------------------------------------------------------
+
+def test_tester_step_error(tmp_path):
+    en, read_a, sel, step_on, step_off, end = 0.1, 0.3, 0.31, 0.35, 0.38, 0.42
+    spans = [(0.05, 0.17), (step_on + 1e-3, step_on + 6e-3), (step_off + 2e-3, step_off + 9e-3)]
+    time = grid(end, step=20e-6, extra=span_edges(spans))
+    current = pwl(time, [(0.0, 0.0), (sel, 0.0), (sel + 1e-4, 1.0e-9), (step_on, 1.0e-9),
+                         (step_on + 1e-4, 1.18e-9), (step_off, 1.18e-9), (step_off + 1e-4, 1.0e-9), (1.0, 1.0e-9)])
+    write_wave(tmp_path, {"time": time, "v(vdd)": np.full(time.size, VDD), "v(evt)": evt_line(time, spans),
+                          "v(ana_out)": pwl(time, [(0.0, 0.41), (1.0, 0.41)]), "i(vmeas)": current})
+    options = ["--en", en, "--read-a", read_a, "--sel", sel, "--step-on", step_on, "--step-off", step_off, "--end", end]
+    values = figures(run(tmp_path, "tester", *map(str, options)))
+
+    assert [key for key, _ in values] == ["acquire_ms", "node_a_v", "i_off_pa", "i_on_pa", "step_error_pct",
+                                          "flagged", "evt_delay_ms", "evt_delay_ms"]
+    assert named(values, "acquire_ms") == pytest.approx([70.0], abs=1e-6)
+    assert named(values, "node_a_v") == pytest.approx([0.41], rel=1e-6)
+    assert named(values, "i_off_pa") == pytest.approx([1000.0], rel=1e-6)
+    assert named(values, "i_on_pa") == pytest.approx([1180.0], rel=1e-6)
+    assert named(values, "step_error_pct") == pytest.approx([10.0], rel=1e-4)
+    assert named(values, "flagged") == [2]
+    assert named(values, "evt_delay_ms") == pytest.approx([1.0, 2.0], abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Bad files
+# ---------------------------------------------------------------------------
+
+def good_step_file(folder):
+    step_wave(folder, lambda time: BASE + double_exponential(time, 5e-3, 0.6), [(6e-3, 8e-3)], end=30e-3)
+    return folder / "wave.txt"
+
+
+def assert_refused(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
+def test_good_file_passes(tmp_path):
+    good_step_file(tmp_path)
+    figures(run(tmp_path, *step_args("5e-3", "30e-3")))
+
+
+def test_truncated_last_line(tmp_path):
+    path = good_step_file(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    lines[-1] = " ".join(lines[-1].split()[:2]) + "\n"
+    path.write_text("".join(lines))
+    assert_refused(run(tmp_path, *step_args("5e-3", "30e-3")))
+
+
+def test_truncated_time_span(tmp_path):
+    path = good_step_file(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: len(lines) * 2 // 3]))
+    assert_refused(run(tmp_path, *step_args("5e-3", "30e-3")))
+
+
+@pytest.mark.parametrize("damage", ["word", "nan", "time", "column", "extra"])
+def test_garbled_file(tmp_path, damage):
+    path = good_step_file(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    if damage == "word":
+        fields[2] = "1.2e-0x"
+    elif damage == "nan":
+        fields[3] = "nan"
+    elif damage == "time":
+        fields[0] = lines[middle - 2].split()[0]
+    elif damage == "extra":
+        fields.append("0.0")
+    lines[middle] = " ".join(fields) + "\n"
+    if damage == "column":
+        lines[0] = lines[0].replace("v(a)", "v(b)")
+    path.write_text("".join(lines))
+    assert_refused(run(tmp_path, *step_args("5e-3", "30e-3")))
+
+
+def test_missing_file(tmp_path):
+    assert_refused(run(tmp_path, *step_args("5e-3", "30e-3")))
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "wave.txt").write_text("")
+    assert_refused(run(tmp_path, *step_args("5e-3", "30e-3")))
+
+
+def test_run_folder_from_environment(tmp_path):
+    good_step_file(tmp_path)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    values = figures(run(None, *step_args("5e-3", "30e-3"), env=env))
+    assert named(values, "flagged") == [1]
