@@ -31,6 +31,16 @@ cana   ana_out 0  10p
 
 xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 
+* operating point hints
+* The operating point does not converge from zero, so the splitter and loop
+* nodes are held near their rest levels for it and released at time 0. The
+* loop levels follow the corner, which the supply value identifies.
+.ic v(xdut.vbp_ib)={vdd-0.22} v(xdut.vbp_fl)={vdd-0.29} v(xdut.vbp_buf)={vdd-0.26}
++   v(xdut.vbp_inj)={vdd-0.26} v(xdut.vbn_lim)=0.07 v(xdut.vbn_thn)=0.06
++   v(xdut.vbn_thp)=0.03 v(iref)=0.19
+.ic v(xdut.xcore.g)={0.41+1.25*(1.2-vdd)} v(a)={0.34+0.5*(1.2-vdd)}
++   v(xdut.xcore.x)={0.19+0.65*(1.2-vdd)}
+
 .control
 set wr_singlescale
 set wr_vecnames

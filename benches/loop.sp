@@ -2,9 +2,9 @@
 * ---------------------------------------------------------------------------
 * loop.sp   Return ratio of the differentiator, opened at n1's gate
 * ---------------------------------------------------------------------------
-* The loop is closed for DC through 1e18 H, far above G's own impedance
-* from 0.1 Hz up, and driven at n1's gate through 1 F, so the return ratio
-* is -v(g)/v(gn). The differentiator and buffer are included from their own
+* The loop is closed for DC through 1e15 H, far above G's own impedance from
+* 0.1 Hz up, and driven at n1's gate through 1 F, so the return ratio is
+* -v(g)/v(gn). The differentiator and buffer are included from their own
 * files, because the core that holds them is not instantiated here.
 
 .include cells/kakdif_diff.spice
@@ -25,7 +25,7 @@ xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_b
 
 * loop, opened at GN
 xdiff  vdd 0 a g gn x d1 sp sn copy vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp kakdif_diff
-lbrk   g     gn   1e18
+lbrk   g     gn   1e15
 cinj   gn    inj  1
 vinj   inj   0    dc 0 ac 1
 vcopy  copy  0    0.45
@@ -36,7 +36,90 @@ cw_a   a     0    10f
 cw_sp  sp    0    2f
 cw_sn  sn    0    2f
 
+* operating point holds
+* The operating point does not converge from zero. A transient from estimated
+* levels settles the circuit while each hold follows its node and carries no
+* current. The holds then fix the settled levels through 1e15 H for the
+* operating point of the small-signal runs, and their currents are printed.
+vhsel  hsel  0    0
+vhgv   hgv   0    0
+vhav   hav   0    0
+vhxv   hxv   0    0
+vh1v   h1v   0    0
+vh2v   h2v   0    0
+vh3v   h3v   0    0
+vh4v   h4v   0    0
+vh5v   h5v   0    0
+vh6v   h6v   0    0
+vh7v   h7v   0    0
+
+bhg    hg    0    v = v(hsel)*v(hgv) + (1-v(hsel))*v(g)
+bha    ha    0    v = v(hsel)*v(hav) + (1-v(hsel))*v(a)
+bhx    hx    0    v = v(hsel)*v(hxv) + (1-v(hsel))*v(x)
+bh1    h1    0    v = v(hsel)*v(h1v) + (1-v(hsel))*v(vbp_ib)
+bh2    h2    0    v = v(hsel)*v(h2v) + (1-v(hsel))*v(vbp_fl)
+bh3    h3    0    v = v(hsel)*v(h3v) + (1-v(hsel))*v(vbp_buf)
+bh4    h4    0    v = v(hsel)*v(h4v) + (1-v(hsel))*v(vbn_lim)
+bh5    h5    0    v = v(hsel)*v(h5v) + (1-v(hsel))*v(vbn_thn)
+bh6    h6    0    v = v(hsel)*v(h6v) + (1-v(hsel))*v(vbn_thp)
+bh7    h7    0    v = v(hsel)*v(h7v) + (1-v(hsel))*v(iref)
+
+lhg    hg    hgr   1e15
+rhg    hgr   g       1
+lha    ha    har   1e15
+rha    har   a       1
+lhx    hx    hxr   1e15
+rhx    hxr   x       1
+lh1    h1    h1r   1e15
+rh1    h1r   vbp_ib  1
+lh2    h2    h2r   1e15
+rh2    h2r   vbp_fl  1
+lh3    h3    h3r   1e15
+rh3    h3r   vbp_buf 1
+lh4    h4    h4r   1e15
+rh4    h4r   vbn_lim 1
+lh5    h5    h5r   1e15
+rh5    h5r   vbn_thn 1
+lh6    h6    h6r   1e15
+rh6    h6r   vbn_thp 1
+lh7    h7    h7r   1e15
+rh7    h7r   iref    1
+
+.ic v(g)={0.41+1.25*(1.2-vdd)} v(a)={0.34+0.5*(1.2-vdd)} v(x)={0.19+0.65*(1.2-vdd)} v(vbp_ib)={vdd-0.22} v(vbp_fl)={vdd-0.29}
++   v(vbp_buf)={vdd-0.26} v(vbn_lim)=0.07 v(vbn_thn)=0.06 v(vbn_thp)=0.03 v(iref)=0.19
+
 .control
+* settle, then hold
+tran 10u 30m 0 100u
+let last = length(v(g)) - 1
+let shg = v(g)[last]
+let sha = v(a)[last]
+let shx = v(x)[last]
+let sh1 = v(vbp_ib)[last]
+let sh2 = v(vbp_fl)[last]
+let sh3 = v(vbp_buf)[last]
+let sh4 = v(vbn_lim)[last]
+let sh5 = v(vbn_thn)[last]
+let sh6 = v(vbn_thp)[last]
+let sh7 = v(iref)[last]
+alter vhsel dc = 1
+alter vhgv dc = $&shg
+alter vhav dc = $&sha
+alter vhxv dc = $&shx
+alter vh1v dc = $&sh1
+alter vh2v dc = $&sh2
+alter vh3v dc = $&sh3
+alter vh4v dc = $&sh4
+alter vh5v dc = $&sh5
+alter vh6v dc = $&sh6
+alter vh7v dc = $&sh7
+op
+let hold_g_pa = abs(i(lhg)) * 1e12
+let hold_a_pa = abs(i(lha)) * 1e12
+echo "hold_g_pa = $&hold_g_pa"
+echo "hold_a_pa = $&hold_a_pa"
+
+* 1 nA
 ac dec 20 0.1 100k
 let ret1 = -v(g) / v(gn)
 let db1 = db(ret1)
@@ -45,7 +128,6 @@ meas ac fu1 when db1=0 fall=1
 meas ac phu1 find ph1 at=fu1
 let phase_margin_deg = 180 + phu1
 echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_hz = $&fu1"
 
 * dim and bright background
 alter iph dc = 80p
@@ -57,7 +139,6 @@ meas ac fu2 when db2=0 fall=1
 meas ac phu2 find ph2 at=fu2
 let pm_80pa_deg = 180 + phu2
 echo "pm_80pa_deg = $&pm_80pa_deg"
-
 alter iph dc = 5n
 ac dec 20 0.1 100k
 let ret3 = -v(g) / v(gn)

@@ -13,7 +13,8 @@ vpd    vpd   0  pwl(0 0 100u {vdd})
 vrs    vrs   0  pwl(0 0 100u {vdd})
 vpu    vpu   0  pwl(0 0 100u {vdd})
 
-* photodiode, dark
+* photodiode, dark current of 1 fA
+iph    vpd   a  1f
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * reference and readout

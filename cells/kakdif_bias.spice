@@ -106,10 +106,9 @@ xplim3b  VBN_LIM  VBP_IB   plim3    VDD  kakdif_bias_p4
 xrlim1   VBN_LIM  VBN_LIM  rlim     VSS  kakdif_bias_n4
 xrlim2   rlim     VBN_LIM  VSS      VSS  kakdif_bias_n4
 
-* Threshold replica, 17.8 pA from a 9-stack on VBP_IB
+* Threshold replica, 20 pA from an 8-stack on VBP_IB
 xpthna   pthn1    VBP_IB   VDD      VDD  kakdif_bias_p4
-xpthnb   pthn2    VBP_IB   pthn1    VDD  kakdif_bias_p4
-xpthnc   VBN_THN  VBP_IB   pthn2    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpthnb   VBN_THN  VBP_IB   pthn1    VDD  kakdif_bias_p4
 xrthn1   VBN_THN  VBN_THN  rthn1    VSS  kakdif_bias_n4
 xrthn2   rthn1    VBN_THN  rthn2    VSS  kakdif_bias_n4
 xrthn3   rthn2    VBN_THN  rthn3    VSS  kakdif_bias_n4

@@ -73,8 +73,8 @@ xfl3  fl3  VBP_FL fl4  VDD sg13_lv_pmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u 
 xfl4  fl4  VBP_FL A    VDD sg13_lv_pmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * series limit in D1, 60 pA
-* With the two sense sinks (24 pA and 5 pA) the p1 group sinks at most
-* about 2.2 Ibias, so G slews down at about Ibias/Cloop.
+* With the two sense sinks (20 pA and 5 pA) the p1 group sinks at most
+* about 2.1 Ibias, so G slews down at about Ibias/Cloop.
 xlm1  D1   VBN_LIM lm2  VSS sg13_lv_nmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xlm2  lm2  VBN_LIM lm3  VSS sg13_lv_nmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u pd=1.00u
 xlm3  lm3  VBN_LIM lm4  VSS sg13_lv_nmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u pd=1.00u
@@ -84,9 +84,9 @@ xlm6  lm6  VBN_LIM lm7  VSS sg13_lv_nmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u
 xlm7  lm7  VBN_LIM lm8  VSS sg13_lv_nmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u pd=1.00u
 xlm8  lm8  VBN_LIM VSS  VSS sg13_lv_nmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* negative threshold sink on SN, 24 pA
-* SN rises only when p1's current passes about twice its rest value, and
-* at rest SN sits about 0.7 UT above VSS, well under the detector's trip point.
+* negative threshold sink on SN, 20 pA
+* SN rises only when p1's current passes about 1.7 times its rest value, and
+* at rest SN sits about 0.9 UT above VSS, under half the detector's trip point.
 xtn1   SN   VBN_THN tn2  VSS sg13_lv_nmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xtn2   tn2  VBN_THN tn3  VSS sg13_lv_nmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u pd=1.00u
 xtn3   tn3  VBN_THN tn4  VSS sg13_lv_nmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u pd=1.00u
