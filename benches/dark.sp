@@ -13,8 +13,8 @@ vpd    vpd   0  {vdd}
 vrs    vrs   0  {vdd}
 vpu    vpu   0  {vdd}
 
-* photodiode, 1 nA falling in 100 us to a dark current of 1 fA
-iph    vpd   a  pwl(0 1n 5m 1n 5.1m 1f)
+* photodiode, 1 nA falling in 1 ms to a dark current of 1 fA
+iph    vpd   a  pwl(0 1n 5m 1n 6m 1f)
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * reference and readout
@@ -44,7 +44,7 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10u 400m 0 100u
+tran 10u 400m 0 20u
 wrdata wave.txt v(vdd) v(evt) v(a)
 .endc
 

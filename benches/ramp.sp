@@ -44,7 +44,7 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10u 455m 0 100u
+tran 10u 455m 0 50u
 wrdata wave.txt v(vdd) v(evt) v(a)
 .endc
 

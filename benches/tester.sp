@@ -22,11 +22,11 @@ iref   vrs   iref 10n
 rpu    vpu   evt  1meg
 cevt   evt   0    1p
 
-* tester controls through 10 kohm, 10 us edges
+* tester controls through 10 kohm, 100 us edges
 * TEST_EN at 80 ms, ANA_SEL at 140 ms, TEST_STEP from 165 ms to 190 ms
-vten   tens  0  pwl(0 0 80m 0 80.01m {vdd})
-vsel   sels  0  pwl(0 0 140m 0 140.01m {vdd})
-vstp   stps  0  pwl(0 0 165m 0 165.01m {vdd} 190m {vdd} 190.01m 0)
+vten   tens  0  pwl(0 0 80m 0 80.1m {vdd})
+vsel   sels  0  pwl(0 0 140m 0 140.1m {vdd})
+vstp   stps  0  pwl(0 0 165m 0 165.1m {vdd} 190m {vdd} 190.1m 0)
 rten   tens  ten  10k
 rsel   sels  asel 10k
 rstp   stps  tstp 10k
@@ -47,7 +47,7 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10u 215m 0 100u
+tran 10u 215m 0 20u
 wrdata wave.txt v(vdd) v(evt) v(ana_out) i(vmeas)
 .endc
 

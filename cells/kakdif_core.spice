@@ -51,7 +51,10 @@ xin2  EVN  on  VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.
 * Injector switches
 * ---------------------------------------------------------------------------
 * pMOS, so that with the gate at VDD the off switch leaks nothing from A.
+* INJ_BG is dumped to VSS while test mode is off, so it idles near A's level
+* and does not kick A when TE rises.
 xsbg  A    TEB INJ_BG VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsdb  VSS  TE  INJ_BG VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsst  A    STB INJ_ST VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsdp  VSS  ST  INJ_ST VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -38,7 +38,7 @@ IREF          bias       10 nA reference, sourced into the pin
 VBP_IB        bias       gate of the Ibias source, 40 pA
 VBP_FL        bias       gate of the floor source, 200 pA
 VBN_LIM       bias       gate of the 2·Ibias series limit, 60 pA
-VBN_THN       bias       gate of a threshold sink, 18 pA
+VBN_THN       bias       gate of a threshold sink, 20 pA
 VBN_THP       bias       gate of a threshold sink, 5 pA
 VBP_BUF       bias       gate of the buffer source, 2 nA
 VBP_INJ       both       gate of the injector master, 1 nA master current
@@ -68,13 +68,13 @@ Floor (fl_pa), pA               200       198.4    197.4    206.3
 Floor with A at 0.1 V, pA       200       198.4    197.4    188.9
 Limit (lim_pa), pA              60        61.3     59.2     142.3
 Limit with drain at 20 mV, pA   triode    31.5     32.3     64.0
-Threshold THN (thn_pa), pA      18        18.5     17.5     59.8
+Threshold THN (thn_pa), pA      20        20.7     not run  not run
 Threshold THP (thp_pa), pA      5         5.29     4.23     47.7
 Buffer source (buf_na), nA      2         2.09     2.05     2.19
 Splitter current, nA            <= 5      4.00     3.93     4.27
 Floor / Ibias                   5         5.04     5.02     4.94
 Limit / Ibias                   1.5       1.56     1.51     3.41
-THN / Ibias                     0.45      0.47     0.44     1.43
+THN / Ibias                     0.5       0.53     not run  not run
 THP / Ibias                     0.125     0.135    0.108    1.14
 ==============================  ========  =======  =======  =======
 
@@ -84,6 +84,10 @@ nMOS outputs do not. A W = 0.3 um, L = 10 um nMOS carries about 0.8 nA at
 VGS = 0 there, so the 8- and 16-stack replicas settle 5 to 20 mV above VSS and
 their receivers carry 2.4 to 9.6 times the target. No change of the splitter
 can reach these currents with a gate at or above VSS.
+
+The THN feed was changed from 18 pA to 20 pA after these runs, so that SN
+rests further below its detector trip point. Its row gives the new feed at tt
+only (benches/blocks/bias.sp, one run); slow and fast were not rerun.
 
 The 5 pA feed is a 35-stack on VBP_IB rather than the exact 32, because the
 5 pA replica sits only about 35 mV above VSS at tt and leaves saturation. This

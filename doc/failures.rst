@@ -1,0 +1,61 @@
+=========================
+kakdif design failures
+=========================
+
+Each note gives a failure met while the first cut was designed, its cause and
+its fix. Open failures are also rows of the pending list.
+
+1. Mirrors of single long devices
+=================================
+
+The loop was first sized with single L = 10 um nMOS. At the fast corner
+(ff, 70 C) such a device carries 0.5 to 1 nA at VGS = 0, so n2 and n3 could not
+mirror the 200 pA floor and node A fell to ground in the dark. The nMOS of the
+loop, the series limit and the sense sinks are now series stacks of W = 0.3 um,
+L = 10 um devices (8 for the loop, 16 for the sense sinks).
+
+2. Unsettled start from guessed node voltages
+=============================================
+
+Benches started with ``uic`` or with ``.nodeset`` left node G near 0 V after a
+transient operating point, and G then climbed at Ibias/Cloop (8 V/s) through
+the whole record, with node A at the rail. The full channel's operating point
+does not converge from zero with the splitter in place. The transient
+testbenches now hold the splitter and loop nodes at estimated rest levels with
+``.ic`` for the operating point only, and the tester testbench ramps every
+supply from 0 V instead.
+
+3. Negative detector too close to its trip point
+================================================
+
+With an 18 pA sink and a detector load of three reference currents, SN sat at
+about 20 mV at rest against a trip point of about 37 mV. The negative sink was
+raised to 20 pA and the load to four reference currents, which puts the trip
+point near 47 mV (typical) with SN near 23 mV.
+
+4. Photodiode junction stops the transient
+==========================================
+
+With the photocurrent stepped to exactly zero, or with a 100 us maximum time
+step after the operating point, ngspice stopped with "timestep too small" at
+the photodiode junction and at node A. The dark and tester testbenches now
+keep a 1 fA dark current, use a 1 ms light-to-dark edge and 100 us control
+edges, and limit the time step to 20 us.
+
+5. Positive detector asserted at rest at the fast corner (open)
+===============================================================
+
+At the fast corner the 16-stack sink of SP carries about 48 pA with its gate
+near VSS, against a 5 pA target, which is more than p1's sense copy carries at
+rest. SP then rests low, EVP is asserted and EVT never releases, so
+step.flagged is 0 at fast. The lv nMOS cannot be biased below its VGS = 0
+current there. This stays open in the pending list.
+
+6. Small-signal operating point does not converge (open)
+========================================================
+
+The operating point needed by the noise and loop testbenches does not converge,
+neither from zero nor with nodesets, guide resistors or KLU. The loop
+testbench's attempt to hold settled levels through large inductors also fails
+in its first transient. in_rms_pa and phase_margin_deg are therefore not
+measured yet, and both rows are in the pending list.
