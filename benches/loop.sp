@@ -38,51 +38,51 @@ cw_sn  sn    0    2f
 
 * operating point holds
 * The operating point does not converge from zero. A transient from estimated
-* levels settles the circuit while each hold follows its node and carries no
-* current. The holds then fix the settled levels through 1e15 H for the
+* levels settles the circuit with the holds switched open. The holds then fix
+* the settled levels through 1e15 H, which is open from 0.1 Hz up, for the
 * operating point of the small-signal runs, and their currents are printed.
 vhsel  hsel  0    0
-vhgv   hgv   0    0
-vhav   hav   0    0
-vhxv   hxv   0    0
-vh1v   h1v   0    0
-vh2v   h2v   0    0
-vh3v   h3v   0    0
-vh4v   h4v   0    0
-vh5v   h5v   0    0
-vh6v   h6v   0    0
-vh7v   h7v   0    0
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e18
+vhg    hg    0    0
+vha    ha    0    0
+vhx    hx    0    0
+vh1    h1    0    0
+vh2    h2    0    0
+vh3    h3    0    0
+vh4    h4    0    0
+vh5    h5    0    0
+vh6    h6    0    0
+vh7    h7    0    0
 
-bhg    hg    0    v = v(hsel)*v(hgv) + (1-v(hsel))*v(g)
-bha    ha    0    v = v(hsel)*v(hav) + (1-v(hsel))*v(a)
-bhx    hx    0    v = v(hsel)*v(hxv) + (1-v(hsel))*v(x)
-bh1    h1    0    v = v(hsel)*v(h1v) + (1-v(hsel))*v(vbp_ib)
-bh2    h2    0    v = v(hsel)*v(h2v) + (1-v(hsel))*v(vbp_fl)
-bh3    h3    0    v = v(hsel)*v(h3v) + (1-v(hsel))*v(vbp_buf)
-bh4    h4    0    v = v(hsel)*v(h4v) + (1-v(hsel))*v(vbn_lim)
-bh5    h5    0    v = v(hsel)*v(h5v) + (1-v(hsel))*v(vbn_thn)
-bh6    h6    0    v = v(hsel)*v(h6v) + (1-v(hsel))*v(vbn_thp)
-bh7    h7    0    v = v(hsel)*v(h7v) + (1-v(hsel))*v(iref)
-
-lhg    hg    hgr   1e15
+shg    hg    hgs  hsel 0 hold
+lhg    hgs   hgr  1e15
 rhg    hgr   g       1
-lha    ha    har   1e15
+sha    ha    has  hsel 0 hold
+lha    has   har  1e15
 rha    har   a       1
-lhx    hx    hxr   1e15
+shx    hx    hxs  hsel 0 hold
+lhx    hxs   hxr  1e15
 rhx    hxr   x       1
-lh1    h1    h1r   1e15
+sh1    h1    h1s  hsel 0 hold
+lh1    h1s   h1r  1e15
 rh1    h1r   vbp_ib  1
-lh2    h2    h2r   1e15
+sh2    h2    h2s  hsel 0 hold
+lh2    h2s   h2r  1e15
 rh2    h2r   vbp_fl  1
-lh3    h3    h3r   1e15
+sh3    h3    h3s  hsel 0 hold
+lh3    h3s   h3r  1e15
 rh3    h3r   vbp_buf 1
-lh4    h4    h4r   1e15
+sh4    h4    h4s  hsel 0 hold
+lh4    h4s   h4r  1e15
 rh4    h4r   vbn_lim 1
-lh5    h5    h5r   1e15
+sh5    h5    h5s  hsel 0 hold
+lh5    h5s   h5r  1e15
 rh5    h5r   vbn_thn 1
-lh6    h6    h6r   1e15
+sh6    h6    h6s  hsel 0 hold
+lh6    h6s   h6r  1e15
 rh6    h6r   vbn_thp 1
-lh7    h7    h7r   1e15
+sh7    h7    h7s  hsel 0 hold
+lh7    h7s   h7r  1e15
 rh7    h7r   iref    1
 
 .ic v(g)={0.41+1.25*(1.2-vdd)} v(a)={0.34+0.5*(1.2-vdd)} v(x)={0.19+0.65*(1.2-vdd)} v(vbp_ib)={vdd-0.22} v(vbp_fl)={vdd-0.29}
@@ -103,16 +103,16 @@ let sh5 = v(vbn_thn)[last]
 let sh6 = v(vbn_thp)[last]
 let sh7 = v(iref)[last]
 alter vhsel dc = 1
-alter vhgv dc = $&shg
-alter vhav dc = $&sha
-alter vhxv dc = $&shx
-alter vh1v dc = $&sh1
-alter vh2v dc = $&sh2
-alter vh3v dc = $&sh3
-alter vh4v dc = $&sh4
-alter vh5v dc = $&sh5
-alter vh6v dc = $&sh6
-alter vh7v dc = $&sh7
+alter vhg dc = $&shg
+alter vha dc = $&sha
+alter vhx dc = $&shx
+alter vh1 dc = $&sh1
+alter vh2 dc = $&sh2
+alter vh3 dc = $&sh3
+alter vh4 dc = $&sh4
+alter vh5 dc = $&sh5
+alter vh6 dc = $&sh6
+alter vh7 dc = $&sh7
 op
 let hold_g_pa = abs(i(lhg)) * 1e12
 let hold_a_pa = abs(i(lha)) * 1e12

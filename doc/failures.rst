@@ -59,3 +59,13 @@ neither from zero nor with nodesets, guide resistors or KLU. The loop
 testbench's attempt to hold settled levels through large inductors also fails
 in its first transient. in_rms_pa and phase_margin_deg are therefore not
 measured yet, and both rows are in the pending list.
+
+7. Undershoot margin against detection at slow
+==============================================
+
+With Cff = 0.6 pF the negative step undershoots by 9.3% at tt and 9.7% at
+slow (step testbench, schematic), close to the 10% limit of the
+specification. Cff = 1.0 pF cut the undershoot to 1.8% at tt but shrank the
+peak at A to 55 to 63 mV, and at slow one step was no longer flagged; 0.8 pF
+gave 5.2% at tt and also lost one step at slow. Cff stays at 0.6 pF until the
+detectors have more margin, and the thin undershoot margin is noted here.

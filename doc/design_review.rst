@@ -1,0 +1,115 @@
+==========================
+kakdif design review table
+==========================
+
+1. Design review of the plan
+============================
+
+The plan was reviewed before the circuits were designed, and a second review
+added three cases (C1 to C3). The table below gives each finding in short,
+its severity, the fix carried into the design and the testbench or run that
+covers it, with the result of that run where it has been made. Figures name
+their run (schematic, tt unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - Inverters on D1 or on a sense drain cannot trip, because those nodes
+       swing only up to VG (about 0.2 V at fast), so one step is missed or
+       EVT sticks low.
+     - Serious
+     - Current-mode detection inside the core. Each polarity has a split-drain
+       copy of p1 with a threshold sink, and its sense node is read by an nMOS
+       whose load is four times an identical nMOS at VGS = 0, so the trip
+       point is n UT ln 4 above VSS at every corner. Only EVP and EVN leave
+       the core.
+     - step testbench at tt, slow and fast: flagged 2 at tt and slow, 0 at
+       fast (open, see C2 and the pending list).
+   * - R2
+     - In the dark n2 cannot sink less than its VGS = 0 current, A falls to
+       ground and the positive detector holds EVT low.
+     - Serious
+     - Floor current of 200 pA into A from the splitter, and n2, n3 as
+       8-stacks of W = 0.3 um, L = 10 um.
+     - dark testbench with its own rows dark_quiet and dark_release at every
+       corner.
+   * - R3
+     - A proportional conductance at A steals part of the injected step, and a
+       short COPY moves with the forcing voltage, so row 6 fails.
+     - Serious
+     - Cff = 0.6 pF from A to G carries no current at rest. COPY is an
+       8-stack matched to n2 and n3. ANA_OUT is forced at 0.45 V.
+     - tester testbench at tt, slow, fast and tester_step_mc, and the
+       recorded forcing run of section 2.
+   * - R4
+     - Gate tunnelling at pA nodes at fast puts several pA into G and D1.
+     - Serious
+     - n1 narrow (W = 0.3 um), no gate on D1, the detector gate on a sense node
+       is 1 um2 and sits below VG.
+     - Recorded operating point at fast, section 3: 3.7 pA through n1's gates
+       at G, above the 2 pA target (open).
+   * - R5
+     - A figure with a lone maximum could print negative and pass or fail
+       wrongly.
+     - Serious
+     - undershoot_pct, step_error_pct and the delays are magnitudes in the
+       measurement code.
+     - tests/cases/test_measure.py (no undershoot with a final offset gives
+       0, a 180 pA read gives 10), run by make test.
+   * - R6
+     - Entering test mode from the dark holds EVT while G climbs, and a step
+       inside that window is swallowed.
+     - Moderate
+     - The tester testbench starts from a dark power-up, waits for EVT before
+       each step, counts only assertions that begin while EVT was released,
+       and COPY is steered to a dummy drain while deselected. INJ_BG is
+       dumped to VSS while test mode is off, so it does not kick A on entry.
+     - tester testbench, acquire_ms.
+   * - R7
+     - n1's body effect was left out of the loop relations.
+     - Moderate
+     - The model bench is to measure the slope of VG against ln I directly.
+     - step.response_ms at tt. The model bench is not built yet (pending).
+   * - R8
+     - Damping and headroom were set at 1 nA only.
+     - Moderate
+     - Cff makes the proportional path scale with the background.
+     - loop testbench at 80 pA, 1 nA and 5 nA, and the dim testbench. The loop
+       testbench does not run yet (pending).
+   * - R9
+     - The sign-off run could exceed CI's time.
+     - Moderate
+     - abstol 1e-16 in every deck, maximum time step 20 to 100 us.
+     - CI log of the whole run.
+   * - C1
+     - Light on p1's n-well, which is tied to G, pulls current from G, so
+       EVT stays asserted in light; no testbench lights the well.
+     - Serious
+     - Not built yet. The drawn core must cover the core with a grounded
+       metal shield and ring p1's well with a VDD-tied n-well, and a
+       testbench current from G to VSS proportional to the light must show
+       the margin.
+     - Pending (layout).
+   * - C2
+     - At fast and in the dark the sense copies have little headroom under
+       VG, so EVT stays asserted.
+     - Serious
+     - Floor current raised to 200 pA. The headroom at fast, 70 C, in the dark
+       is still too small for the nMOS sinks, which carry their VGS = 0
+       current there.
+     - dark and step testbenches at fast (open).
+   * - C3
+     - An EVT line stuck low scores as quiet in the dark and ramp
+       testbenches, and evt_delay can read 0.
+     - Serious
+     - The measurement code counts EVT asserted at the start of a window as
+       an event and gives a step whose EVT was not released the window
+       length as delay. The dark testbench has the gating row dark_release.
+     - tests/cases/test_measure.py, and dark_release at every corner.

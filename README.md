@@ -1,0 +1,99 @@
+# kakdif
+
+kakdif is a motion-event pixel channel for a low-power vision sensor on the
+IHP SG13G2 process. A photodiode current of about 1 nA flows into node A of a
+current-mirror differentiator, which places a transconductor (p1) and a loop
+capacitor in the feedback loop of the n1, n2, n3 mirror (Chong, Salama and
+Smith, A Sub-Nanoampere Current Differentiator, section 2). A 200 pA step of
+light pulls the wired-OR line EVT low within milliseconds, while slow changes
+of light only move the loop's operating point. A test mode injects a 1 nA
+background and a 200 pA step in the dark and routes node A or a copy of the
+input current to ANA_OUT, so that a production tester can screen every die.
+
+The circuits are hand-written SPICE on sg13_lv MOS, cap_cmim and rppd. This is
+the first cut: every block is transistors, the core is not drawn yet, and the
+Verilog-A model is not written yet.
+
+## 1. Block diagram
+
+```
+                VDD                                        VDD
+                 |                                          |
+         photodiode                                   readout pull-up
+                 |                                          |
+      IN (A) ----+------------------------+                EVT
+                 |                        |                 |
+        +--------+---- kakdif_core -------+-----+    +------+-------+
+        | kakdif_diff    n1 n2 n3 p1 Cloop Cff  | EVP| kakdif_event |
+        | kakdif_buffer  pMOS follower on A     |--->| two open-    |
+        | detectors, injector switches          | EVN| drain sinks  |
+        +------+---------------+---------+------+    +--------------+
+               | bias gates    | COPY    | INJ_BG, INJ_ST
+               |               | A_BUF   | TE, ST
+        +------+------+   +----+---------+--------------------+
+        | kakdif_bias |   | kakdif_test                       |
+        | splitter    |   | injector, control gates, mux, rppd|
+        +------+------+   +--+--------+---------+--------+----+
+               |             |        |         |        |
+             IREF         TEST_EN TEST_STEP  ANA_SEL  ANA_OUT
+```
+
+The top ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IN | analog in | node A, the photodiode's anode |
+| IREF | analog in | 10 nA reference current into the splitter |
+| EVT | open-drain out | asserted low while an event lasts |
+| TEST_EN, TEST_STEP, ANA_SEL | static digital in | test mode controls |
+| ANA_OUT | analog out | A_BUF (ANA_SEL low) or COPY (ANA_SEL high) |
+
+## 2. Results
+
+The table below gives each row of the specification with its limit and the
+figure of the run named beside it. All figures are from the schematic with
+estimated wire loads; no layout exists yet. "CI run" is `signoff run
+signoff/kakdif.toml`, whose per-run folders are in build/signoff/kakdif/.
+
+RESULTS_TABLE
+
+Rows that are not met are listed with their figures and reasons in
+signoff/pending, which CI prints.
+
+## 3. Use
+
+Set up and run the whole channel at typical, then the tests and sign-off:
+
+    make typ
+    make test
+
+`make typ` runs every testbench at the typical corner in ngspice and writes
+its runs to build/typ/. `make test` runs the pytest cases of the measurement
+code, then `signoff run` on each configuration in signoff/, then prints
+signoff/pending. CI runs `bash .ci/run`, which installs what it uses and runs
+`make test`. `make corners`, `make mc SEED=7` and `make tester` run the slow
+and fast corners, a 20-sample mismatch run and the production procedure.
+`make layout`, `make ext`, `make model` and `make datasheet` are not built
+yet and stop with an error.
+
+The project needs the sign-off command `signoff`, installed on the machine,
+and ngspice with the IHP SG13G2 kit under $PDK_ROOT. Only a last line of
+SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that every failing item is on
+the pending list. To run a block deck of benches/blocks/ by hand, use a
+.spiceinit that sets `num_threads=1`, adds the kit's model folder and the
+project root to `sourcepath`, and loads psp103.osdi, psp103_nqs.osdi and
+r3_cmc.osdi.
+
+## 4. Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
+| benches/ | step, dim, ramp, dark, tester, noise, power and loop testbenches |
+| benches/blocks/ | block decks for the splitter, test block, event sink and the leakage at pA nodes |
+| kakdif/measure.py | delays, counts, response time, peak and undershoot from a testbench's waveform |
+| tests/cases/ | pytest cases of the measurement code |
+| tests/faults/ | planted faults, applied by signoff to a copy |
+| signoff/ | the configuration, the specification's locked limits and the pending list |
+| doc/ | design review table, failure notes, block and leakage notes |
