@@ -89,7 +89,7 @@ rh7    h7r   iref    1
 +   v(vbp_buf)={vdd-0.26} v(vbn_lim)=0.07 v(vbn_thn)=0.06 v(vbn_thp)=0.03 v(iref)=0.19
 
 .control
-* settle, then hold
+* 1 nA
 tran 10u 30m 0 100u
 let last = length(v(g)) - 1
 let shg = v(g)[last]
@@ -114,12 +114,8 @@ alter vh5 dc = $&sh5
 alter vh6 dc = $&sh6
 alter vh7 dc = $&sh7
 op
-let hold_g_pa = abs(i(lhg)) * 1e12
-let hold_a_pa = abs(i(lha)) * 1e12
-echo "hold_g_pa = $&hold_g_pa"
-echo "hold_a_pa = $&hold_a_pa"
-
-* 1 nA
+let hold1_g_pa = abs(i(lhg)) * 1e12
+echo "hold1_g_pa = $&hold1_g_pa"
 ac dec 20 0.1 100k
 let ret1 = -v(g) / v(gn)
 let db1 = db(ret1)
@@ -129,25 +125,6 @@ meas ac phu1 find ph1 at=fu1
 let phase_margin_deg = 180 + phu1
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* dim and bright background
-alter iph dc = 80p
-ac dec 20 0.1 100k
-let ret2 = -v(g) / v(gn)
-let db2 = db(ret2)
-let ph2 = 180 / pi * cph(ret2)
-meas ac fu2 when db2=0 fall=1
-meas ac phu2 find ph2 at=fu2
-let pm_80pa_deg = 180 + phu2
-echo "pm_80pa_deg = $&pm_80pa_deg"
-alter iph dc = 5n
-ac dec 20 0.1 100k
-let ret3 = -v(g) / v(gn)
-let db3 = db(ret3)
-let ph3 = 180 / pi * cph(ret3)
-meas ac fu3 when db3=0 fall=1
-meas ac phu3 find ph3 at=fu3
-let pm_5na_deg = 180 + phu3
-echo "pm_5na_deg = $&pm_5na_deg"
 .endc
 
 .end

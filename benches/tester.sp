@@ -34,9 +34,10 @@ rstp   stps  tstp 10k
 * tester on ANA_OUT
 * A 1 Gohm voltmeter reads A_BUF. From 140 ms a relay connects a 0.45 V
 * source through 10 kohm, and vmeas reads the current into the pad.
+.param vforce = 0.45
 cana   ana_out 0  10p
 rvm    ana_out 0  1g
-vfrc   fs    0    0.45
+vfrc   fs    0    {vforce}
 vmeas  fs    fm   0
 vrly   rly   0    pwl(0 0 140m 0 140.01m 1)
 srly   fm    ana_out rly 0 relay

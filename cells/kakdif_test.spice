@@ -52,6 +52,7 @@ xinvst    STB       ST      VDD VSS  kakdif_test_inv
 * Mux select
 xinvsel   ANA_SEL   SELB    VDD VSS  kakdif_test_inv
 xnandc    TEST_EN   ANA_SEL SELCB   VDD VSS  kakdif_test_nand2
+xinvc     SELCB     SELC    VDD VSS  kakdif_test_inv
 xnanda    TEST_EN   SELB    SELAB   VDD VSS  kakdif_test_nand2
 xinva     SELAB     SELA    VDD VSS  kakdif_test_inv
 
@@ -75,10 +76,11 @@ xtgan     A_BUF     SELA    MUX     VSS  sg13_lv_nmos w=0.3u l=1u    as=0.102p a
 xtgap     A_BUF     SELAB   MUX     VDD  sg13_lv_pmos w=0.3u l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * COPY gate
-* The nMOS half is left out on purpose. With its gate at VDD over a channel
-* at 0.45 V it would tunnel of the order of 10 pA into the read path at the
-* fast corner.
-xtgcp     COPY      SELCB   MUX     VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The pMOS alone cuts the read path when ANA_OUT is forced near 0.3 V. The
+* nMOS half is minimum size, so its gate current stays near a pA, and the
+* step is read as a difference of two reads, which cancels it.
+xtgcp     COPY      SELCB   MUX     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtgcn     COPY      SELC    MUX     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * COPY dummy drain
 * The switch is 1 um long to keep its off current low, because its drain
