@@ -88,6 +88,10 @@ rh7    h7r   iref    1
 .ic v(g)={0.41+1.25*(1.2-vdd)} v(a)={0.34+0.5*(1.2-vdd)} v(x)={0.19+0.65*(1.2-vdd)} v(vbp_ib)={vdd-0.22} v(vbp_fl)={vdd-0.29}
 +   v(vbp_buf)={vdd-0.26} v(vbn_lim)=0.07 v(vbn_thn)=0.06 v(vbn_thp)=0.03 v(iref)=0.19
 
+* The settling transient of this testbench starts only with ngspice's default
+* charge tolerance, so it overrides the tighter one of the other testbenches.
+.option chgtol=1e-14
+
 .control
 * 1 nA
 tran 10u 30m 0 100u

@@ -39,15 +39,19 @@ their run (schematic, tt unless stated).
      - Floor current of 200 pA into A from the splitter, and n2, n3 as
        8-stacks of W = 0.3 um, L = 10 um.
      - dark testbench with its own rows dark_quiet and dark_release at every
-       corner.
+       corner: no event after settling and release in 18.3 ms (tt) and
+       20.0 ms (slow); at fast EVT never releases (pending, see C2).
    * - R3
      - A proportional conductance at A steals part of the injected step, and a
        short COPY moves with the forcing voltage, so row 6 fails.
      - Serious
      - Cff = 0.6 pF from A to G carries no current at rest. COPY is an
        8-stack matched to n2 and n3. ANA_OUT is forced at 0.45 V.
-     - tester testbench at tt, slow, fast and tester_step_mc, and the
-       recorded forcing run of section 2.
+     - tester testbench: step_error_pct 0.97 (tt), 0.39 (slow), 6.1 (fast),
+       and the recorded forcing run of section 2, in which step_error_pct
+       moves by 1.3 points. The forcing run first showed that a pMOS-only
+       COPY gate cuts the read at 0.3 V (99.5%), and the gate now has its
+       nMOS half.
    * - R4
      - Gate tunnelling at pA nodes at fast puts several pA into G and D1.
      - Serious
@@ -71,7 +75,8 @@ their run (schematic, tt unless stated).
        each step, counts only assertions that begin while EVT was released,
        and COPY is steered to a dummy drain while deselected. INJ_BG is
        dumped to VSS while test mode is off, so it does not kick A on entry.
-     - tester testbench, acquire_ms.
+     - tester testbench from a dark power-up: acquire_ms 19.3 (tt), 18.8
+       (slow), 59.9 (fast, where EVT stays asserted and flagged is 0).
    * - R7
      - n1's body effect was left out of the loop relations.
      - Moderate
@@ -81,8 +86,11 @@ their run (schematic, tt unless stated).
      - Damping and headroom were set at 1 nA only.
      - Moderate
      - Cff makes the proportional path scale with the background.
-     - loop testbench at 80 pA, 1 nA and 5 nA, and the dim testbench. The loop
-       testbench does not run yet (pending).
+     - loop testbench: phase margin 64.2 degrees at tt and 121.7 at slow at
+       1 nA; its operating point fails at fast (pending). The 80 pA and 5 nA
+       margins are not measured yet, because the settling transient does not
+       start from the 1 nA estimates there. dim testbench: flagged 1 at tt
+       (stretch row).
    * - R9
      - The sign-off run could exceed CI's time.
      - Moderate
@@ -113,3 +121,25 @@ their run (schematic, tt unless stated).
        an event and gives a step whose EVT was not released the window
        length as delay. The dark testbench has the gating row dark_release.
      - tests/cases/test_measure.py, and dark_release at every corner.
+
+2. Forcing voltage of the COPY read
+===================================
+
+The tester testbench was run at tt with ANA_OUT forced at 0.3, 0.45 and 0.6 V
+(``signoff sim signoff/kakdif.toml tester --corner tt --samples 0 --at
+vforce=0.3,0.45,0.6``, schematic). Each read includes the 0.3 to 0.6 nA drawn
+by the tester's 1 Gohm voltmeter, which cancels in the step.
+
+=================  ===========  ==========  ===============
+ANA_OUT forced, V  I_off, pA    I_on, pA    step_error_pct
+=================  ===========  ==========  ===============
+0.30               1502.9       1703.4      0.25
+0.45               1661.5       1863.4      0.97
+0.60               1818.4       2021.5      1.53
+=================  ===========  ==========  ===============
+
+3. Leakage at the pA nodes
+==========================
+
+The recorded operating point at the fast corner is kept in the leakage note
+of this folder, with its command.

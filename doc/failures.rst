@@ -51,14 +51,16 @@ rest. SP then rests low, EVP is asserted and EVT never releases, so
 step.flagged is 0 at fast. The lv nMOS cannot be biased below its VGS = 0
 current there. This stays open in the pending list.
 
-6. Small-signal operating point does not converge (open)
-========================================================
+6. Small-signal operating point does not converge (partly open)
+================================================================
 
 The operating point needed by the noise and loop testbenches does not converge,
 neither from zero nor with nodesets, guide resistors or KLU. The loop
-testbench's attempt to hold settled levels through large inductors also fails
-in its first transient. in_rms_pa and phase_margin_deg are therefore not
-measured yet, and both rows are in the pending list.
+testbench now settles the circuit in a transient from estimated levels, then
+holds the settled levels of the loop and splitter nodes through 1e15 H for its
+operating point, which gives the phase margin at tt and slow. At fast the held
+operating point still fails, and the noise testbench has no such hold yet, so
+in_rms_pa is not measured. Both stay in the pending list.
 
 7. Undershoot margin against detection at slow
 ==============================================
@@ -69,3 +71,25 @@ specification. Cff = 1.0 pF cut the undershoot to 1.8% at tt but shrank the
 peak at A to 55 to 63 mV, and at slow one step was no longer flagged; 0.8 pF
 gave 5.2% at tt and also lost one step at slow. Cff stays at 0.6 pF until the
 detectors have more margin, and the thin undershoot margin is noted here.
+
+8. Tester run stopped at test mode entry
+========================================
+
+The tester testbench stopped with "timestep too small" at node A or the
+photodiode junction a few microseconds after TEST_EN crossed the control
+inverters' threshold, and with a tighter time-step control one run took more
+than 10 CPU minutes. The same run with plain capacitors in place of cap_cmim
+passed, which points at the 55 mohm series resistor inside the kit's MIM
+model next to node A. A charge tolerance of 1e-16 C, below the charge of a
+1 mV step on Cff (6e-16 C), together with an absolute current tolerance of
+1e-15 A, lets every tester run pass in about a minute. The loop testbench keeps
+ngspice's default charge tolerance, because its settling transient does not
+start with the tighter one.
+
+9. COPY read cut at low forcing voltage
+=======================================
+
+The COPY gate of the mux was a pMOS alone. With ANA_OUT forced at 0.3 V it no
+longer conducted, and the step read was 99.5% off. A minimum-size nMOS half
+was added, and the step error now moves from 0.25% to 1.53% between 0.3 and
+0.6 V.

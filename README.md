@@ -52,11 +52,32 @@ The top ports are listed below.
 ## 2. Results
 
 The table below gives each row of the specification with its limit and the
-figure of the run named beside it. All figures are from the schematic with
-estimated wire loads; no layout exists yet. "CI run" is `signoff run
-signoff/kakdif.toml`, whose per-run folders are in build/signoff/kakdif/.
+figure of the testbench named beside it. All figures are from the schematic
+with estimated wire loads; no layout exists yet. The corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Mismatch, 20 samples at tt | Run |
+|---|---|---|---|---|---|---|
+| Both steps flagged (main function) | 2 | 2 | 2 | 0 (not met) | 2 in every sample | step, schematic |
+| 1. EVT delay after a step | 5 ms | 0.68 ms | 1.64 ms | none (not met) | 0.73 ms worst | step, schematic |
+| 2. Events during the 200 ms ramp | 0 | 0 | 0 | 1 (not met) | 0 in every sample | ramp, schematic |
+| 3. Response time at A | 0.2 to 5 ms | 0.90 to 1.32 ms | 0.97 to 1.30 ms | 0.56 to 1.37 ms | | step, schematic |
+| 4. Undershoot after the peak | 10% | 9.3% | 9.7% | 17.3% (not met) | | step, schematic |
+| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | not measured (slow, 70 C) | | | noise, schematic |
+| 6. Injected step error | 30% | 0.97% | 0.39% | 6.1% | 8.76% worst | tester, schematic |
+| 6. Injected steps flagged | 2 | 2 | 2 | 0 (not met) | 2 in every sample | tester, schematic |
+| 7. Power at rest | 120 nW | 9.06 nW | | | | power, schematic |
+| Phase margin at 1 nA | 60 degrees | 64.2 | 121.7 | not measured | | loop, schematic |
+| Model against transistors | 20% | not built | | | | model |
+| Stretch: 50 pA steps on 80 pA flagged | 2 | 1 (not met) | | | | dim, schematic |
+| Own: events after settling in the dark | 0 | 0 | 0 | 1 (not met) | | dark, schematic |
+| Own: EVT release after the dark edge | 200 ms | 18.3 ms | 20.0 ms | never (not met) | | dark, schematic |
+
+The production procedure of the tester testbench acquires in 19.3 ms (tt),
+18.8 ms (slow) and 59.9 ms (fast) after TEST_EN. Each figure was printed by
+`signoff sim signoff/kakdif.toml BENCH --corner CORNER` (with `--samples 20`
+for the mismatch column) on the schematic, and the CI run repeats every one
+of them.
 
 Rows that are not met are listed with their figures and reasons in
 signoff/pending, which CI prints.
