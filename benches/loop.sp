@@ -4,7 +4,9 @@
 * ---------------------------------------------------------------------------
 * The loop is closed for DC through 1e15 H, far above G's own impedance from
 * 0.1 Hz up, and driven at n1's gate through 1 F, so the return ratio is
-* -v(g)/v(gn). The differentiator and buffer are included from their own
+* -v(g)/v(gn). During the settling transient rbrk closes the loop and rinj
+* disconnects the 1 F, which would otherwise freeze n1's gate; both are
+* switched over before the operating point. The differentiator and buffer are included from their own
 * files, because the core that holds them is not instantiated here.
 
 .include cells/kakdif_diff.spice
@@ -26,7 +28,9 @@ xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_b
 * loop, opened at GN
 xdiff  vdd 0 a g gn x d1 sp sn copy vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp kakdif_diff
 lbrk   g     gn   1e15
-cinj   gn    inj  1
+rbrk   g     gn   1
+cinj   gn    injr 1
+rinj   injr  inj  1e18
 vinj   inj   0    dc 0 ac 1
 vcopy  copy  0    0.45
 
@@ -107,6 +111,8 @@ let sh5 = v(vbn_thn)[last]
 let sh6 = v(vbn_thp)[last]
 let sh7 = v(iref)[last]
 alter vhsel dc = 1
+alter rbrk = 1e18
+alter rinj = 1
 alter vhg dc = $&shg
 alter vha dc = $&sha
 alter vhx dc = $&shx
@@ -120,6 +126,8 @@ alter vh7 dc = $&sh7
 op
 let hold1_g_pa = abs(i(lhg)) * 1e12
 echo "hold1_g_pa = $&hold1_g_pa"
+let hold1_x_pa = abs(i(lhx)) * 1e12
+echo "hold1_x_pa = $&hold1_x_pa"
 ac dec 20 0.1 100k
 let ret1 = -v(g) / v(gn)
 let db1 = db(ret1)

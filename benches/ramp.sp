@@ -5,16 +5,16 @@
 
 .include cells/kakdif_channel.spice
 
-* supplies
+* supplies, ramped from 0
 * The photodiode, the reference and the readout pull-up have their own
 * supplies, so that vdd carries the channel's current alone.
-vdd    vdd   0  {vdd}
-vpd    vpd   0  {vdd}
-vrs    vrs   0  {vdd}
-vpu    vpu   0  {vdd}
+vdd    vdd   0  pwl(0 0 100u {vdd})
+vpd    vpd   0  pwl(0 0 100u {vdd})
+vrs    vrs   0  pwl(0 0 100u {vdd})
+vpu    vpu   0  pwl(0 0 100u {vdd})
 
 * photodiode, 1 nA, ramps of 200 ms
-iph    vpd   a  pwl(0 1n 5m 1n 205m 1.2n 255m 1.2n 455m 1n)
+iph    vpd   a  pwl(0 0 100u 1n 105m 1n 305m 1.2n 355m 1.2n 555m 1n)
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * reference and readout
@@ -31,20 +31,13 @@ cana   ana_out 0  10p
 
 xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 
-* operating point hints
-* The operating point does not converge from zero, so the splitter and loop
-* nodes are held near their rest levels for it and released at time 0. The
-* loop levels follow the corner, which the supply value identifies.
-.ic v(xdut.vbp_ib)={vdd-0.22} v(xdut.vbp_fl)={vdd-0.29} v(xdut.vbp_buf)={vdd-0.26}
-+   v(xdut.vbp_inj)={vdd-0.26} v(xdut.vbn_lim)=0.07 v(xdut.vbn_thn)=0.06
-+   v(xdut.vbn_thp)=0.03 v(iref)=0.19
-.ic v(xdut.xcore.g)={0.41+1.25*(1.2-vdd)} v(a)={0.34+0.5*(1.2-vdd)}
-+   v(xdut.xcore.x)={0.19+0.65*(1.2-vdd)}
+* The channel powers up and settles for 100 ms before the stimulus, because
+* its operating point does not converge from zero with the splitter in place.
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10u 455m 0 50u
+tran 10u 555m 0 50u
 wrdata wave.txt v(vdd) v(evt) v(a)
 .endc
 

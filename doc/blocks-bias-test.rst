@@ -22,9 +22,11 @@ W = 1 um, L = 10 um pMOS units (40 um2 each), mirrored from the 1 nA master of
 five such units in kakdif_bias, so INJ_ST is one fifth of the master. A long
 pMOS switch driven by TEB cuts each output while TEST_EN is low. ANA_SEL low
 routes A_BUF through a transmission gate. ANA_SEL high routes COPY through a
-pMOS pass gate only, because the nMOS half of a transmission gate would tunnel
-of the order of 10 pA from its gate into the read path at the fast corner
-(estimated from the gate current of a 1 by 1 um nMOS, not simulated). While COPY is
+pMOS pass gate with a minimum-size nMOS half. The first cut had the pMOS
+alone, to keep the nMOS gate current out of the read path, but that gate cut
+the read when ANA_OUT was forced near 0.3 V; the nMOS half's gate current is
+constant and cancels in the step, which is the difference of two reads. The
+test block figures below were taken before the nMOS half was added. While COPY is
 not selected in test mode, an nMOS switch steers it to a dummy drain made of
 two stacked pMOS diodes. A 21 kohm rppd connects the mux to ANA_OUT, and the
 clamps at ANA_OUT are MOS junctions with gate, drain and source on the pin.

@@ -86,11 +86,11 @@ their run (schematic, tt unless stated).
      - Damping and headroom were set at 1 nA only.
      - Moderate
      - Cff makes the proportional path scale with the background.
-     - loop testbench: phase margin 64.2 degrees at tt and 121.7 at slow at
-       1 nA; its operating point fails at fast (pending). The 80 pA and 5 nA
-       margins are not measured yet, because the settling transient does not
-       start from the 1 nA estimates there. dim testbench: flagged 1 at tt
-       (stretch row).
+     - loop testbench at 1 nA: phase margin 64.7 degrees at tt, 59.7 at
+       slow and 58.9 at fast (pending, see F2). The 80 pA and 5 nA margins
+       are not part of the CI run yet; a review run gave about 37 degrees at
+       80 pA and 83 at 5 nA. dim testbench: flagged 2 at tt (stretch row),
+       with about 33% undershoot.
    * - R9
      - The sign-off run could exceed CI's time.
      - Moderate
@@ -143,3 +143,78 @@ ANA_OUT forced, V  I_off, pA    I_on, pA    step_error_pct
 
 The recorded operating point at the fast corner is kept in the leakage note
 of this folder, with its command.
+
+4. Review of the first cut's changes
+====================================
+
+The first cut departs from the plan in its detectors (a threshold sink on
+each sense node, read by an nMOS against four times an identical nMOS at
+VGS = 0), its currents (Ibias 40 pA, floor 200 pA, limit 60 pA), its nMOS
+stacks and its test path. These changes were reviewed by reading, hand
+calculation and short single-corner runs, by a reviewer who had no part in
+them. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - F1
+     - The loop testbench settled with n1's gate frozen on its 1 F injection
+       capacitor, so the loop was open during settling and the holds carried
+       up to 43 nA at slow. It printed 121.7 degrees at slow against about
+       60 degrees.
+     - Serious
+     - The loop is closed through 1 ohm and the injection capacitor is
+       disconnected during settling, then both are switched over. The X hold
+       current is printed.
+     - loop testbench at every corner (fixed).
+   * - F2
+     - The loop is short of damping. Doubling Ibias doubled Gmc/Cloop while
+       k = Cff/(Cloop + Cff) stayed at 0.107, so the margin is about 60
+       degrees at 1 nA (59.7 at fast) and about 37 degrees at 80 pA, where the
+       -50 pA step undershoots by about 33%.
+     - Serious
+     - Lower Ibias/Cloop and raise k to 0.15 to 0.2, then re-centre the
+       detectors, because a larger Cff shrinks the peak at A.
+     - loop and dim testbenches (open, pending).
+   * - F3
+     - At fast the negative step is also missed: the SN sink carries far more
+       than 20 pA with its gate at 14 mV, so SN peaks at 51 mV against a trip
+       point of 61 mV.
+     - Serious
+     - Neither sense sink can reach its current with a gate at or above VSS
+       at fast. A raised rail under the sinks and their replicas, or larger
+       sense currents, is needed.
+     - step testbench at fast (open, pending).
+   * - F4
+     - The 17.3% undershoot at fast was blamed on the stuck EVT, which has no
+       path into the loop. D1 stays at 36 mV, so the limit is never reached
+       and the undershoot is the small-signal loop's own.
+     - Moderate
+     - Pending reason corrected. The fix is that of F2.
+     - step testbench at fast (open, pending).
+   * - F5
+     - The dim testbench stepped at 5 ms while the loop was still settling
+       from the 1 nA hints, so the first step was swallowed.
+     - Moderate
+     - Steps moved to 25 and 50 ms.
+     - dim testbench at tt (stretch row).
+   * - F6
+     - At ss, 1.32 V, 0 C, the negative detector's output rests at 0.93 V,
+       because the load of four times about 4 pA competes with about 10 pA of
+       gate tunnelling in the inverter, which then draws 12 nA.
+     - Moderate
+     - Scale the reference and its loads up in width, or give the inverter a
+       smaller nMOS gate.
+     - Crossing runs (not built, pending).
+
+The self-referenced detector's trip point was found sound: 45 to 61 mV over
+the corners, and 52.6 mV mean with 6.2 mV sigma over 40 mismatch samples at tt,
+against SN's rest of 20 to 23 mV. The currents at 5 nA and slow, the stacks at
+tt and slow, the test path (a kick of 1 to 2 mV on A at test entry, by hand)
+and the power row were also found sound.

@@ -20,10 +20,12 @@ L = 10 um devices (8 for the loop, 16 for the sense sinks).
 Benches started with ``uic`` or with ``.nodeset`` left node G near 0 V after a
 transient operating point, and G then climbed at Ibias/Cloop (8 V/s) through
 the whole record, with node A at the rail. The full channel's operating point
-does not converge from zero with the splitter in place. The transient
-testbenches now hold the splitter and loop nodes at estimated rest levels with
-``.ic`` for the operating point only, and the tester testbench ramps every
-supply from 0 V instead.
+does not converge from zero with the splitter in place. Holding the splitter
+and loop nodes at estimated levels with ``.ic`` worked in most runs but failed
+in one mismatch sample out of twenty. Every transient testbench now ramps its
+supplies and the photocurrent from 0 V, where the operating point is trivial,
+and lets the channel settle for 100 ms before its stimulus. Only the loop
+testbench still starts from estimated levels.
 
 3. Negative detector too close to its trip point
 ================================================
@@ -56,11 +58,13 @@ current there. This stays open in the pending list.
 
 The operating point needed by the noise and loop testbenches does not converge,
 neither from zero nor with nodesets, guide resistors or KLU. The loop
-testbench now settles the circuit in a transient from estimated levels, then
-holds the settled levels of the loop and splitter nodes through 1e15 H for its
-operating point, which gives the phase margin at tt and slow. At fast the held
-operating point still fails, and the noise testbench has no such hold yet, so
-in_rms_pa is not measured. Both stay in the pending list.
+testbench now settles the circuit in a transient from estimated levels, with
+the loop closed, then holds the settled levels of the loop and splitter nodes
+through 1e15 H for its operating point, which gives the phase margin at every
+corner. A first version froze n1's gate on the 1 F injection capacitor during
+settling and printed 121.7 degrees at slow; the review of the first cut found
+it. The noise testbench has no such hold yet, so in_rms_pa is not measured
+and stays in the pending list.
 
 7. Undershoot margin against detection at slow
 ==============================================

@@ -59,17 +59,17 @@ with estimated wire loads; no layout exists yet. The corners are tt (1.2 V,
 | Row | Limit | tt | slow | fast | Mismatch, 20 samples at tt | Run |
 |---|---|---|---|---|---|---|
 | Both steps flagged (main function) | 2 | 2 | 2 | 0 (not met) | 2 in every sample | step, schematic |
-| 1. EVT delay after a step | 5 ms | 0.68 ms | 1.64 ms | none (not met) | 0.73 ms worst | step, schematic |
+| 1. EVT delay after a step | 5 ms | 0.68 ms | 1.41 ms | none (not met) | 0.73 ms worst | step, schematic |
 | 2. Events during the 200 ms ramp | 0 | 0 | 0 | 1 (not met) | 0 in every sample | ramp, schematic |
-| 3. Response time at A | 0.2 to 5 ms | 0.90 to 1.32 ms | 0.97 to 1.30 ms | 0.56 to 1.37 ms | | step, schematic |
-| 4. Undershoot after the peak | 10% | 9.3% | 9.7% | 17.3% (not met) | | step, schematic |
+| 3. Response time at A | 0.2 to 5 ms | 0.90 to 1.32 ms | 0.97 to 1.30 ms | 0.56 to 1.36 ms | | step, schematic |
+| 4. Undershoot after the peak | 10% | 9.3% | 9.6% | 17.9% (not met) | | step, schematic |
 | 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | not measured (slow, 70 C) | | | noise, schematic |
 | 6. Injected step error | 30% | 0.97% | 0.39% | 6.1% | 8.76% worst | tester, schematic |
 | 6. Injected steps flagged | 2 | 2 | 2 | 0 (not met) | 2 in every sample | tester, schematic |
-| 7. Power at rest | 120 nW | 9.06 nW | | | | power, schematic |
-| Phase margin at 1 nA | 60 degrees | 64.2 | 121.7 | not measured | | loop, schematic |
+| 7. Power at rest | 120 nW | 9.22 nW | | | | power, schematic |
+| Phase margin at 1 nA | 60 degrees | 64.7 | 59.7 (not met) | 58.9 (not met) | | loop, schematic |
 | Model against transistors | 20% | not built | | | | model |
-| Stretch: 50 pA steps on 80 pA flagged | 2 | 1 (not met) | | | | dim, schematic |
+| Stretch: 50 pA steps on 80 pA flagged | 2 | 2 | | | | dim, schematic |
 | Own: events after settling in the dark | 0 | 0 | 0 | 1 (not met) | | dark, schematic |
 | Own: EVT release after the dark edge | 200 ms | 18.3 ms | 20.0 ms | never (not met) | | dark, schematic |
 
@@ -77,7 +77,8 @@ The production procedure of the tester testbench acquires in 19.3 ms (tt),
 18.8 ms (slow) and 59.9 ms (fast) after TEST_EN. Each figure was printed by
 `signoff sim signoff/kakdif.toml BENCH --corner CORNER` (with `--samples 20`
 for the mismatch column) on the schematic, and the CI run repeats every one
-of them.
+of them. Every transient testbench powers the channel up from 0 V and lets
+it settle for 100 ms before its stimulus.
 
 Rows that are not met are listed with their figures and reasons in
 signoff/pending, which CI prints.
