@@ -6,8 +6,9 @@
 * 0.1 Hz up, and driven at n1's gate through 1 F, so the return ratio is
 * -v(g)/v(gn). During the settling transient rbrk closes the loop and rinj
 * disconnects the 1 F, which would otherwise freeze n1's gate; both are
-* switched over before the operating point. The differentiator and buffer are included from their own
-* files, because the core that holds them is not instantiated here.
+* switched over before the operating point. The differentiator and buffer
+* are included from their own files, because the core that holds them is not
+* instantiated here.
 
 .include cells/kakdif_diff.spice
 .include cells/kakdif_buffer.spice
