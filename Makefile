@@ -5,7 +5,8 @@
 CONFIG  := signoff/kakdif.toml
 BENCHES := step dim ramp dark tester noise power loop
 SEED    ?= 7
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 
 .PHONY: typ corners mc tester test pytest signoff pending layout ext model datasheet clean
 
