@@ -31,7 +31,7 @@ corners:
 # mismatch at typical
 mc:
 	@mkdir -p build/mc
-	@for bench in step ramp tester; do \
+	@for bench in step ramp tester dark; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 --seed $(SEED) | tee build/mc/$$bench.txt || exit 1; \
 	done
 
