@@ -6,6 +6,8 @@ CONFIG  := signoff/kakdif.toml
 BENCHES := step dim ramp dark tester noise power loop
 SEED    ?= 7
 PYTHON  ?= python3
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+RULES_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: typ corners mc tester test pytest signoff pending layout ext model datasheet clean
 
@@ -56,8 +58,19 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# drawn core, its own rule figures and its extraction
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/kakdif_core.py
+	$(RULES_PYTHON) layout/rules.py build/layout/kakdif_core.gds
+
+ext: layout
+	signoff extract signoff/kakdif_core.toml kakdif_core
+	signoff sim signoff/kakdif_core.toml core_step --corner tt --samples 0
+	signoff sim $(CONFIG) step --corner tt --samples 0
+
 # not built yet
-layout ext model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
