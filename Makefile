@@ -9,7 +9,7 @@ PYTHON  ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RULES_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: typ corners mc tester test pytest signoff pending layout ext model datasheet clean
+.PHONY: typ corners mc tester test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
 typ:
@@ -63,6 +63,10 @@ layout:
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/kakdif_core.py
 	$(RULES_PYTHON) layout/rules.py build/layout/kakdif_core.gds
+
+# committed picture of the core, from its generator
+picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
 
 ext: layout
 	signoff extract signoff/kakdif_core.toml kakdif_core

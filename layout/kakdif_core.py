@@ -180,9 +180,6 @@ class Margin:
         self.count += 1
         return x
 
-    def outer(self):
-        return self.edge + self.direction * (1.0 + self.count * COLUMN_PITCH)
-
 
 def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, width=0.3,
                dummies=False, common_centroid=False):
@@ -287,31 +284,6 @@ def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, 
             "ends": ends, "gate": (gate_net, gate_y), "dummies": plates, "width": width}
 
 
-def wire_array(array, margins, channel, vss_x=None, gate_x=None):
-    """Stubs, jumpers and exits of a long array through its margins."""
-    ends = array["ends"]
-    half = array["width"] / 2
-    for name, side, y_low, y_high in array["jumpers"]:
-        x = margins[side].next()
-        for y in (y_low, y_high):
-            rect("Metal1", ends[side], y - 0.13, x, y + 0.13)
-            via1(x, y, name)
-        column(name, x, min(y_low, y_high), max(y_low, y_high))
-    for net, side, y in array["terminals"]:
-        if net == "VSS" and side == "left" and vss_x is not None:
-            rect("Metal1", vss_x, y - 0.13, ends[side], y + 0.13)
-            continue
-        x = margins[side].next()
-        rect("Metal1", ends[side], y - 0.13, x, y + 0.13)
-        via1(x, y, net)
-        channel.drop(net, x, y)
-    if vss_x is not None:
-        for x0, y0, x1, y1 in array["dummies"]:
-            middle = (y0 + y1) / 2
-            rect("Metal1", vss_x, middle - 0.13, x0, middle + 0.13)
-    net, y = array["gate"]
-    via1(gate_x, y, net)
-    channel.drop(net, gate_x, y)
 def array_margins(stacks, units_per_stripe):
     left = right = 0
     for name, first, last, units in stacks:
@@ -485,18 +457,17 @@ stripe_length = UNITS_PER_STRIPE * 10.38 + 0.30
 
 
 def band_column(x_vss, groups):
-    """One column of long arrays over each other, with ties between them."""
-    left = sum(array_margins(stacks, UNITS_PER_STRIPE)[0] for _, stacks, _, _ in groups) + 1
-    right = sum(array_margins(stacks, UNITS_PER_STRIPE)[1] for _, stacks, _, _ in groups)
+    """x of a column of long arrays and of its right edge."""
+    left = sum(array_margins(stacks, UNITS_PER_STRIPE)[0] for stacks in groups) + 1
+    right = sum(array_margins(stacks, UNITS_PER_STRIPE)[1] for stacks in groups)
     x0 = x_vss + RING + 0.5 + 1.0 + left * COLUMN_PITCH
     return x0, x0 + stripe_length + 1.0 + right * COLUMN_PITCH
 
 
 x_vss_a = 0.0
-x_a, right_a = band_column(x_vss_a, [(0, MIRROR, 0, 0), (0, FOLLOWER, 0, 0), (0, IBIAS, 0, 0),
-                                     (0, FLOOR, 0, 0)])
+x_a, right_a = band_column(x_vss_a, [MIRROR, FOLLOWER, IBIAS, FLOOR])
 x_vss_b = right_a + 0.6
-x_b, right_b = band_column(x_vss_b, [(0, LIMIT, 0, 0), (0, SINK_N, 0, 0), (0, SINK_P, 0, 0)])
+x_b, right_b = band_column(x_vss_b, [LIMIT, SINK_N, SINK_P])
 core_right = right_b + 0.6 + RING
 
 # column A: mirror row, follower, then the pMOS sources in their well
