@@ -181,6 +181,11 @@ class Margin:
         return x
 
 
+def gate_contacts(length):
+    count = max(1, int(length // 2.0))
+    return [length * (index + 0.5) / count for index in range(count)]
+
+
 def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, width=0.3,
                dummies=False, common_centroid=False):
     """Stacks of series units that share one gate net.
@@ -236,14 +241,15 @@ def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, 
     for ys in heights:
         for index in range(1, units_per_stripe):
             middle = x0 + index * unit_pitch + 0.15
-            rect("Metal1", middle - 0.13, ys - 0.03, middle + 0.13, ys + width + 0.03)
+            rise = max(0.03, (0.36 - width) / 2)
+            rect("Metal1", middle - 0.13, ys - rise, middle + 0.13, ys + width + rise)
 
     # gate poly and contact row
     for index in range(units_per_stripe):
         left = x0 + index * unit_pitch + 0.34
         rect("GatPoly", left, heights[0] - 0.18, left + length, max(heights[-1] + width, gate_y + 0.15) + 0.18)
-        for step in range(int(length // 2.0)):
-            poly_contact(left + 1.0 + step * 2.0, gate_y)
+        for offset in gate_contacts(length):
+            poly_contact(left + offset, gate_y)
     rect("Metal1", x0 + 0.34, gate_y - 0.13, x0 + (units_per_stripe - 1) * unit_pitch + 0.34 + length,
          gate_y + 0.13)
 
@@ -255,8 +261,8 @@ def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, 
         for index in range(units_per_stripe):
             left = x0 + index * unit_pitch + 0.34
             rect("GatPoly", left, inner, left + length, outer)
-            for step in range(int(length // 2.0)):
-                square("Cont", left + 1.0 + step * 2.0, contact_y, CONT)
+            for offset in gate_contacts(length):
+                square("Cont", left + offset, contact_y, CONT)
         plate = (x0, min(ys, outer), x0 + stripe_length, max(ys + width, outer))
         rect("Metal1", *plate)
         plates.append(plate)
