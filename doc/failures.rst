@@ -97,3 +97,29 @@ The COPY gate of the mux was a pMOS alone. With ANA_OUT forced at 0.3 V it no
 longer conducted, and the step read was 99.5% off. A minimum-size nMOS half
 was added, and the step error now moves from 0.25% to 1.53% between 0.3 and
 0.6 V.
+
+10. Metal1 islands under the minimum area
+=========================================
+
+The shared source and drain regions inside a chained stack carry no wire, and
+the PCell's Metal1 there (0.16 um by 0.3 um) is under the 0.09 um2 minimum
+area (M1.d) of the kit. The same held for a gate contact with its Via1 pad and
+for the drain and source pads of W = 0.3 um devices. The layout script now
+widens these islands and pads to at least 0.094 um2.
+
+11. Shield over the capacitors
+==============================
+
+The first shield was one TopMetal2 plate over the whole core. The kit requires
+slits in any metal wider than 30 um (Slt.c) and forbids them over a MIM
+(Slt.e1), so no TopMetal2 plate can cover Cloop. The shield now covers the
+devices only, with 2.8 um slits that keep clear of the VDD ring round p1's
+well, and Cloop's bottom plate (VSS) covers the capacitor area.
+
+12. Layout script errors that exit with status 0
+================================================
+
+``klayout -zz -r`` turns a ``sys.exit`` with a message into a quiet exit with
+status 0, so a layout script that stopped on an error left no GDS and no
+failure for make. The script now prints its error and leaves through
+``os._exit(1)``.
