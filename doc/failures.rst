@@ -123,3 +123,14 @@ well, and Cloop's bottom plate (VSS) covers the capacitor area.
 status 0, so a layout script that stopped on an error left no GDS and no
 failure for make. The script now prints its error and leaves through
 ``os._exit(1)``.
+
+13. Channel step testbench on the extracted core
+================================================
+
+With the core's layout key in the channel configuration, the step testbench
+at tt flags one of its two steps (flagged 1, the schematic gave 2) and the
+undershoot rises to 15.9% (9.3% on the schematic). The core step testbench
+shows the same undershoot (14.8% at tt), so the extracted wiring of the loop
+nodes is the likely cause. The extraction puts 61 fF of wiring on node A
+(Metal3 track, Metal4 drop and coupling). Shorter tracks for A and G, which a
+tighter channel would give, have not been tried yet.

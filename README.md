@@ -96,8 +96,10 @@ code, then `signoff run` on each configuration in signoff/, then prints
 signoff/pending. CI runs `bash .ci/run`, which installs what it uses and runs
 `make test`. `make corners`, `make mc SEED=7` and `make tester` run the slow
 and fast corners, a 20-sample mismatch run and the production procedure.
-`make layout`, `make ext`, `make model` and `make datasheet` are not built
-yet and stop with an error.
+`make layout` draws the core and prints its own rule figures, `make ext`
+extracts it and runs the core and channel step testbenches at typical, and
+`make picture` renews the core's picture (doc/layout.rst). `make model` and
+`make datasheet` are not built yet and stop with an error.
 
 The project needs the sign-off command `signoff`, installed on the machine,
 and ngspice with the IHP SG13G2 kit under $PDK_ROOT. Only a last line of
