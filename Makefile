@@ -7,8 +7,9 @@ BENCHES := step dim ramp dark tester noise power loop
 SEED    ?= 7
 VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typ corners mc tester test pytest signoff pending layout ext model datasheet clean
+.PHONY: typ corners mc tester test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
 typ:
@@ -40,7 +41,7 @@ tester:
 	signoff sim $(CONFIG) tester --corner tt --samples 0
 
 # tests and sign-off
-test: pytest signoff pending
+test: layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/cases
@@ -57,8 +58,23 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# drawn core, its own rule figures and its extraction
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/kakdif_core.py
+	$(PYTHON) layout/rules.py build/layout/kakdif_core.gds
+
+# committed picture of the core, from its generator
+picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
+
+ext: layout
+	signoff extract signoff/kakdif_core.toml kakdif_core
+	signoff sim signoff/kakdif_core.toml core_step --corner tt --samples 0
+	signoff sim $(CONFIG) step --corner tt --samples 0
+
 # not built yet
-layout ext model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
