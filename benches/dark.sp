@@ -37,7 +37,7 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10u 500m 0 20u
+tran 10u 500m 0 200u
 wrdata wave.txt v(vdd) v(evt) v(a)
 .endc
 

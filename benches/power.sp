@@ -35,7 +35,7 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 * its operating point does not converge from zero with the splitter in place.
 
 .control
-tran 10u 120m 0 20u
+tran 10u 120m 0 200u
 meas tran idd avg i(vdd) from=100m to=120m
 meas tran vsupply avg v(vdd) from=100m to=120m
 let power_nw = -idd * vsupply * 1e9
