@@ -19,7 +19,7 @@ vpd    vpd   0  {vdd}
 vrs    vrs   0  {vdd}
 
 * photodiode, 1 nA
-iph    vpd   a  1n
+iph    vpd   a  dc 1n
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * bias
@@ -98,46 +98,68 @@ rh7    h7r   iref    1
 .option chgtol=1e-14
 
 .control
-* 1 nA
-tran 10u 30m 0 100u
-let last = length(v(g)) - 1
-let shg = v(g)[last]
-let sha = v(a)[last]
-let shx = v(x)[last]
-let sh1 = v(vbp_ib)[last]
-let sh2 = v(vbp_fl)[last]
-let sh3 = v(vbp_buf)[last]
-let sh4 = v(vbn_lim)[last]
-let sh5 = v(vbn_thn)[last]
-let sh6 = v(vbn_thp)[last]
-let sh7 = v(iref)[last]
-alter vhsel dc = 1
-alter rbrk = 1e18
-alter rinj = 1
-alter vhg dc = $&shg
-alter vha dc = $&sha
-alter vhx dc = $&shx
-alter vh1 dc = $&sh1
-alter vh2 dc = $&sh2
-alter vh3 dc = $&sh3
-alter vh4 dc = $&sh4
-alter vh5 dc = $&sh5
-alter vh6 dc = $&sh6
-alter vh7 dc = $&sh7
-op
-let hold1_g_pa = abs(i(lhg)) * 1e12
-echo "hold1_g_pa = $&hold1_g_pa"
-let hold1_x_pa = abs(i(lhx)) * 1e12
-echo "hold1_x_pa = $&hold1_x_pa"
-ac dec 20 0.1 100k
-let ret1 = -v(g) / v(gn)
-let db1 = db(ret1)
-let ph1 = 180 / pi * cph(ret1)
-meas ac fu1 when db1=0 fall=1
-meas ac phu1 find ph1 at=fu1
-let phase_margin_deg = 180 + phu1
-echo "phase_margin_deg = $&phase_margin_deg"
+set lights  = ( 1e-9 80e-12 5e-9 )
+set figures = ( phase_margin_deg phase_margin_80p_deg phase_margin_5n_deg )
+set holds   = ( hg ha hx h1 h2 h3 h4 h5 h6 h7 )
+set nodes   = ( g a x vbp_ib vbp_fl vbp_buf vbn_lim vbn_thn vbn_thp iref )
+set run = 0
 
+foreach light $lights
+  let next = $run + 1
+  set run = "$&next"
+
+  * settle with the loop closed and the holds open
+  alter iph dc = $light
+  alter vhsel dc = 0
+  alter rbrk = 1
+  alter rinj = 1e18
+  tran 10u 150m 0 1m
+
+  * hold the settled levels
+  * alter takes the vectors at full precision, where $& would keep six
+  * digits and leave pA on the holds.
+  set index = 0
+  foreach node $nodes
+    let next = $index + 1
+    set index = "$&next"
+    let level = v($node)[length(time) - 1]
+    alter v$holds[$index] dc = level
+  end
+  alter vhsel dc = 1
+  alter rbrk = 1e18
+  alter rinj = 1
+  op
+
+  * hold currents
+  set index = 0
+  set hold_max_pa = 0
+  foreach node $nodes
+    let next = $index + 1
+    set index = "$&next"
+    let current_pa = abs(i(v$holds[$index])) * 1e12
+    echo "hold $node at $light A: $&current_pa pA"
+    if current_pa > $hold_max_pa
+      set hold_max_pa = "$&current_pa"
+    end
+  end
+  echo "hold_max_pa = $hold_max_pa"
+
+  * return ratio
+  ac dec 20 0.1 100k
+  let ratio = -v(g) / v(gn)
+  let ratio_db = db(ratio)
+  let ratio_deg = 180 / pi * cph(ratio)
+  let unity_hz = 0
+  meas ac unity_hz when ratio_db=0 fall=1
+  if unity_hz > 0
+    meas ac unity_deg find ratio_deg at=unity_hz
+    let margin = 180 + unity_deg
+    echo "unity_hz at $light A: $&unity_hz"
+    echo "$figures[$run] = $&margin"
+  else
+    echo "error: no unity crossing of the return ratio at $light A"
+  end
+end
 .endc
 
 .end

@@ -97,3 +97,29 @@ The COPY gate of the mux was a pMOS alone. With ANA_OUT forced at 0.3 V it no
 longer conducted, and the step read was 99.5% off. A minimum-size nMOS half
 was added, and the step error now moves from 0.25% to 1.53% between 0.3 and
 0.6 V.
+
+10. Loop holds carry pA after a short settling run
+==================================================
+
+The loop testbench settled for 30 ms from estimated levels and then held
+the settled levels. Its holds carried 3.1 pA on G and 8.6 pA on A at tt
+(loop testbench, tt, schematic), with the levels passed at full precision,
+so the error was the unsettled circuit and not the six digits of ``$&``.
+The settling run is now 150 ms long with a 1 ms maximum step, and every
+hold current is printed and judged at 0.1 pA. Settling from power-up to a
+200 ms run with a tight tolerance on its last 30 ms brought G and A under
+0.05 pA in a scratch run, but the bias gate vbp_ib still drifted by about
+1 mV/s and held 0.25 pA, and the held operating point of the full channel
+then failed to converge in some runs. Holding vbp_inj stops the operating
+point in every run, so that node is not held.
+
+11. Maximum time step of the transient testbenches
+==================================================
+
+The transient testbenches spent most of their points on a 20 us maximum
+step away from every edge. A 200 us maximum step keeps every figure at tt
+within 2% (the undershoot of the negative step moved from 9.35% to 9.54%).
+A 1 ms maximum step stopped the tester testbench with "timestep too small"
+at the photodiode junction 36.8 ms after power-up, as in note 4. The
+default trtol of 7 cut a further 20% of the time but moved the undershoot
+to 9.95%, so trtol=1 stays.
