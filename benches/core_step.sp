@@ -69,7 +69,7 @@ cevp   evp      0        3f
 cevn   evn      0        3f
 
 xdut   vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf
-+      inj_bg inj_st te teb st stb kakdif_core
++      inj_bg inj_st te teb st stb g g kakdif_core
 
 * EVT as the wired OR of the channel would pull it, for the event figures
 bevt   evt      0        v = v(vdd) - max(v(evp), v(evn))

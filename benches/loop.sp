@@ -2,166 +2,106 @@
 * ---------------------------------------------------------------------------
 * loop.sp   Return ratio of the differentiator, opened at n1's gate
 * ---------------------------------------------------------------------------
-* The loop is closed for DC through 1e15 H, far above G's own impedance from
-* 0.1 Hz up, and driven at n1's gate through 1 F, so the return ratio is
-* -v(g)/v(gn). During the settling transient rbrk closes the loop and rinj
-* disconnects the 1 F, which would otherwise freeze n1's gate; both are
-* switched over before the operating point. The differentiator and buffer
-* are included from their own files, because the core that holds them is not
-* instantiated here.
 
-.include cells/kakdif_diff.spice
-.include cells/kakdif_buffer.spice
+.param light = 1n
 
 * supplies
-vdd    vdd   0  {vdd}
-vpd    vpd   0  {vdd}
-vrs    vrs   0  {vdd}
+* The ramps serve the settling run and the DC values the operating point.
+vdd    vdd   0  dc {vdd} pwl(0 0 100u {vdd})
+vpd    vpd   0  dc {vdd} pwl(0 0 100u {vdd})
+vrs    vrs   0  dc {vdd} pwl(0 0 100u {vdd})
+vpu    vpu   0  dc {vdd} pwl(0 0 100u {vdd})
 
-* photodiode, 1 nA
-iph    vpd   a  dc 1n
+* photodiode
+* The settling run powers up at 1 nA and moves to the light level between
+* 60 and 120 ms, because a power-up at 5 nA leaves node A at the rail until
+* G has climbed, which ran for more than five minutes at slow.
+iph    vpd   a  dc {light} pwl(0 0 100u 1n 60m 1n 120m {light})
 xpd    a     vpd  dpantenna w=8u l=8u
 
-* bias
+* reference and readout
 iref   vrs   iref 10n
-xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
+rpu    vpu   evt  1meg
+cevt   evt   0    1p
 
-* loop, opened at GN
-xdiff  vdd 0 a g gn x d1 sp sn copy vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp kakdif_diff
+* test pins held low through the tester's 10 kohm
+vtst   tlow  0    0
+rten   tlow  ten  10k
+rtst   tlow  tstp 10k
+rsel   tlow  asel 10k
+cana   ana_out 0  10p
+
+* ---------------------------------------------------------------------------
+* Channel with the loop strap opened
+* ---------------------------------------------------------------------------
+
+xcore  vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
++      vbp_buf inj_bg inj_st te teb st stb g gn kakdif_core
+xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj
++      kakdif_bias
+xevent vdd 0 evp evn evt kakdif_event
+xtest  vdd 0 ten tstp asel ana_out a_buf copy inj_bg inj_st
++      te teb st stb vbp_inj kakdif_test
+
+* wire loads as in the channel
+cw_in     a       0  10f
+cw_evp    evp     0  3f
+cw_evn    evn     0  3f
+cw_evt    evt     0  5f
+cw_copy   copy    0  5f
+cw_abuf   a_buf   0  5f
+cw_injbg  inj_bg  0  3f
+cw_injst  inj_st  0  3f
+cw_bias1  vbp_ib  0  4f
+cw_bias2  vbp_fl  0  4f
+cw_bias3  vbn_lim 0  4f
+cw_bias4  vbn_thn 0  4f
+cw_bias5  vbn_thp 0  4f
+cw_bias6  vbp_buf 0  4f
+cw_bias7  vbp_inj 0  4f
+
+* loop break
+* G reaches GN through 1e15 H, which closes the loop for the operating point
+* and opens it from 0.1 Hz up, and GN is driven through 1 F, so the return
+* ratio is -v(g)/v(gn). The settling run shrinks both to 1 uH and 1 fF,
+* because at their full values the matrix is so ill-conditioned that the run
+* stopped with "timestep too small" at slow and took three times longer.
 lbrk   g     gn   1e15
-rbrk   g     gn   1
-cinj   gn    injr 1
-rinj   injr  inj  1e18
+cinj   gn    inj  1
 vinj   inj   0    dc 0 ac 1
-vcopy  copy  0    0.45
 
-* loads of node A and the sense nodes
-xbuf   vdd 0 a a_buf vbp_buf vdd kakdif_buffer
-cw_a   a     0    10f
-cw_sp  sp    0    2f
-cw_sn  sn    0    2f
-
-* operating point holds
-* The operating point does not converge from zero. A transient from estimated
-* levels settles the circuit with the holds switched open. The holds then fix
-* the settled levels through 1e15 H, which is open from 0.1 Hz up, for the
-* operating point of the small-signal runs, and their currents are printed.
-vhsel  hsel  0    0
-.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e18
-vhg    hg    0    0
-vha    ha    0    0
-vhx    hx    0    0
-vh1    h1    0    0
-vh2    h2    0    0
-vh3    h3    0    0
-vh4    h4    0    0
-vh5    h5    0    0
-vh6    h6    0    0
-vh7    h7    0    0
-
-shg    hg    hgs  hsel 0 hold
-lhg    hgs   hgr  1e15
-rhg    hgr   g       1
-sha    ha    has  hsel 0 hold
-lha    has   har  1e15
-rha    har   a       1
-shx    hx    hxs  hsel 0 hold
-lhx    hxs   hxr  1e15
-rhx    hxr   x       1
-sh1    h1    h1s  hsel 0 hold
-lh1    h1s   h1r  1e15
-rh1    h1r   vbp_ib  1
-sh2    h2    h2s  hsel 0 hold
-lh2    h2s   h2r  1e15
-rh2    h2r   vbp_fl  1
-sh3    h3    h3s  hsel 0 hold
-lh3    h3s   h3r  1e15
-rh3    h3r   vbp_buf 1
-sh4    h4    h4s  hsel 0 hold
-lh4    h4s   h4r  1e15
-rh4    h4r   vbn_lim 1
-sh5    h5    h5s  hsel 0 hold
-lh5    h5s   h5r  1e15
-rh5    h5r   vbn_thn 1
-sh6    h6    h6s  hsel 0 hold
-lh6    h6s   h6r  1e15
-rh6    h6r   vbn_thp 1
-sh7    h7    h7s  hsel 0 hold
-lh7    h7s   h7r  1e15
-rh7    h7r   iref    1
-
-.ic v(g)={0.41+1.25*(1.2-vdd)} v(a)={0.34+0.5*(1.2-vdd)} v(x)={0.19+0.65*(1.2-vdd)} v(vbp_ib)={vdd-0.22} v(vbp_fl)={vdd-0.29}
-+   v(vbp_buf)={vdd-0.26} v(vbn_lim)=0.07 v(vbn_thn)=0.06 v(vbn_thp)=0.03 v(iref)=0.19
-
-* The settling transient of this testbench starts only with ngspice's default
-* charge tolerance, so it overrides the tighter one of the other testbenches.
-.option chgtol=1e-14
+* The operating point does not converge from zero, so settled.py first runs
+* this deck with settle defined and passes the last levels on as nodesets.
 
 .control
-* The 80 pA and 5 nA levels (phase_margin_80p_deg, phase_margin_5n_deg) are
-* left out, because their settling runs from these estimated levels took
-* more than 5 CPU minutes without ending.
-set lights  = ( 1e-9 )
-set figures = ( phase_margin_deg )
-set holds   = ( hg ha hx h1 h2 h3 h4 h5 h6 h7 )
-set nodes   = ( g a x vbp_ib vbp_fl vbp_buf vbn_lim vbn_thn vbn_thp iref )
-set run = 0
+if $?light
+  alterparam light = $light
+  reset
+end
 
-foreach light $lights
-  let next = $run + 1
-  set run = "$&next"
-
-  * settle with the loop closed and the holds open
-  alter iph dc = $light
-  alter vhsel dc = 0
-  alter rbrk = 1
-  alter rinj = 1e18
-  tran 10u 150m 0 1m
-
-  * hold the settled levels
-  * alter takes the vectors at full precision, where $& would keep six
-  * digits and leave pA on the holds.
-  set index = 0
-  foreach node $nodes
-    let next = $index + 1
-    set index = "$&next"
-    let level = v($node)[length(time) - 1]
-    alter v$holds[$index] dc = level
-  end
-  alter vhsel dc = 1
-  alter rbrk = 1e18
-  alter rinj = 1
+if $?settle
+  * power-up and settling with the loop closed, last points only
+  alter lbrk = 1e-6
+  alter cinj = 1e-15
+  set filetype=ascii
+  tran 10u 200m 199.6m 200u
+  write $raw
+else
+  * operating point
   op
-
-  * hold currents
-  set index = 0
-  set hold_max_pa = 0
-  foreach node $nodes
-    let next = $index + 1
-    set index = "$&next"
-    let current_pa = abs(i(v$holds[$index])) * 1e12
-    echo "hold $node at $light A: $&current_pa pA"
-    if current_pa > $hold_max_pa
-      set hold_max_pa = "$&current_pa"
-    end
-  end
-  echo "hold_max_pa = $hold_max_pa"
+  let op_a = v(a)
+  echo "op_a = $&op_a"
 
   * return ratio
   ac dec 20 0.1 100k
   let ratio = -v(g) / v(gn)
   let ratio_db = db(ratio)
   let ratio_deg = 180 / pi * cph(ratio)
-  let unity_hz = 0
   meas ac unity_hz when ratio_db=0 fall=1
-  if unity_hz > 0
-    meas ac unity_deg find ratio_deg at=unity_hz
-    let margin = 180 + unity_deg
-    echo "unity_hz at $light A: $&unity_hz"
-    echo "$figures[$run] = $&margin"
-  else
-    echo "error: no unity crossing of the return ratio at $light A"
-  end
+  meas ac unity_deg find ratio_deg at=unity_hz
+  let margin = 180 + unity_deg
+  echo "unity_hz = $&unity_hz"
+  echo "$figure = $&margin"
 end
 .endc
 

@@ -6,8 +6,10 @@
 
 .subckt kakdif_channel VDD VSS IN IREF EVT TEST_EN TEST_STEP ANA_SEL ANA_OUT
 
+* n1's gate (GN) is strapped to the loop node here, outside the core, so that
+* the loop testbench can open this strap on the drawn core as well.
 xcore  VDD VSS IN a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
-+      vbp_buf inj_bg inj_st te teb st stb kakdif_core
++      vbp_buf inj_bg inj_st te teb st stb g g kakdif_core
 xbias  VDD VSS IREF vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj
 +      kakdif_bias
 xevent VDD VSS evp evn EVT kakdif_event

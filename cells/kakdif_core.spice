@@ -7,9 +7,9 @@
 .include kakdif_buffer.spice
 
 .subckt kakdif_core VDD VSS A A_BUF COPY EVP EVN VBP_IB VBP_FL VBN_LIM VBN_THN
-+ VBN_THP VBP_BUF INJ_BG INJ_ST TE TEB ST STB
++ VBN_THP VBP_BUF INJ_BG INJ_ST TE TEB ST STB G GN
 
-xdiff VDD VSS A G G X D1 SP SN COPY VBP_IB VBP_FL VBN_LIM VBN_THN VBN_THP kakdif_diff
+xdiff VDD VSS A G GN X D1 SP SN COPY VBP_IB VBP_FL VBN_LIM VBN_THN VBN_THP kakdif_diff
 xbuf  VDD VSS A A_BUF VBP_BUF TEB kakdif_buffer
 
 * ---------------------------------------------------------------------------

@@ -99,7 +99,7 @@ was added, and the step error now moves from 0.25% to 1.53% between 0.3 and
 0.6 V.
 
 10. Metal1 islands under the minimum area
-==================================
+=========================================
 
 
 The shared source and drain regions inside a chained stack carry no wire, and
@@ -135,7 +135,6 @@ shows the same undershoot (14.8% at tt), so the extracted wiring of the loop
 nodes is the likely cause. The extraction puts 61 fF of wiring on node A
 (Metal3 track, Metal4 drop and coupling). Shorter tracks for A and G, which a
 tighter channel would give, have not been tried yet.
-=======
 14. Loop holds carry pA after a short settling run
 ==================================================
 
@@ -161,3 +160,24 @@ A 1 ms maximum step stopped the tester testbench with "timestep too small"
 at the photodiode junction 36.8 ms after power-up, as in note 4. The
 default trtol of 7 cut a further 20% of the time but moved the undershoot
 to 9.95%, so trtol=1 stays.
+
+16. Small-signal operating point from a settled power-up
+========================================================
+
+The held operating point of notes 6 and 14 left 0.37 pA (tt) and 0.71 pA
+(slow) on its holds, and the noise testbench got no operating point at all.
+The noise and loop testbenches now power the channel up in a transient, take
+the last level of every node as a nodeset, and solve the operating point with
+``op`` on the same circuit with DC supplies. The operating point converged at
+tt, slow and fast, within 0.13 mV of the settled level of node A, and no node
+is held. In the loop testbench a settling run with the 1e15 H break and the
+1 F injection capacitor at full value stopped with "timestep too small" at
+slow and took three times longer at tt, because those two elements make the
+matrix ill-conditioned. They are shrunk to 1 uH and 1 fF during settling.
+With those elements at full value, a power-up at 5 nA held node A at the
+rail until G had climbed and stopped with "timestep too small" at tt. With
+them shrunk, the same power-up ran for more than five CPU minutes at slow
+without ending. Nodesets from a 1 nA settling run did not
+converge at 5 nA at slow (the log showed the transient operating point). The
+settling run now powers up at 1 nA and ramps to the light level between 60
+and 120 ms, which converged at every corner.
