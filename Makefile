@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CONFIG  := signoff/kakdif.toml
-BENCHES := step dim ramp dark tester noise power loop
+BENCHES := step dim ramp dark tester noise power loop startup
 SEED    ?= 7
 VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)

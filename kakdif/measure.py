@@ -16,6 +16,8 @@ BASELINE_S = 0.5e-3
 SETTLED_S = 1e-3
 AVERAGE_S = 1e-3
 TESTER_WINDOW_S = 20e-3
+STARTUP_BAND_V = 5e-3
+STARTUP_DWELL_S = 50e-3
 
 
 class MeasureError(Exception):
@@ -197,6 +199,13 @@ def parse_times(text):
     return times
 
 
+def parse_names(text):
+    names = [item.strip() for item in text.split(",") if item.strip()]
+    if not names:
+        raise argparse.ArgumentTypeError("no waveform file given")
+    return names
+
+
 def check_order(names_and_times):
     for (name_a, time_a), (name_b, time_b) in zip(names_and_times, names_and_times[1:]):
         if not time_a < time_b:
@@ -311,6 +320,46 @@ def measure_tester(options, wave_path):
     return figures + [("flagged", flagged)] + delays
 
 
+def settle_time(wave, end):
+    time, node = wave["time"], wave["v(a)"]
+    line = EventLine(wave)
+    notes = []
+
+    # Node A inside the band round its final level from here on
+    final = window_mean(time, node, end - SETTLED_S, end)
+    outside = np.abs(node - final) - STARTUP_BAND_V
+    entries = crossings(time, outside, rising=False)
+    if outside[-1] >= 0 or (outside[0] >= 0 and entries.size == 0):
+        node_settled = end
+    else:
+        node_settled = float(entries[-1]) if entries.size else float(time[0])
+
+    # A late entry counts as unsettled, because a slow drift also ends inside the band
+    if node_settled > end - STARTUP_DWELL_S:
+        node_settled = end
+        notes.append(f"node A not within {STARTUP_BAND_V * 1e3:g} mV of its final level before {end:g} s")
+
+    # EVT released from here on
+    if line.asserted_at(end):
+        line_settled = end
+        notes.append(f"EVT still asserted at {end:g} s")
+    else:
+        line_settled = float(line.releases[-1]) if line.releases.size else float(time[0])
+    return max(node_settled, line_settled) - float(time[0]), final, notes
+
+
+def measure_startup(options, wave_path):
+    folder = os.path.dirname(wave_path)
+    figures = []
+    for name in options.waves:
+        wave = load(os.path.join(folder, name), ["v(vdd)", "v(evt)", "v(a)"], 0.0, options.end)
+        settle, final, notes = settle_time(wave, options.end)
+        figures.append(("note", f"{name}: node A settles at {final * 1e3:.1f} mV"))
+        figures += [("note", f"{name}: {text}") for text in notes]
+        figures.append(("settle_ms", settle * 1e3))
+    return figures
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -342,6 +391,11 @@ def build_parser():
     for option in ("--en", "--read-a", "--sel", "--step-on", "--step-off", "--end"):
         bench.add_argument(option, type=float, required=True)
     bench.set_defaults(measure=measure_tester)
+
+    bench = benches.add_parser("startup", parents=[folder], help="settling after power-up from 0 V")
+    bench.add_argument("--waves", type=parse_names, required=True, help="waveform files, comma separated")
+    bench.add_argument("--end", type=float, required=True, help="end of the run in s")
+    bench.set_defaults(measure=measure_startup)
     return parser
 
 

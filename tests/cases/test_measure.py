@@ -378,3 +378,99 @@ def test_run_folder_from_environment(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     values = figures(run(None, *step_args("5e-3", "30e-3"), env=env))
     assert named(values, "flagged") == [1]
+
+
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+
+# Node A rises as FINAL (1 - exp(-t / TAU)), so it enters the 5 mV band at
+# TAU ln(FINAL / 5 mV)
+FINAL = 0.34
+TAU = 10e-3
+STARTUP_END = 0.2
+
+
+def startup_wave(folder, name, low_spans, node=None):
+    time = grid(STARTUP_END, step=20e-6, extra=span_edges(low_spans))
+    supply = pwl(time, [(0.0, 0.0), (100e-6, VDD), (1.0, VDD)])
+    line = np.minimum(evt_line(time, low_spans), supply)
+    level = node(time) if node else FINAL * (1 - np.exp(-time / TAU))
+    columns = {"time": time, "v(vdd)": supply, "v(evt)": line, "v(a)": level}
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    with open(folder / name, "w") as handle:
+        handle.write("".join(f" {key:<15}" for key in names) + "\n")
+        for row in data:
+            handle.write("".join(f" {value: .8e}" for value in row) + " \n")
+    return folder / name
+
+
+def startup_args(waves="wave_light.txt"):
+    return ["startup", "--waves", waves, "--end", str(STARTUP_END)]
+
+
+def node_entry():
+    return TAU * math.log(FINAL / 5e-3)
+
+
+@pytest.mark.parametrize("release", [20e-3, 70e-3])
+def test_startup_later_of_node_and_line(tmp_path, release):
+    # EVT released before node A settles, then after it
+    startup_wave(tmp_path, "wave_light.txt", [(0.2e-3, release)])
+    values = figures(run(tmp_path, *startup_args()))
+    expected = max(node_entry(), release)
+    assert named(values, "settle_ms") == pytest.approx([expected * 1e3], rel=1e-3)
+
+
+def test_startup_both_files_in_order(tmp_path):
+    startup_wave(tmp_path, "wave_light.txt", [(0.2e-3, 20e-3)])
+    startup_wave(tmp_path, "wave_dark.txt", [(0.2e-3, 90e-3)])
+    values = figures(run(tmp_path, *startup_args("wave_light.txt,wave_dark.txt")))
+    assert named(values, "settle_ms") == pytest.approx([node_entry() * 1e3, 90.0], rel=1e-3)
+    values = figures(run(tmp_path, *startup_args("wave_dark.txt,wave_light.txt")))
+    assert named(values, "settle_ms") == pytest.approx([90.0, node_entry() * 1e3], rel=1e-3)
+
+
+def test_startup_last_entry_into_band(tmp_path):
+    # A 20 mV bump, 10 ms wide at its base and centred on 100 ms, leaves the
+    # band for 7.5 ms and re-enters it at 103.75 ms
+    def node(time):
+        bump = np.clip(1 - np.abs(time - 0.1) / 5e-3, 0.0, None) * 0.02
+        return FINAL * (1 - np.exp(-time / TAU)) + bump
+
+    startup_wave(tmp_path, "wave_light.txt", [(0.2e-3, 20e-3)], node)
+    values = figures(run(tmp_path, *startup_args()))
+    assert named(values, "settle_ms") == pytest.approx([103.75], rel=1e-3)
+
+
+def test_startup_line_held(tmp_path):
+    startup_wave(tmp_path, "wave_light.txt", [(0.2e-3, 0.5)])
+    result = run(tmp_path, *startup_args())
+    assert named(figures(result), "settle_ms") == pytest.approx([STARTUP_END * 1e3], rel=1e-6)
+    assert "EVT still asserted" in result.stdout
+
+
+def test_startup_node_unsettled(tmp_path):
+    # Drifting at 1 mV/ms, so it enters the band only 5.5 ms before the end
+    startup_wave(tmp_path, "wave_light.txt", [(0.2e-3, 20e-3)], lambda time: 0.1 + time)
+    result = run(tmp_path, *startup_args())
+    assert named(figures(result), "settle_ms") == pytest.approx([STARTUP_END * 1e3], rel=1e-6)
+    assert "not within" in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled", "missing"])
+def test_startup_bad_file(tmp_path, damage):
+    startup_wave(tmp_path, "wave_light.txt", [(0.2e-3, 20e-3)])
+    path = startup_wave(tmp_path, "wave_dark.txt", [(0.2e-3, 20e-3)])
+    lines = path.read_text().splitlines(keepends=True)
+    if damage == "truncated":
+        path.write_text("".join(lines[: len(lines) // 2]))
+    elif damage == "garbled":
+        fields = lines[len(lines) // 2].split()
+        fields[3] = "0.3x"
+        lines[len(lines) // 2] = " ".join(fields) + "\n"
+        path.write_text("".join(lines))
+    else:
+        path.unlink()
+    assert_refused(run(tmp_path, *startup_args("wave_light.txt,wave_dark.txt")))

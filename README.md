@@ -63,22 +63,28 @@ with estimated wire loads; no layout exists yet. The corners are tt (1.2 V,
 | 2. Events during the 200 ms ramp | 0 | 0 | 0 | 1 (not met) | 0 in every sample | ramp, schematic |
 | 3. Response time at A | 0.2 to 5 ms | 0.90 to 1.32 ms | 0.97 to 1.30 ms | 0.56 to 1.36 ms | | step, schematic |
 | 4. Undershoot after the peak | 10% | 9.3% | 9.6% | 17.9% (not met) | | step, schematic |
-| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | not measured (slow, 70 C) | | | noise, schematic |
+| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | 1.17 pA (27 C) | 1.14 pA (70 C) | 1.11 pA | | noise, schematic |
 | 6. Injected step error | 30% | 0.97% | 0.39% | 6.1% | 8.76% worst | tester, schematic |
 | 6. Injected steps flagged | 2 | 2 | 2 | 0 (not met) | 2 in every sample | tester, schematic |
 | 7. Power at rest | 120 nW | 9.22 nW | | | | power, schematic |
-| Phase margin at 1 nA | 60 degrees | 64.7 | 59.7 (not met) | 58.9 (not met) | | loop, schematic |
+| Phase margin at 1 nA | 60 degrees | 63.6 | 61.7 | 59.99 (not met) | | loop, schematic |
 | Model against transistors | 20% | not built | | | | model |
 | Stretch: 50 pA steps on 80 pA flagged | 2 | 2 | | | | dim, schematic |
 | Own: events after settling in the dark | 0 | 0 | 0 | 1 (not met) | | dark, schematic |
 | Own: EVT release after the dark edge | 200 ms | 18.3 ms | 20.0 ms | never (not met) | | dark, schematic |
+| Own: start-up, 1 nA and dark | 400 ms | 55.8 and 44.3 ms | 84.4 and 73.1 ms | never (not met) | | startup, schematic |
 
 The production procedure of the tester testbench acquires in 19.3 ms (tt),
 18.8 ms (slow) and 59.9 ms (fast) after TEST_EN. Each figure was printed by
 `signoff sim signoff/kakdif.toml BENCH --corner CORNER` (with `--samples 20`
 for the mismatch column) on the schematic, and the CI run repeats every one
 of them. Every transient testbench powers the channel up from 0 V and lets
-it settle for 100 ms before its stimulus.
+it settle for 100 ms before its stimulus. The noise and loop testbenches are
+run by benches/settled.py, which settles the channel in a transient from
+power-up and passes the last node levels as nodesets to a second run that
+solves the operating point with `op` before the small-signal analysis. The
+phase margin at 80 pA is 37.4 (tt), 36.4 (slow) and 41.3 degrees (fast), and
+at 5 nA 81.3, 78.6 and 87.0 degrees. These two are printed and not judged.
 
 Rows that are not met are listed with their figures and reasons in
 signoff/pending, which CI prints.
@@ -114,7 +120,7 @@ r3_cmc.osdi.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
-| benches/ | step, dim, ramp, dark, tester, noise, power and loop testbenches |
+| benches/ | step, dim, ramp, dark, tester, noise, power, loop and startup testbenches, and settled.py, which runs the noise and loop testbenches from a settled operating point |
 | benches/blocks/ | block decks for the splitter, test block, event sink and the leakage at pA nodes |
 | kakdif/measure.py | delays, counts, response time, peak and undershoot from a testbench's waveform |
 | tests/cases/ | pytest cases of the measurement code |
