@@ -9,7 +9,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typ corners mc tester test pytest signoff pending layout ext picture model datasheet clean
+.PHONY: typ corners mc tester light test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
 typ:
@@ -39,6 +39,11 @@ mc:
 # production procedure
 tester:
 	signoff sim $(CONFIG) tester --corner tt --samples 0
+
+# largest light share on p1's well, each corner (LIGHT_FLAGS=--schematic)
+light:
+	@mkdir -p build
+	$(PYTHON) benches/light_share.py $(LIGHT_FLAGS)
 
 # tests and sign-off
 test: layout pytest signoff pending

@@ -85,6 +85,8 @@ power-up and passes the last node levels as nodesets to a second run that
 solves the operating point with `op` before the small-signal analysis. The
 phase margin at 80 pA is 37.4 (tt), 36.4 (slow) and 41.3 degrees (fast), and
 at 5 nA 81.3, 78.6 and 87.0 degrees. These two are printed and not judged.
+The kit's rppd makes thermal noise in .noise: benches/blocks/rppd_noise.sp
+reads a ratio of 1.00 between its noise and sqrt(4kTR) at 70 C.
 
 Rows that are not met are listed with their figures and reasons in
 signoff/pending, which CI prints.
@@ -102,7 +104,10 @@ code, then `signoff run` on each configuration in signoff/, then prints
 signoff/pending. CI runs `bash .ci/run`, which installs what it uses and runs
 `make test`. `make corners`, `make mc SEED=7` and `make tester` run the slow
 and fast corners, a 20-sample mismatch run and the production procedure.
-`make layout` draws the core and prints its own rule figures, `make ext`
+`make light` searches, at each corner, the largest share of the photocurrent
+that light on p1's well may draw from G with the main function kept, and
+writes doc/light.rst (add `LIGHT_FLAGS=--schematic` to simulate the core's
+schematic). `make layout` draws the core and prints its own rule figures, `make ext`
 extracts it and runs the core and channel step testbenches at typical, and
 `make picture` renews the core's picture (doc/layout.rst). `make model` and
 `make datasheet` are not built yet and stop with an error.
@@ -121,7 +126,8 @@ r3_cmc.osdi.
 |---|---|
 | cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
 | benches/ | step, dim, ramp, dark, tester, noise, power, loop and startup testbenches, and settled.py, which runs the noise and loop testbenches from a settled operating point |
-| benches/blocks/ | block decks for the splitter, test block, event sink and the leakage at pA nodes |
+| benches/blocks/ | block decks for the splitter, test block, event sink, the leakage at pA nodes and the rppd's thermal noise |
+| benches/light.sp, benches/light_share.py | step testbench with light on p1's well, and the search of `make light` |
 | kakdif/measure.py | delays, counts, response time, peak and undershoot from a testbench's waveform |
 | tests/cases/ | pytest cases of the measurement code |
 | tests/faults/ | planted faults, applied by signoff to a copy |
