@@ -181,3 +181,12 @@ without ending. Nodesets from a 1 nA settling run did not
 converge at 5 nA at slow (the log showed the transient operating point). The
 settling run now powers up at 1 nA and ramps to the light level between 60
 and 120 ms, which converged at every corner.
+
+17. Start-up and light on p1's well at fast
+===========================================
+
+At the fast corner the startup testbench leaves EVT asserted to the end of
+its 500 ms run, at 1 nA and in the dark, and the light testbench loses the
+main function already with no light on the well (startup and light
+testbenches, fast, schematic). Both are the SP sink of note 5, which carries
+more than p1's sense copy at rest, and they close with it.
