@@ -40,6 +40,64 @@ xm3 n3 g n2 b sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm4 d  g n3 b sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends kakdif_bias_pinj
 
+* Sixteen short nMOS in series, the device of the threshold sinks
+.subckt kakdif_bias_s16 d g s b
+xm1  d   g n1  b sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm2  n1  g n2  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm3  n2  g n3  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm4  n3  g n4  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm5  n4  g n5  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm6  n5  g n6  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm7  n6  g n7  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm8  n7  g n8  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm9  n8  g n9  b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm10 n9  g n10 b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm11 n10 g n11 b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm12 n11 g n12 b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm13 n12 g n13 b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm14 n13 g n14 b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm15 n14 g n15 b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.70u
+xm16 n15 g s   b sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends kakdif_bias_s16
+
+* ---------------------------------------------------------------------------
+* Regulated threshold replicas
+* ---------------------------------------------------------------------------
+* The replica's gate is driven by a follower from its own drain R, so R sits
+* one stack VGS above the gate (0.14 V at fast, 0.7 V at slow) and the
+* replica stays saturated like the sink on SP. A diode-connected replica sits
+* at 70 mV at ff, 70 C, out of saturation, and its sinks carry 13% more.
+* The follower needs a pull-down of its own, a diode of the same stack. The
+* capacitor on R keeps the two-pole loop well damped.
+
+* SP sink replica, 64 x 0.15/0.13
+.subckt kakdif_bias_thp R VBN VDD VSS
+xrep1  R    VBN  rp1  VSS  kakdif_bias_s16
+xrep2  rp1  VBN  rp2  VSS  kakdif_bias_s16
+xrep3  rp2  VBN  rp3  VSS  kakdif_bias_s16
+xrep4  rp3  VBN  VSS  VSS  kakdif_bias_s16
+xfol1  VDD  R    fp1  VSS  kakdif_bias_s16
+xfol2  fp1  R    fp2  VSS  kakdif_bias_s16
+xfol3  fp2  R    fp3  VSS  kakdif_bias_s16
+xfol4  fp3  R    VBN  VSS  kakdif_bias_s16
+xpdn1  VBN  VBN  dp1  VSS  kakdif_bias_s16
+xpdn2  dp1  VBN  dp2  VSS  kakdif_bias_s16
+xpdn3  dp2  VBN  dp3  VSS  kakdif_bias_s16
+xpdn4  dp3  VBN  VSS  VSS  kakdif_bias_s16
+xcr    R    VSS  cap_cmim w=8u l=8u
+.ends kakdif_bias_thp
+
+* SN sink replica, 32 x 0.15/0.13
+.subckt kakdif_bias_thn R VBN VDD VSS
+xrep1  R    VBN  rp1  VSS  kakdif_bias_s16
+xrep2  rp1  VBN  VSS  VSS  kakdif_bias_s16
+xfol1  VDD  R    fp1  VSS  kakdif_bias_s16
+xfol2  fp1  R    VBN  VSS  kakdif_bias_s16
+xpdn1  VBN  VBN  dp1  VSS  kakdif_bias_s16
+xpdn2  dp1  VBN  VSS  VSS  kakdif_bias_s16
+xcr    R    VSS  cap_cmim w=8u l=8u
+.ends kakdif_bias_thn
+
 * ---------------------------------------------------------------------------
 * Splitter
 * ---------------------------------------------------------------------------
@@ -70,14 +128,16 @@ xrinj3   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 xrinj4   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 xrinj5   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 
-* Floor replica, 2 x 200 pA
+* Floor replica, 250 pA for each floor unit
 xsfl1    VBP_FL   IREF     sfl1     VSS  kakdif_bias_n5
 xsfl2    sfl1     IREF     sfl2     VSS  kakdif_bias_n5
 xsfl3    sfl2     IREF     sfl3     VSS  kakdif_bias_n5
 xsfl4    sfl3     IREF     sfl4     VSS  kakdif_bias_n5
-xsfl5    sfl4     IREF     VSS      VSS  kakdif_bias_n5
-xrfl1    VBP_FL   VBP_FL   VDD      VDD  kakdif_bias_p4
-xrfl2    VBP_FL   VBP_FL   VDD      VDD  kakdif_bias_p4
+xsfl5    sfl4     IREF     sfl5     VSS  kakdif_bias_n5
+xsfl6    sfl5     IREF     sfl6     VSS  kakdif_bias_n5
+xsfl7    sfl6     IREF     sfl7     VSS  kakdif_bias_n5
+xsfl8    sfl7     IREF     VSS      VSS  kakdif_bias_n5
+xrfl     VBP_FL   VBP_FL   VDD      VDD  kakdif_bias_p4
 
 * Ibias replica, 10 x 40 pA
 xsib1    VBP_IB   IREF     sib1     VSS  kakdif_bias_n5
@@ -96,42 +156,29 @@ xrib8    VBP_IB   VBP_IB   VDD      VDD  kakdif_bias_p4
 xrib9    VBP_IB   VBP_IB   VDD      VDD  kakdif_bias_p4
 xrib10   VBP_IB   VBP_IB   VDD      VDD  kakdif_bias_p4
 
-* Limit replica, 60 pA from three 8-stacks on VBP_IB
+* Limit replica, 80 pA from four 8-stacks on VBP_IB
 xplim1a  plim1    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim1b  VBN_LIM  VBP_IB   plim1    VDD  kakdif_bias_p4
 xplim2a  plim2    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim2b  VBN_LIM  VBP_IB   plim2    VDD  kakdif_bias_p4
 xplim3a  plim3    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim3b  VBN_LIM  VBP_IB   plim3    VDD  kakdif_bias_p4
+xplim4a  plim4    VBP_IB   VDD      VDD  kakdif_bias_p4
+xplim4b  VBN_LIM  VBP_IB   plim4    VDD  kakdif_bias_p4
 xrlim1   VBN_LIM  VBN_LIM  rlim     VSS  kakdif_bias_n4
 xrlim2   rlim     VBN_LIM  VSS      VSS  kakdif_bias_n4
 
-* Threshold replica, 20 pA from an 8-stack on VBP_IB
-xpthna   pthn1    VBP_IB   VDD      VDD  kakdif_bias_p4
-xpthnb   VBN_THN  VBP_IB   pthn1    VDD  kakdif_bias_p4
-xrthn1   VBN_THN  VBN_THN  rthn1    VSS  kakdif_bias_n4
-xrthn2   rthn1    VBN_THN  rthn2    VSS  kakdif_bias_n4
-xrthn3   rthn2    VBN_THN  rthn3    VSS  kakdif_bias_n4
-xrthn4   rthn3    VBN_THN  VSS      VSS  kakdif_bias_n4
-
-* Threshold replica, 5 pA from a 35-stack on VBP_IB
-* The feed is 35 units long and not 32, because the 5 pA diode sits about
-* 1.5 UT above VSS at typical and leaves saturation, so its receiver would
-* otherwise carry about 15% more than the diode.
+* Threshold feeds from VBP_IB
+* A stack of k units carries 40 pA times 4/k: 4 units give 40 pA for SN and
+* 10 units give 16 pA for SP.
+xpthn    rthn     VBP_IB   VDD      VDD  kakdif_bias_p4
 xpthp1   pthp1    VBP_IB   VDD      VDD  kakdif_bias_p4
 xpthp2   pthp2    VBP_IB   pthp1    VDD  kakdif_bias_p4
-xpthp3   pthp3    VBP_IB   pthp2    VDD  kakdif_bias_p4
-xpthp4   pthp4    VBP_IB   pthp3    VDD  kakdif_bias_p4
-xpthp5   pthp5    VBP_IB   pthp4    VDD  kakdif_bias_p4
-xpthp6   pthp6    VBP_IB   pthp5    VDD  kakdif_bias_p4
-xpthp7   pthp7    VBP_IB   pthp6    VDD  kakdif_bias_p4
-xpthp8   pthp8    VBP_IB   pthp7    VDD  kakdif_bias_p4
-xpthp9   pthp9    VBP_IB   pthp8    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpthp10  pthp10   VBP_IB   pthp9    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpthp11  VBN_THP  VBP_IB   pthp10   VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrthp1   VBN_THP  VBN_THP  rthp1    VSS  kakdif_bias_n4
-xrthp2   rthp1    VBN_THP  rthp2    VSS  kakdif_bias_n4
-xrthp3   rthp2    VBN_THP  rthp3    VSS  kakdif_bias_n4
-xrthp4   rthp3    VBN_THP  VSS      VSS  kakdif_bias_n4
+xpthp3   pthp3    VBP_IB   pthp2    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpthp4   rthp     VBP_IB   pthp3    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Threshold replicas
+xthn     rthn     VBN_THN  VDD      VSS  kakdif_bias_thn
+xthp     rthp     VBN_THP  VDD      VSS  kakdif_bias_thp
 
 .ends kakdif_bias

@@ -1,0 +1,159 @@
+* kakdif sense path block testbench
+* ---------------------------------------------------------------------------
+* sense.sp   Threshold sinks, dark headroom and sense node rest levels
+* ---------------------------------------------------------------------------
+
+.include cells/kakdif_core.spice
+.include cells/kakdif_bias.spice
+
+* ---------------------------------------------------------------------------
+* Supplies, reference and splitter
+* ---------------------------------------------------------------------------
+
+vdd      vdd      0  pwl(0 0 100u {vdd})
+vpd      vpd      0  pwl(0 0 100u {vdd})
+vrs      vrs      0  pwl(0 0 100u {vdd})
+iref     vrs      iref  10n
+
+xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
+
+* ---------------------------------------------------------------------------
+* Core in the dark
+* ---------------------------------------------------------------------------
+
+iph      vpd      a  1f
+xpd      a        vpd  dpantenna w=8u l=8u
+cw_a     a        0    10f
+xcore vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
++     vbp_buf inj_bg inj_st 0 vdd 0 vdd kakdif_core
+
+* copies of G and A
+eg       g        0  xcore.g  0  1
+ea       ga       0  a        0  1
+
+* ---------------------------------------------------------------------------
+* Sink and Ibias copies at the core's levels
+* ---------------------------------------------------------------------------
+
+esp      esp      0  xcore.sp  0  1
+vsp      esp      dsp  0
+vsn      esp      dsn  0
+vib      dib      g    0
+xsp1     dsp      vbn_thp  sp1  0  kakdif_diff_s16
+xsp2     sp1      vbn_thp  sp2  0  kakdif_diff_s16
+xsp3     sp2      vbn_thp  sp3  0  kakdif_diff_s16
+xsp4     sp3      vbn_thp  0    0  kakdif_diff_s16
+xsn1     dsn      vbn_thn  sn1  0  kakdif_diff_s16
+xsn2     sn1      vbn_thn  0    0  kakdif_diff_s16
+xiba     dib      vbp_ib   vdd  vdd  kakdif_diff_p4
+xibb     dib      vbp_ib   ibm  vdd  kakdif_diff_p4
+xibc     ibm      vbp_ib   vdd  vdd  kakdif_diff_p4
+
+* ---------------------------------------------------------------------------
+* Sense nodes with scaled sink references
+* ---------------------------------------------------------------------------
+* Each sense node is rebuilt from its p1 units at the core's G and A and its
+* own sink. The sinks' replicas get 0.7 or 1.3 times the feed currents, which
+* are copied from feed stacks matched to the splitter's.
+
+.subckt scaled_sense g ga rthn rthp sn sp vdd
+xthn     rthn     vbn_thn  vdd  0  kakdif_bias_thn
+xthp     rthp     vbn_thp  vdd  0  kakdif_bias_thp
+xun      sn       ga  g  g  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xupa     sp       ga  g  g  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xupb     sp       ga  g  g  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn1     sn       vbn_thn  sn1  0  kakdif_diff_s16
+xsn2     sn1      vbn_thn  0    0  kakdif_diff_s16
+xsp1     sp       vbn_thp  sp1  0  kakdif_diff_s16
+xsp2     sp1      vbn_thp  sp2  0  kakdif_diff_s16
+xsp3     sp2      vbn_thp  sp3  0  kakdif_diff_s16
+xsp4     sp3      vbn_thp  0    0  kakdif_diff_s16
+.ends scaled_sense
+
+* feed copies, 4 and 10 units on VBP_IB
+vfn      fn       0  pwl(0 0 100u 0.4)
+vfp      fp       0  pwl(0 0 100u 0.4)
+xfn      fn       vbp_ib  vdd  vdd  kakdif_diff_p4
+xfp1     fp1      vbp_ib  vdd  vdd  kakdif_diff_p4
+xfp2     fp2      vbp_ib  fp1  vdd  kakdif_diff_p4
+xfp3     fp3      vbp_ib  fp2  vdd  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfp4     fp       vbp_ib  fp3  vdd  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+fthnl    vdd      rthnl  vfn  0.7
+fthpl    vdd      rthpl  vfp  0.7
+fthnh    vdd      rthnh  vfn  1.3
+fthph    vdd      rthph  vfp  1.3
+xlow     g ga rthnl rthpl snl spl vdd scaled_sense
+xhigh    g ga rthnh rthph snh sph vdd scaled_sense
+
+* ---------------------------------------------------------------------------
+* Detector trip
+* ---------------------------------------------------------------------------
+
+vdet     vdet     0  {vdd}
+vs       s        0  0
+xdref    vdet 0 pr  kakdif_core_ref
+xdet     vdet 0 pr s out  kakdif_core_detect
+
+.control
+dc vs 0 0.3 0.0005
+let half = 0.5 * v(vdet)
+meas dc trip when v(out)=half rise=1
+set trip_level = $&trip
+
+tran 100u 150m 0 100u
+let trip = $trip_level
+meas tran vg    avg v(g)     from=140m to=150m
+meas tran va    avg v(a)     from=140m to=150m
+meas tran vsp   avg v(esp)   from=140m to=150m
+meas tran vsnl  avg v(snl)   from=140m to=150m
+meas tran vspl  avg v(spl)   from=140m to=150m
+meas tran vsnh  avg v(snh)   from=140m to=150m
+meas tran vsph  avg v(sph)   from=140m to=150m
+meas tran isp   avg i(vsp)   from=140m to=150m
+meas tran isn   avg i(vsn)   from=140m to=150m
+meas tran ib    avg i(vib)   from=140m to=150m
+
+* sink currents against their share of Ibias
+let ib_pa          = ib * 1e12
+let sink_sp_pa     = isp * 1e12
+let sink_sn_pa     = isn * 1e12
+let target_sp_pa   = ib_pa * 4 / 15
+let target_sn_pa   = ib_pa * 2 / 3
+let error_sp_pct   = 100 * abs(sink_sp_pa / target_sp_pa - 1)
+let error_sn_pct   = 100 * abs(sink_sn_pa / target_sn_pa - 1)
+let sink_error_pct = max(error_sp_pct, error_sn_pct)
+
+* headroom in the dark
+let trip_mv        = trip * 1e3
+let vg_dark_mv     = vg * 1e3
+let a_dark_mv      = va * 1e3
+let sp_dark_mv     = vsp * 1e3
+let spare_mv       = sp_dark_mv - trip_mv
+
+* rest levels with the sink references scaled
+let sn_share_low   = 100 * vsnl / trip
+let sn_share_high  = 100 * vsnh / trip
+let sp_share_low   = 100 * (vg - vspl) / (vg - trip)
+let sp_share_high  = 100 * (vg - vsph) / (vg - trip)
+let rest_share_pct = max(max(sn_share_low, sn_share_high), max(sp_share_low, sp_share_high))
+
+echo "ib_pa = $&ib_pa"
+echo "sink_sp_pa = $&sink_sp_pa"
+echo "target_sp_pa = $&target_sp_pa"
+echo "sink_sn_pa = $&sink_sn_pa"
+echo "target_sn_pa = $&target_sn_pa"
+echo "sink_error_pct = $&sink_error_pct"
+echo "trip_mv = $&trip_mv"
+echo "vg_dark_mv = $&vg_dark_mv"
+echo "a_dark_mv = $&a_dark_mv"
+echo "sp_dark_mv = $&sp_dark_mv"
+echo "spare_mv = $&spare_mv"
+echo "sn_share_low = $&sn_share_low"
+echo "sn_share_high = $&sn_share_high"
+echo "sp_share_low = $&sp_share_low"
+echo "sp_share_high = $&sp_share_high"
+echo "rest_share_pct = $&rest_share_pct"
+.endc
+
+.end
