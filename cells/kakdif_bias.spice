@@ -156,22 +156,25 @@ xrib8    VBP_IB   VBP_IB   VDD      VDD  kakdif_bias_p4
 xrib9    VBP_IB   VBP_IB   VDD      VDD  kakdif_bias_p4
 xrib10   VBP_IB   VBP_IB   VDD      VDD  kakdif_bias_p4
 
-* Limit replica, 80 pA from four 8-stacks on VBP_IB
+* Limit replica, 60 pA from three 8-stacks on VBP_IB
 xplim1a  plim1    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim1b  VBN_LIM  VBP_IB   plim1    VDD  kakdif_bias_p4
 xplim2a  plim2    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim2b  VBN_LIM  VBP_IB   plim2    VDD  kakdif_bias_p4
 xplim3a  plim3    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim3b  VBN_LIM  VBP_IB   plim3    VDD  kakdif_bias_p4
-xplim4a  plim4    VBP_IB   VDD      VDD  kakdif_bias_p4
-xplim4b  VBN_LIM  VBP_IB   plim4    VDD  kakdif_bias_p4
 xrlim1   VBN_LIM  VBN_LIM  rlim     VSS  kakdif_bias_n4
 xrlim2   rlim     VBN_LIM  VSS      VSS  kakdif_bias_n4
 
 * Threshold feeds from VBP_IB
-* A stack of k units carries 40 pA times 4/k: 4 units give 40 pA for SN and
-* 10 units give 16 pA for SP.
-xpthn    rthn     VBP_IB   VDD      VDD  kakdif_bias_p4
+* A stack of k units carries 40 pA times 4/k: two stacks of 9 units give
+* 35.6 pA for SN and one of 10 units gives 16 pA for SP.
+xpthn1   pthn1    VBP_IB   VDD      VDD  kakdif_bias_p4
+xpthn2   pthn2    VBP_IB   pthn1    VDD  kakdif_bias_p4
+xpthn3   rthn     VBP_IB   pthn2    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpthn4   pthn4    VBP_IB   VDD      VDD  kakdif_bias_p4
+xpthn5   pthn5    VBP_IB   pthn4    VDD  kakdif_bias_p4
+xpthn6   rthn     VBP_IB   pthn5    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpthp1   pthp1    VBP_IB   VDD      VDD  kakdif_bias_p4
 xpthp2   pthp2    VBP_IB   pthp1    VDD  kakdif_bias_p4
 xpthp3   pthp3    VBP_IB   pthp2    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u

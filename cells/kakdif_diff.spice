@@ -90,11 +90,11 @@ xibc  ibm   VBP_IB  VDD   VDD  kakdif_diff_p4
 xfla  A     VBP_FL  VDD   VDD  kakdif_diff_p4
 xflb  A     VBP_FL  VDD   VDD  kakdif_diff_p4
 
-* series limit in D1, 80 pA
+* series limit in D1, 60 pA
 xlm   D1    VBN_LIM VSS   VSS  kakdif_diff_n8
 
-* negative threshold sink on SN, 40 pA, 32 x 0.15/0.13
-* 2.7 times the SN unit's rest current, so that SN rests under half the
+* negative threshold sink on SN, 36 pA, 32 x 0.15/0.13
+* 2.4 times the SN unit's rest current, so that SN rests under half the
 * detector's trip even with the sink 30% low.
 xtna  SN    VBN_THN tnm   VSS  kakdif_diff_s16
 xtnb  tnm   VBN_THN VSS   VSS  kakdif_diff_s16

@@ -20,8 +20,10 @@ xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bi
 * ---------------------------------------------------------------------------
 * Core in the dark
 * ---------------------------------------------------------------------------
+* The core powers up at 1 nA and goes dark at 60 ms with a 1 ms edge, because
+* a power-up in the dark takes many times longer to simulate.
 
-iph      vpd      a  1f
+iph      vpd      a  pwl(0 0 100u 1n 60m 1n 61m 1f)
 xpd      a        vpd  dpantenna w=8u l=8u
 cw_a     a        0    10f
 xcore vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
@@ -53,8 +55,8 @@ xibc     ibm      vbp_ib   vdd  vdd  kakdif_diff_p4
 * Sense nodes with scaled sink references
 * ---------------------------------------------------------------------------
 * Each sense node is rebuilt from its p1 units at the core's G and A and its
-* own sink. The sinks' replicas get 0.7 or 1.3 times the feed currents, which
-* are copied from feed stacks matched to the splitter's.
+* own sink. The sinks' replicas get about 0.7 or 1.3 times the splitter's
+* feed currents from longer or shorter stacks of the same pMOS.
 
 .subckt scaled_sense g ga rthn rthp sn sp vdd
 xthn     rthn     vbn_thn  vdd  0  kakdif_bias_thn
@@ -70,19 +72,48 @@ xsp3     sp2      vbn_thp  sp3  0  kakdif_diff_s16
 xsp4     sp3      vbn_thp  0    0  kakdif_diff_s16
 .ends scaled_sense
 
-* feed copies, 4 and 10 units on VBP_IB
-vfn      fn       0  pwl(0 0 100u 0.4)
-vfp      fp       0  pwl(0 0 100u 0.4)
-xfn      fn       vbp_ib  vdd  vdd  kakdif_diff_p4
-xfp1     fp1      vbp_ib  vdd  vdd  kakdif_diff_p4
-xfp2     fp2      vbp_ib  fp1  vdd  kakdif_diff_p4
-xfp3     fp3      vbp_ib  fp2  vdd  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfp4     fp       vbp_ib  fp3  vdd  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* scaled feeds on VBP_IB
+* Nominal feeds are two stacks of 9 units (SN) and one of 10 units (SP).
+* Two stacks of 13 units and one of 14 give 0.69 and 0.71 of them, two
+* stacks of 7 units and two of 15 give 1.29 and 1.33.
+.subckt feed_p1 d g s b
+xm1 d g s b sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends feed_p1
 
-fthnl    vdd      rthnl  vfn  0.7
-fthpl    vdd      rthpl  vfp  0.7
-fthnh    vdd      rthnh  vfn  1.3
-fthph    vdd      rthph  vfp  1.3
+.subckt feed_p7 d g s
+xa  m1 g s  s kakdif_diff_p4
+xb  m2 g m1 s feed_p1
+xc  m3 g m2 s feed_p1
+xd  d  g m3 s feed_p1
+.ends feed_p7
+
+.subckt feed_p13 d g s
+xa  m1 g s  s kakdif_diff_p4
+xb  m2 g m1 s kakdif_diff_p4
+xc  m3 g m2 s kakdif_diff_p4
+xd  d  g m3 s feed_p1
+.ends feed_p13
+
+.subckt feed_p14 d g s
+xa  m1 g s  s kakdif_diff_p4
+xb  m2 g m1 s kakdif_diff_p4
+xc  m3 g m2 s kakdif_diff_p4
+xd  m4 g m3 s feed_p1
+xe  d  g m4 s feed_p1
+.ends feed_p14
+
+.subckt feed_p15 d g s
+xa  m1 g s  feed_p14
+xb  d  g m1 s feed_p1
+.ends feed_p15
+
+xfnl1    rthnl    vbp_ib  vdd  feed_p13
+xfnl2    rthnl    vbp_ib  vdd  feed_p13
+xfpl     rthpl    vbp_ib  vdd  feed_p14
+xfnh1    rthnh    vbp_ib  vdd  feed_p7
+xfnh2    rthnh    vbp_ib  vdd  feed_p7
+xfph1    rthph    vbp_ib  vdd  feed_p15
+xfph2    rthph    vbp_ib  vdd  feed_p15
 xlow     g ga rthnl rthpl snl spl vdd scaled_sense
 xhigh    g ga rthnh rthph snh sph vdd scaled_sense
 
@@ -101,7 +132,7 @@ let half = 0.5 * v(vdet)
 meas dc trip when v(out)=half rise=1
 set trip_level = $&trip
 
-tran 100u 150m 0 100u
+tran 10u 150m 0 20u
 let trip = $trip_level
 meas tran vg    avg v(g)     from=140m to=150m
 meas tran va    avg v(a)     from=140m to=150m
@@ -119,7 +150,7 @@ let ib_pa          = ib * 1e12
 let sink_sp_pa     = isp * 1e12
 let sink_sn_pa     = isn * 1e12
 let target_sp_pa   = ib_pa * 4 / 15
-let target_sn_pa   = ib_pa * 2 / 3
+let target_sn_pa   = ib_pa * 16 / 27
 let error_sp_pct   = 100 * abs(sink_sp_pa / target_sp_pa - 1)
 let error_sn_pct   = 100 * abs(sink_sn_pa / target_sn_pa - 1)
 let sink_error_pct = max(error_sp_pct, error_sn_pct)
