@@ -97,3 +97,65 @@ The COPY gate of the mux was a pMOS alone. With ANA_OUT forced at 0.3 V it no
 longer conducted, and the step read was 99.5% off. A minimum-size nMOS half
 was added, and the step error now moves from 0.25% to 1.53% between 0.3 and
 0.6 V.
+
+10. Sense sinks below their off current at the fast corner
+===========================================================
+
+The 5 pA and 20 pA sense sinks were 16-stacks of W = 0.3 um, L = 10 um, which
+carry about 48 pA with the gate at the source at ff, 1.32 V, 70 C. Both sense
+nodes then rested low and EVT was held at fast (note 5). The sinks are now
+stacks of minimum devices (W = 0.15 um, L = 0.13 um), which leak five times
+less than long stacks of the same count because of their halo implant: 2.1 pA
+for the 64-stack on SP and 4.1 pA for the 32-stack on SN. Ibias was raised to
+60 pA (1.5 times, the most that the damping relation allows) and p1 was split
+into five units (two on D1, two on SP, one on SN), so the SP sink carries 16 pA
+and the SN sink 36 pA, eight and nine times their off currents. The SN sink is
+2.4 times its unit's rest current so that SN rests under half of the
+detector's trip with the sink 30% low.
+
+Each sink is biased by a replica of the same stack whose gate is driven by a
+follower from the replica's drain, so the replica sits saturated one stack VGS
+above its gate. A diode-connected replica sat at 70 mV at fast, out of
+saturation, and its sinks carried 13% more than the replica. No sink rail was
+needed, so the detectors keep their trip at n UT ln 4 above VSS.
+
+11. Gate current of n1 from its whole area
+==========================================
+
+A 32-stack of W = 0.3 um, L = 10 um was planned for n1. At fast it draws about
+120 pA from G at the 1 nA rest level, and the current scaled with gate area and
+did not change when its drain was moved from VDD to 0.8 V, so it is tunnelling
+through the channel and not through the drain overlap. The first cut's 3.7 pA
+came from the same mechanism in its 8-stack. n1 is now an 8-stack of minimum
+devices (0.16 um² of gate), which draws 0.3 pA from VDD into G through the top
+device's overlap. Its higher threshold lifts the dark VG at fast, so n2, n3 and
+COPY are 16-stacks of the long device, with a floor of 0.5 nA.
+
+12. Start-up too slow at the slow corner
+========================================
+
+With the higher VG of the new mirror (0.79 V at slow, 1.5 nA), G climbed at
+Ibias/Cloop (6 V/s at slow with Ibias 40 pA) and the loop settled only at
+118 ms, after the step testbench's first edge at 105 ms. Ibias at 60 pA brings
+the loop to rest at about 80 ms at slow.
+
+13. Power-up operating point at the slow corner
+===============================================
+
+With the Ibias replica fed 590 pA from a 17-stack, the operating point at
+time zero of the step testbench at slow failed ("Transient op failed,
+timestep too small") with every node at NaN, while the reference current is
+already forced into the splitter with the supplies at 0 V. The same circuit
+with a 25-stack feed converged. Ibias is therefore taken from the 40 pA
+replica as one 4-stack in parallel with an 8-stack. The start is fragile
+because the reference current source of the testbenches is not ramped with
+the supplies.
+
+14. Negative step missed at the slow corner
+===========================================
+
+With the SN sink at 2.7 times its unit's rest current and the D1 limit at
+80 pA, the -200 pA step was not flagged at slow (peak at A 47 mV). The SN sink
+was cut to 2.4 times (36 pA), which still keeps SN under half of its trip with
+the sink 30% low, and the limit was put back to 60 pA, so that p1 discharges G
+more slowly and its VSG swing grows.

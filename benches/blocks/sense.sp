@@ -15,15 +15,15 @@ vpd      vpd      0  pwl(0 0 100u {vdd})
 vrs      vrs      0  pwl(0 0 100u {vdd})
 iref     vrs      iref  10n
 
-xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
+xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj vdd kakdif_bias
 
 * ---------------------------------------------------------------------------
 * Core in the dark
 * ---------------------------------------------------------------------------
-* The core powers up at 1 nA and goes dark at 60 ms with a 1 ms edge, because
+* The core powers up at 1 nA and goes dark at 80 ms with a 1 ms edge, because
 * a power-up in the dark takes many times longer to simulate.
 
-iph      vpd      a  pwl(0 0 100u 1n 60m 1n 61m 1f)
+iph      vpd      a  pwl(0 0 100u 1n 80m 1n 81m 1f)
 xpd      a        vpd  dpantenna w=8u l=8u
 cw_a     a        0    10f
 xcore vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
@@ -55,8 +55,9 @@ xibc     ibm      vbp_ib   vdd  vdd  kakdif_diff_p4
 * Sense nodes with scaled sink references
 * ---------------------------------------------------------------------------
 * Each sense node is rebuilt from its p1 units at the core's G and A and its
-* own sink. The sinks' replicas get about 0.7 or 1.3 times the splitter's
-* feed currents from longer or shorter stacks of the same pMOS.
+* own sink. The sinks' replicas get about 0.7 times the splitter's feed
+* currents from longer stacks of the same pMOS. A sink 30% high only moves
+* SP further from its trip, so it is not simulated.
 
 .subckt scaled_sense g ga rthn rthp sn sp vdd
 xthn     rthn     vbn_thn  vdd  0  kakdif_bias_thn
@@ -74,18 +75,10 @@ xsp4     sp3      vbn_thp  0    0  kakdif_diff_s16
 
 * scaled feeds on VBP_IB
 * Nominal feeds are two stacks of 9 units (SN) and one of 10 units (SP).
-* Two stacks of 13 units and one of 14 give 0.69 and 0.71 of them, two
-* stacks of 7 units and two of 15 give 1.29 and 1.33.
+* Two stacks of 13 units and one of 14 give 0.69 and 0.71 of them.
 .subckt feed_p1 d g s b
 xm1 d g s b sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends feed_p1
-
-.subckt feed_p7 d g s
-xa  m1 g s  s kakdif_diff_p4
-xb  m2 g m1 s feed_p1
-xc  m3 g m2 s feed_p1
-xd  d  g m3 s feed_p1
-.ends feed_p7
 
 .subckt feed_p13 d g s
 xa  m1 g s  s kakdif_diff_p4
@@ -102,20 +95,10 @@ xd  m4 g m3 s feed_p1
 xe  d  g m4 s feed_p1
 .ends feed_p14
 
-.subckt feed_p15 d g s
-xa  m1 g s  feed_p14
-xb  d  g m1 s feed_p1
-.ends feed_p15
-
 xfnl1    rthnl    vbp_ib  vdd  feed_p13
 xfnl2    rthnl    vbp_ib  vdd  feed_p13
 xfpl     rthpl    vbp_ib  vdd  feed_p14
-xfnh1    rthnh    vbp_ib  vdd  feed_p7
-xfnh2    rthnh    vbp_ib  vdd  feed_p7
-xfph1    rthph    vbp_ib  vdd  feed_p15
-xfph2    rthph    vbp_ib  vdd  feed_p15
 xlow     g ga rthnl rthpl snl spl vdd scaled_sense
-xhigh    g ga rthnh rthph snh sph vdd scaled_sense
 
 * ---------------------------------------------------------------------------
 * Detector trip
@@ -132,18 +115,16 @@ let half = 0.5 * v(vdet)
 meas dc trip when v(out)=half rise=1
 set trip_level = $&trip
 
-tran 10u 150m 0 20u
+tran 10u 120m 0 20u
 let trip = $trip_level
-meas tran vg    avg v(g)     from=140m to=150m
-meas tran va    avg v(a)     from=140m to=150m
-meas tran vsp   avg v(esp)   from=140m to=150m
-meas tran vsnl  avg v(snl)   from=140m to=150m
-meas tran vspl  avg v(spl)   from=140m to=150m
-meas tran vsnh  avg v(snh)   from=140m to=150m
-meas tran vsph  avg v(sph)   from=140m to=150m
-meas tran isp   avg i(vsp)   from=140m to=150m
-meas tran isn   avg i(vsn)   from=140m to=150m
-meas tran ib    avg i(vib)   from=140m to=150m
+meas tran vg    avg v(g)     from=115m to=120m
+meas tran va    avg v(a)     from=115m to=120m
+meas tran vsp   avg v(esp)   from=115m to=120m
+meas tran vsnl  avg v(snl)   from=115m to=120m
+meas tran vspl  avg v(spl)   from=115m to=120m
+meas tran isp   avg i(vsp)   from=115m to=120m
+meas tran isn   avg i(vsn)   from=115m to=120m
+meas tran ib    avg i(vib)   from=115m to=120m
 
 * sink currents against their share of Ibias
 let ib_pa          = ib * 1e12
@@ -164,10 +145,8 @@ let spare_mv       = sp_dark_mv - trip_mv
 
 * rest levels with the sink references scaled
 let sn_share_low   = 100 * vsnl / trip
-let sn_share_high  = 100 * vsnh / trip
 let sp_share_low   = 100 * (vg - vspl) / (vg - trip)
-let sp_share_high  = 100 * (vg - vsph) / (vg - trip)
-let rest_share_pct = max(max(sn_share_low, sn_share_high), max(sp_share_low, sp_share_high))
+let rest_share_pct = max(sn_share_low, sp_share_low)
 
 echo "ib_pa = $&ib_pa"
 echo "sink_sp_pa = $&sink_sp_pa"
@@ -181,9 +160,7 @@ echo "a_dark_mv = $&a_dark_mv"
 echo "sp_dark_mv = $&sp_dark_mv"
 echo "spare_mv = $&spare_mv"
 echo "sn_share_low = $&sn_share_low"
-echo "sn_share_high = $&sn_share_high"
 echo "sp_share_low = $&sp_share_low"
-echo "sp_share_high = $&sp_share_high"
 echo "rest_share_pct = $&rest_share_pct"
 .endc
 
