@@ -6,46 +6,51 @@
 .include kakdif_diff.spice
 .include kakdif_buffer.spice
 
+* ---------------------------------------------------------------------------
+* Detector cells
+* ---------------------------------------------------------------------------
+
+* Reference at VGS = 0, mirrored into every detector load
+.subckt kakdif_core_ref VDD VSS PR
+xmr   PR   VSS VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpr   PR   PR  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends kakdif_core_ref
+
+* Sense node detector, OUT high while S is above the trip
+* The read nMOS is loaded with four reference currents, so the trip sits at
+* n UT ln 4 above VSS at every corner with no bias of its own. The inverter's
+* nMOS is minimum size because its gate tunnelling, about 10 pA for 0.3/1 at
+* 1.32 V, would otherwise outweigh the load at ss, 0 C and hold DET halfway.
+.subckt kakdif_core_detect VDD VSS PR S OUT
+xmd   DET  S   VSS VSS sg13_lv_nmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xl1   DET  PR  VDD VDD sg13_lv_pmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xl2   DET  PR  VDD VDD sg13_lv_pmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xl3   DET  PR  VDD VDD sg13_lv_pmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xl4   DET  PR  VDD VDD sg13_lv_pmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xin   OUT  DET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xip   OUT  DET VDD VDD sg13_lv_pmos w=0.3u  l=1u    as=0.10p  ad=0.10p  ps=1.28u pd=1.28u
+.ends kakdif_core_detect
+
+* ---------------------------------------------------------------------------
+* Core
+* ---------------------------------------------------------------------------
+
 .subckt kakdif_core VDD VSS A A_BUF COPY EVP EVN VBP_IB VBP_FL VBN_LIM VBN_THN
 + VBN_THP VBP_BUF INJ_BG INJ_ST TE TEB ST STB
 
 xdiff VDD VSS A G G X D1 SP SN COPY VBP_IB VBP_FL VBN_LIM VBN_THN VBN_THP kakdif_diff
 xbuf  VDD VSS A A_BUF VBP_BUF TEB kakdif_buffer
 
-* ---------------------------------------------------------------------------
-* Sense node detectors
-* ---------------------------------------------------------------------------
-* SP and SN swing between VSS and VG only, and VG falls to about 0.1 V at the
-* fast corner in the dark. Each is read by an nMOS whose load is four times
-* the current of an identical nMOS held at VGS = 0, so the trip point sits at
-* n UT ln 4 above VSS at every corner, with no bias of its own.
+* detectors
+* SP and SN swing between VSS and VG only, and VG falls to about 0.26 V at
+* the fast corner in the dark, so the detectors read them in current mode.
+xref  VDD VSS pr kakdif_core_ref
+xdn   VDD VSS pr SN EVN kakdif_core_detect
+xdp   VDD VSS pr SP spo kakdif_core_detect
 
-* reference at VGS = 0
-xmr   pr   VSS VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpr   pr   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* positive detector, OP high on event
-xmdp  op   SP  VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlp1  op   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlp2  op   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlp3  op   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlp4  op   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* negative detector, ON low on event
-xmdn  on   SN  VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xln1  on   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xln2  on   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xln3  on   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xln4  on   pr  VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* output inverters
-* Long devices limit the crossbar current while OP and ON move slowly.
-xip1  opb  op  VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xip2  opb  op  VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xip3  EVP  opb VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xip4  EVP  opb VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xin1  EVN  on  VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xin2  EVN  on  VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* positive event output, EVP high while SP is low
+xip3  EVP  spo VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xip4  EVP  spo VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---------------------------------------------------------------------------
 * Injector switches
