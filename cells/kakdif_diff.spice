@@ -33,7 +33,7 @@ xm8 n7 g s  b sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Sixteen short nMOS in series
 .subckt kakdif_diff_s16 d g s b
-xa d g m s kakdif_diff_s8
+xa d g m b kakdif_diff_s8
 xb m g s b kakdif_diff_s8
 .ends kakdif_diff_s16
 
