@@ -126,13 +126,15 @@ def poly_contact(x, y):
 # ---------------------------------------------------------------------------
 # Channel of Metal3 tracks
 # ---------------------------------------------------------------------------
+# A None entry leaves a track empty, which keeps the pA nodes apart from
+# their neighbours.
 
 class Channel:
     def __init__(self, nets, bottom):
-        self.track = {net: bottom + 0.5 + index * COLUMN_PITCH for index, net in enumerate(nets)}
+        self.track = {net: bottom + 0.5 + index * COLUMN_PITCH for index, net in enumerate(nets) if net}
         self.bottom = bottom
         self.top = bottom + 1.0 + (len(nets) - 1) * COLUMN_PITCH
-        self.reach = {net: [] for net in nets}
+        self.reach = {net: [] for net in nets if net}
 
     def drop(self, net, x, y):
         # Metal2 from a via1 at (x, y) to the net's track
@@ -161,11 +163,25 @@ class Channel:
 
 
 # ---------------------------------------------------------------------------
-# Long-device arrays
+# Device units
+# ---------------------------------------------------------------------------
+# The kit's PCell widens the contact ends of a device narrower than 0.3 um
+# and moves its gate out by 30 nm.
+
+def unit_shape(width, length):
+    """Gate offset, chain pitch and drain contact x of one PCell unit."""
+    if width < 0.3:
+        return 0.37, length + 0.44, length + 0.59
+    return 0.34, length + 0.38, length + 0.53
+
+
+# ---------------------------------------------------------------------------
+# Series arrays
 # ---------------------------------------------------------------------------
 # Series units of one gate net are chained along a stripe with their source
 # and drain regions shared. Stripes sit at STRIPE_PITCH with the gate poly
 # bridged between them, and one contact row in the middle carries the gate.
+# A flipped array starts every stack on the right.
 
 class Margin:
     """Metal2 columns beside an array group, handed out outward."""
@@ -186,22 +202,65 @@ def gate_contacts(length):
     return [length * (index + 0.5) / count for index in range(count)]
 
 
-def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, width=0.3,
-               dummies=False, common_centroid=False):
+def stripe_plan(stacks, units_per_stripe, flip=False):
+    """Stripe count of each stack, its terminals and its jumpers with their sides."""
+    folds, terminals, jumpers = [], [], []
+    for stack, (name, first, last, units) in enumerate(stacks):
+        if units % units_per_stripe:
+            fail(f"{name} has {units} units, not a multiple of {units_per_stripe}")
+        fold = units // units_per_stripe
+        folds.append(fold)
+        for stripe in range(fold):
+            start = "left" if (stripe % 2 == 0) != flip else "right"
+            end = "right" if start == "left" else "left"
+            if stripe == 0:
+                terminals.append((first, start, stack, stripe))
+            if stripe == fold - 1:
+                terminals.append((last, end, stack, stripe))
+            else:
+                jumpers.append((f"{name}_{stripe}", end, stack, stripe))
+    return folds, terminals, jumpers
+
+
+def margin_count(stacks, units_per_stripe, flip, vss_side, spread=0):
+    _, terminals, jumpers = stripe_plan(stacks, units_per_stripe, flip)
+    count = {"left": 0, "right": 0}
+    for _, side, _, _ in jumpers:
+        count[side] += 1
+    for net, side, _, _ in terminals:
+        if not (net == "VSS" and side == vss_side):
+            count[side] += 1 + spread
+    return count
+
+
+def array_height(stripes, width):
+    """Height of an array without dummies, as series_array draws it."""
+    drawn = max(width, 0.3)
+    middle = stripes // 2
+    y = 0.2
+    heights = []
+    for index in range(stripes):
+        if index == middle and middle > 0:
+            y += drawn + GATE_GAP - STRIPE_PITCH
+        heights.append(y)
+        y += STRIPE_PITCH
+    gate_y = heights[max(middle - 1, 0)] + drawn + GATE_GAP / 2
+    return max(heights[-1] + drawn, gate_y + 0.2)
+
+
+def series_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, width=0.3,
+                 dummies=False, common_centroid=False, flip=False):
     """Stacks of series units that share one gate net.
 
     stacks holds (name, first_net, last_net, units) for each stack.
     """
     unit = pcell(device, w=um(width), l=um(length), ng="1")
-    unit_pitch = length + 0.38
+    gate_left, unit_pitch, _ = unit_shape(width, length)
+    drawn = max(width, 0.3)
     stripe_length = units_per_stripe * unit_pitch + 0.30
+    folds, terminals, jumpers = stripe_plan(stacks, units_per_stripe, flip)
 
     # stripe order, bottom to top
-    folds = []
-    for name, first, last, units in stacks:
-        if units % units_per_stripe:
-            fail(f"{name} has {units} units, not a multiple of {units_per_stripe}")
-        folds.append(units // units_per_stripe)
     if common_centroid:
         if len(set(folds)) != 1 or folds[0] % 2:
             fail("a common-centroid row needs an even, equal stripe count")
@@ -221,16 +280,16 @@ def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, 
     heights = []
     for index in range(len(order)):
         if index == middle and middle > 0:
-            y += width + GATE_GAP - STRIPE_PITCH
+            y += drawn + GATE_GAP - STRIPE_PITCH
         heights.append(y)
         y += STRIPE_PITCH
     if middle > 0:
-        gate_y = heights[middle - 1] + width + GATE_GAP / 2
+        gate_y = heights[middle - 1] + drawn + GATE_GAP / 2
     else:
-        gate_y = heights[0] + width + GATE_GAP / 2
-    active_top = max(heights[-1] + width, gate_y + 0.2)
+        gate_y = heights[0] + drawn + GATE_GAP / 2
+    active_top = max(heights[-1] + drawn, gate_y + 0.2)
     dummy_rows = [(heights[0] - STRIPE_PITCH, -1), (heights[-1] + STRIPE_PITCH, 1)] if dummies else []
-    top_y = (dummy_rows[-1][0] + width + 0.7) if dummies else active_top
+    top_y = (dummy_rows[-1][0] + drawn + 0.7) if dummies else active_top
 
     for ys in heights + [row for row, _ in dummy_rows]:
         for index in range(units_per_stripe):
@@ -240,71 +299,43 @@ def long_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0, 
     # widened to the minimum area
     for ys in heights:
         for index in range(1, units_per_stripe):
-            middle = x0 + index * unit_pitch + 0.15
-            rise = max(0.03, (0.36 - width) / 2)
-            rect("Metal1", middle - 0.13, ys - rise, middle + 0.13, ys + width + rise)
+            centre = x0 + index * unit_pitch + 0.15
+            rise = max(0.03, (0.36 - drawn) / 2)
+            rect("Metal1", centre - 0.13, ys - rise, centre + 0.13, ys + drawn + rise)
 
     # gate poly and contact row
     for index in range(units_per_stripe):
-        left = x0 + index * unit_pitch + 0.34
-        rect("GatPoly", left, heights[0] - 0.18, left + length, max(heights[-1] + width, gate_y + 0.15) + 0.18)
+        left = x0 + index * unit_pitch + gate_left
+        rect("GatPoly", left, heights[0] - 0.18, left + length, max(heights[-1] + drawn, gate_y + 0.15) + 0.18)
         for offset in gate_contacts(length):
             poly_contact(left + offset, gate_y)
-    rect("Metal1", x0 + 0.34, gate_y - 0.13, x0 + (units_per_stripe - 1) * unit_pitch + 0.34 + length,
+    rect("Metal1", x0 + gate_left, gate_y - 0.13, x0 + (units_per_stripe - 1) * unit_pitch + gate_left + length,
          gate_y + 0.13)
 
     # dummies, every terminal on one Metal1 plate
     plates = []
     for ys, outward in dummy_rows:
-        inner, outer = (ys, ys + width + 0.7) if outward > 0 else (ys + width, ys - 0.7)
+        inner, outer = (ys, ys + drawn + 0.7) if outward > 0 else (ys + drawn, ys - 0.7)
         contact_y = outer - outward * 0.2
         for index in range(units_per_stripe):
-            left = x0 + index * unit_pitch + 0.34
+            left = x0 + index * unit_pitch + gate_left
             rect("GatPoly", left, inner, left + length, outer)
             for offset in gate_contacts(length):
                 square("Cont", left + offset, contact_y, CONT)
-        plate = (x0, min(ys, outer), x0 + stripe_length, max(ys + width, outer))
+        plate = (x0, min(ys, outer), x0 + stripe_length, max(ys + drawn, outer))
         rect("Metal1", *plate)
         plates.append(plate)
 
-    # terminals and jumpers
-    stripe_y = {}
-    for (stack, stripe), ys in zip(order, heights):
-        stripe_y[(stack, stripe)] = ys + width / 2
-    terminals = []
-    jumpers = []
-    for stack, (name, first, last, units) in enumerate(stacks):
-        for stripe in range(folds[stack]):
-            ys = stripe_y[(stack, stripe)]
-            start = "left" if stripe % 2 == 0 else "right"
-            end = "right" if start == "left" else "left"
-            if stripe == 0:
-                terminals.append((first, start, ys))
-            if stripe == folds[stack] - 1:
-                terminals.append((last, end, ys))
-            else:
-                jumpers.append((f"{name}_{stripe}", end, ys, stripe_y[(stack, stripe + 1)]))
-
+    stripe_y = {key: ys + drawn / 2 for key, ys in zip(order, heights)}
     ends = {"left": x0 + 0.15, "right": x0 + stripe_length - 0.15}
-    return {"outline": (x0, y0, x0 + stripe_length, top_y), "terminals": terminals, "jumpers": jumpers,
-            "ends": ends, "gate": (gate_net, gate_y), "dummies": plates, "width": width}
+    return {"outline": (x0, y0, x0 + stripe_length, top_y),
+            "terminals": [(net, side, stripe_y[(stack, stripe)]) for net, side, stack, stripe in terminals],
+            "jumpers": [(name, side, stripe_y[(stack, stripe)], stripe_y[(stack, stripe + 1)])
+                        for name, side, stack, stripe in jumpers],
+            "ends": ends, "gate": (gate_net, gate_y), "dummies": plates}
 
 
-def array_margins(stacks, units_per_stripe):
-    left = right = 0
-    for name, first, last, units in stacks:
-        fold = units // units_per_stripe
-        left += first != "VSS"
-        if fold % 2:
-            right += 1
-        else:
-            left += last != "VSS"
-        right += fold // 2
-        left += (fold - 1) // 2
-    return left, right
-
-
-def wire_array(array, margins, channel, vss_x, gate_x):
+def wire_array(array, margins, channel, vss_x, vss_side, gate_x, spread=0):
     ends = array["ends"]
     for name, side, y_low, y_high in array["jumpers"]:
         x = margins[side].next()
@@ -313,16 +344,18 @@ def wire_array(array, margins, channel, vss_x, gate_x):
             via1(x, y, name)
         column(name, x, min(y_low, y_high), max(y_low, y_high))
     for net, side, y in array["terminals"]:
-        if net == "VSS" and side == "left":
+        if net == "VSS" and side == vss_side:
             rect("Metal1", vss_x, y - 0.13, ends[side], y + 0.13)
             continue
+        for _ in range(spread):
+            margins[side].next()
         x = margins[side].next()
         rect("Metal1", ends[side], y - 0.13, x, y + 0.13)
         via1(x, y, net)
         channel.drop(net, x, y)
     for x0, y0, x1, y1 in array["dummies"]:
-        middle = (y0 + y1) / 2
-        rect("Metal1", vss_x, middle - 0.13, x0, middle + 0.13)
+        centre = (y0 + y1) / 2
+        rect("Metal1", vss_x, centre - 0.13, x0 if vss_side == "left" else x1, centre + 0.13)
     net, y = array["gate"]
     via1(gate_x, y, net)
     channel.drop(net, gate_x, y)
@@ -332,59 +365,92 @@ def wire_array(array, margins, channel, vss_x, gate_x):
 # Short devices
 # ---------------------------------------------------------------------------
 # Each device drops its drain, gate and source on Metal2 columns to the
-# channel below. A gate under 0.3 um long is led out sideways on poly,
+# channel below, except a terminal on its group's tie net, which goes up to
+# the tie on Metal1. A gate under 0.3 um long is led out sideways on poly,
 # because its contact would sit too close to the drain and source columns.
 
-def short_extent(length):
+def short_extent(width, length):
     left = -0.45 if length < 0.3 else 0.15
-    return left, length + 0.53
+    return left, unit_shape(width, length)[2]
 
 
-def short_device(kind, width, length, x, y, drain, gate, source, channel, tie_net=None, tie_y=None):
-    place(pcell(kind, w=um(width), l=um(length), ng="1"), x, y)
+def short_gate(width, length, x, y):
+    """Draws the gate contact of a device at (x, y) and returns its place."""
+    gate_left = x + unit_shape(width, length)[0]
     gate_y = y - 0.5
     if length < 0.3:
         gate_x = x - 0.45
-        rect("GatPoly", x + 0.34, gate_y - 0.15, x + 0.34 + length, y)
-        rect("GatPoly", gate_x - 0.15, gate_y - 0.15, x + 0.34 + length, gate_y + 0.15)
+        rect("GatPoly", gate_left, gate_y - 0.15, gate_left + length, y)
+        rect("GatPoly", gate_x - 0.15, gate_y - 0.15, gate_left + length, gate_y + 0.15)
     else:
-        gate_x = x + 0.34 + length / 2
-        rect("GatPoly", x + 0.34, gate_y - 0.15, x + 0.34 + length, y)
+        gate_x = gate_left + length / 2
+        rect("GatPoly", gate_left, gate_y - 0.15, gate_left + length, y)
     poly_contact(gate_x, gate_y)
+    return gate_x, gate_y
+
+
+def short_device(kind, width, length, x, y, drain, gate, source, channel, tie_net, tie_y):
+    place(pcell(kind, w=um(width), l=um(length), ng="1"), x, y)
+    gate_x, gate_y = short_gate(width, length, x, y)
     rect("Metal1", gate_x - 0.145, gate_y - 0.4, gate_x + 0.145, gate_y + 0.145)
     via1(gate_x, gate_y, gate)
     channel.drop(gate, gate_x, gate_y)
 
-    for net, pad_x in ((source, x + 0.15), (drain, x + length + 0.53)):
-        rect("Metal1", pad_x - 0.145, y + width / 2 - 0.25, pad_x + 0.145, y + width / 2 + 0.145)
-        via1(pad_x, y + width / 2, net)
-        channel.drop(net, pad_x, y + width / 2)
+    pad_y = y + max(width, 0.3) / 2
+    for net, pad_x in ((source, x + 0.15), (drain, x + unit_shape(width, length)[2])):
+        rect("Metal1", pad_x - 0.145, pad_y - 0.25, pad_x + 0.145, pad_y + 0.145)
         if net == tie_net:
-            rect("Metal1", pad_x - 0.08, y + width / 2, pad_x + 0.08, tie_y + 0.5)
+            rect("Metal1", pad_x - 0.08, pad_y, pad_x + 0.08, tie_y + 0.5)
+            continue
+        via1(pad_x, pad_y, net)
+        channel.drop(net, pad_x, pad_y)
 
 
-def short_row(devices, x, y, channel, tie_net, tie_y, blocked=()):
-    """Places devices left to right, clear of the blocked x ranges.
+def device_columns(width, length, drain, gate, source, tie_net):
+    """x offsets of a device's columns and their nets."""
+    left, right = short_extent(width, length)
+    columns = [(left if length < 0.3 else unit_shape(width, length)[0] + length / 2, gate)]
+    columns += [(offset, net) for offset, net in ((0.15, source), (right, drain)) if net != tie_net]
+    return columns
 
-    Returns the first device's x and the last column's x.
+
+def clear_of(blocked, columns, channel, margin=0.55):
+    """Whether columns at absolute x reach their tracks clear of the band's columns."""
+    for x, net in columns:
+        track = channel.track[net]
+        for low, high, top_y in blocked:
+            if top_y > track - 0.5 and x - margin < high and x + margin > low:
+                return False
+    return True
+
+
+def short_row(devices, x, y, channel, tie_kind, tie_net, tie_y, blocked):
+    """Places a tie drop and then devices left to right, clear of the band's columns.
+
+    Returns the left end of the group's tie strip and the last column's x.
     """
-    first = None
+    while not clear_of(blocked, [(x, tie_net)], channel):
+        x += 0.1
+    tie_x = x
+    x += 0.7
+    last = x
     for kind, width, length, drain, gate, source in devices:
-        left, right = short_extent(length)
+        left, right = short_extent(width, length)
         x -= left
-        while True:
-            clash = [high for low, high in blocked if x + left - 0.5 < high and x + right + 0.5 > low]
-            if not clash:
-                break
-            x = max(clash) + 0.5 - left
-        first = x if first is None else first
+        while not clear_of(blocked, [(x + offset, net) for offset, net in
+                                     device_columns(width, length, drain, gate, source, tie_net)], channel):
+            x += 0.1
         short_device(kind, width, length, x, y, drain, gate, source, channel, tie_net, tie_y)
-        x += right + COLUMN_PITCH + 0.1
-    return first, x - COLUMN_PITCH - 0.1
+        last = x + right
+        x = last + COLUMN_PITCH + 0.1
+    centre = tie_strip(tie_kind, tie_x - 0.4, last + 0.6, tie_y)
+    via1(tie_x, centre, tie_net)
+    channel.drop(tie_net, tie_x, centre)
+    return tie_x - 0.4, last
 
 
 def tie_strip(kind, x0, x1, y):
-    """A substrate or well tie strip of the kit, from x0 to x1."""
+    """A substrate or well tie strip of the kit from x0 to x1, returning its centre line."""
     if kind == "ptap1":
         place(pcell("ptap1", w=um(round(x1 - x0, 3)), l="0.78u"), x0, y)
         return y + 0.39
@@ -393,183 +459,240 @@ def tie_strip(kind, x0, x1, y):
 
 
 # ---------------------------------------------------------------------------
-# Netlist of today, group by group
+# Netlist, group by group
 # ---------------------------------------------------------------------------
 
-UNITS_PER_STRIPE = 4
+LONG_PER_STRIPE  = 4              # W 0.3 um, L 10 um units
+LIMIT_PER_STRIPE = 2
+SHORT_PER_STRIPE = 16             # W 0.15 um, L 0.13 um units
 
-MIRROR = [                        # n2, n3 and COPY, gate X
-    ("n2",   "A",    "VSS", 8),
-    ("n3",   "X",    "VSS", 8),
-    ("copy", "COPY", "VSS", 8),
+MIRROR   = [                      # n2, n3 and COPY, gate X
+    ("n2",   "A",    "VSS", 16),
+    ("n3",   "X",    "VSS", 16),
+    ("copy", "COPY", "VSS", 16),
 ]
-FOLLOWER = [("n1", "VDD", "X", 8)]            # gate G
-LIMIT    = [("lim", "D1", "VSS", 8)]          # gate VBN_LIM
-SINK_N   = [("thn", "SN", "VSS", 16)]         # gate VBN_THN
-SINK_P   = [("thp", "SP", "VSS", 16)]         # gate VBN_THP
-IBIAS    = [("ib", "VDD", "G", 4)]            # gate VBP_IB, pMOS
-FLOOR    = [("fl", "VDD", "A", 4)]            # gate VBP_FL, pMOS
+FOLLOWER = [("n1",  "X",  "VDD", 8)]                # gate G, short units
+IBIAS    = [("ib",  "G",  "VDD", 4)]                # gate VBP_IB, pMOS
+FLOOR    = [("fla", "A",  "VDD", 4),
+            ("flb", "A",  "VDD", 4)]                # gate VBP_FL, pMOS
+LIMIT    = [("lim", "D1", "VSS", 8)]                # gate VBN_LIM
+SINK_N   = [("thn", "SN", "VSS", 32)]               # gate VBN_THN, short units
+SINK_P   = [("thp", "SP", "VSS", 64)]               # gate VBN_THP, short units
 
 # kind, W, L, drain, gate, source
-SHORT_N = [
-    ("nmos", 0.5, 2.0,  "pr",   "VSS",  "VSS"),      # xmr
-    ("nmos", 0.5, 2.0,  "op",   "SP",   "VSS"),      # xmdp
-    ("nmos", 0.5, 2.0,  "on",   "SN",   "VSS"),      # xmdn
-    ("nmos", 0.3, 1.0,  "opb",  "op",   "VSS"),      # xip1
-    ("nmos", 0.3, 1.0,  "EVP",  "opb",  "VSS"),      # xip3
-    ("nmos", 0.3, 1.0,  "EVN",  "on",   "VSS"),      # xin1
+BUFFER = [("pmos", 0.5, 1.0, "VSS", "A", "A_BUF")]  # xpf, well A_BUF
+SWITCHES = [                                        # well VDD, beside p1
+    ("pmos", 0.5, 0.13, "VDD",    "TEB",     "bs"),      # xps
+    ("pmos", 0.5, 2.0,  "bs",     "VBP_BUF", "A_BUF"),   # xpb
+    ("pmos", 0.5, 0.13, "A",      "TEB",     "INJ_BG"),  # xsbg
+    ("pmos", 0.5, 0.13, "VSS",    "TE",      "INJ_BG"),  # xsdb
+    ("pmos", 0.5, 0.13, "A",      "STB",     "INJ_ST"),  # xsst
+    ("pmos", 0.5, 0.13, "VSS",    "ST",      "INJ_ST"),  # xsdp
 ]
-SHORT_P = [
-    ("pmos", 0.5, 2.0,  "pr",   "pr",   "VDD"),      # xpr
-    *[("pmos", 0.5, 2.0, "op", "pr", "VDD")] * 4,    # xlp1 to xlp4
-    *[("pmos", 0.5, 2.0, "on", "pr", "VDD")] * 4,    # xln1 to xln4
-    ("pmos", 0.3, 1.0,  "opb",  "op",   "VDD"),      # xip2
-    ("pmos", 0.3, 1.0,  "EVP",  "opb",  "VDD"),      # xip4
-    ("pmos", 0.3, 1.0,  "EVN",  "on",   "VDD"),      # xin2
-    ("pmos", 0.5, 0.13, "A",    "TEB",  "INJ_BG"),   # xsbg
-    ("pmos", 0.5, 0.13, "VSS",  "TE",   "INJ_BG"),   # xsdb
-    ("pmos", 0.5, 0.13, "A",    "STB",  "INJ_ST"),   # xsst
-    ("pmos", 0.5, 0.13, "VSS",  "ST",   "INJ_ST"),   # xsdp
-    ("pmos", 0.5, 0.13, "VDD",  "TEB",  "bs"),       # xps
-    ("pmos", 0.5, 2.0,  "bs",   "VBP_BUF", "A_BUF"), # xpb
+TRANSCONDUCTOR = ["D1", "D1", "SN", "SP", "SP"]     # p1 drains, W 0.5 um, L 1 um, well G
+DETECT_N = [
+    ("nmos", 0.5,  2.0,  "detn", "SN",   "VSS"),     # xdn.xmd
+    ("nmos", 0.5,  2.0,  "detp", "SP",   "VSS"),     # xdp.xmd
+    ("nmos", 0.5,  2.0,  "pr",   "VSS",  "VSS"),     # xref.xmr
+    ("nmos", 0.15, 0.13, "EVN",  "detn", "VSS"),     # xdn.xin
+    ("nmos", 0.15, 0.13, "spo",  "detp", "VSS"),     # xdp.xin
+    ("nmos", 0.3,  1.0,  "EVP",  "spo",  "VSS"),     # xip3
 ]
-TRANSCONDUCTOR = [                                 # p1, well G
-    ("pmos", 0.5, 1.0,  "D1",   "A",    "G"),
-    ("pmos", 0.5, 1.0,  "D1",   "A",    "G"),
-    ("pmos", 0.5, 1.0,  "SP",   "A",    "G"),
-    ("pmos", 0.5, 1.0,  "SN",   "A",    "G"),
+DETECT_P = [
+    ("pmos", 0.5, 2.0,  "pr",   "pr",   "VDD"),      # xref.xpr
+    *[("pmos", 0.5, 2.0, "detn", "pr", "VDD")] * 4,  # xdn.xl1 to xl4
+    *[("pmos", 0.5, 2.0, "detp", "pr", "VDD")] * 4,  # xdp.xl1 to xl4
+    ("pmos", 0.3, 1.0,  "EVN",  "detn", "VDD"),      # xdn.xip
+    ("pmos", 0.3, 1.0,  "spo",  "detp", "VDD"),      # xdp.xip
+    ("pmos", 0.3, 1.0,  "EVP",  "spo",  "VDD"),      # xip4
 ]
-FOLLOWER_BUF = [("pmos", 0.5, 1.0, "VSS", "A", "A_BUF")]   # xpf, well A_BUF
 
 CLOOP = 57.7                      # cap_cmim side, G to VSS
-CFF   = 20.0                      # cap_cmim side, A to G
+CFF   = 25.8                      # cap_cmim side, A to G
 
 PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "EVP", "EVN", "VBP_IB", "VBP_FL", "VBN_LIM", "VBN_THN",
          "VBN_THP", "VBP_BUF", "INJ_BG", "INJ_ST", "TE", "TEB", "ST", "STB"]
-INTERNAL = ["G", "X", "D1", "SP", "SN", "pr", "op", "on", "opb", "bs"]
 
-# Nets of the short devices only take the upper tracks, so that columns
-# from above and below seldom meet.
-ROW_NETS = ["EVP", "EVN", "pr", "op", "on", "opb", "bs", "TE", "TEB", "ST", "STB", "INJ_BG", "INJ_ST",
-            "VBP_BUF", "A_BUF"][::-1]
-BAND_NETS = [net for net in PORTS + INTERNAL if net not in ROW_NETS]
-
+# Tracks from the bottom. The loop and sense nodes take the top tracks, each
+# with an empty track beside it, so that the short devices reach them on
+# short columns and the band's columns that swing stop well below.
+TRACKS = ["VBN_LIM", "VBN_THN", "VBN_THP", "VBP_IB", "VBP_FL", "VDD", "COPY", None, "X", None,
+          "A_BUF", "INJ_ST", "INJ_BG", "ST", "TE", "STB", "TEB", "EVP", "EVN", "spo", "bs", "VBP_BUF",
+          "detp", "detn", "pr", None, "G", None, "D1", None, "SN", None, "VSS", None, "SP", None, None, "A"]
 # ---------------------------------------------------------------------------
 # Long-device band
 # ---------------------------------------------------------------------------
+# The sense stacks stand on the left with their terminals on the right, and
+# the mirror column stands on the right with its terminals on the left, so
+# that every loop and sense node leaves the band beside the middle tie
+# column, under p1.
 
 RING = 0.78
-stripe_length = UNITS_PER_STRIPE * 10.38 + 0.30
+SPREAD = 2                         # empty margin columns before each terminal column
+SENSE_SPREAD = 4                   # the same beside D1, SN and SP
+GATE_PITCH = 1.5                   # gate columns rising over the arrays above
+LONG_STRIPE = LONG_PER_STRIPE * unit_shape(0.3, 10.0)[1] + 0.30
+
+SENSE = [                          # device, stacks, per stripe, gate, L, W
+    ("nmos", LIMIT,  LIMIT_PER_STRIPE, "VBN_LIM", 10.0, 0.3),
+    ("nmos", SINK_N, SHORT_PER_STRIPE, "VBN_THN", 0.13, 0.15),
+    ("nmos", SINK_P, SHORT_PER_STRIPE, "VBN_THP", 0.13, 0.15),
+]
 
 
-def band_column(x_vss, groups):
-    """x of a column of long arrays and of its right edge."""
-    left = sum(array_margins(stacks, UNITS_PER_STRIPE)[0] for stacks in groups) + 1
-    right = sum(array_margins(stacks, UNITS_PER_STRIPE)[1] for stacks in groups)
-    x0 = x_vss + RING + 0.5 + 1.0 + left * COLUMN_PITCH
-    return x0, x0 + stripe_length + 1.0 + right * COLUMN_PITCH
+def stripe_width(per_stripe, length, width):
+    return per_stripe * unit_shape(width, length)[1] + 0.30
 
 
-x_vss_a = 0.0
-x_a, right_a = band_column(x_vss_a, [MIRROR, FOLLOWER, IBIAS, FLOOR])
-x_vss_b = right_a + 0.6
-x_b, right_b = band_column(x_vss_b, [LIMIT, SINK_N, SINK_P])
-core_right = right_b + 0.6 + RING
+def band_ties(x0, x1, y, x_tie, side):
+    """A substrate tie strip between two array rows, joined to the tie column."""
+    if side == "right":
+        tie_strip("ptap1", x0, x_tie - 0.3, y)
+        rect("Metal1", x_tie - 1.0, y + 0.09, x_tie + RING - 0.14, y + 0.69)
+        rect("pSD", x_tie - 0.5, y - 0.03, x_tie + RING, y + RING + 0.03)
+    else:
+        tie_strip("ptap1", x_tie + RING + 0.3, x1, y)
+        rect("Metal1", x_tie + 0.14, y + 0.09, x_tie + RING + 1.0, y + 0.69)
+        rect("pSD", x_tie, y - 0.03, x_tie + RING + 0.5, y + RING + 0.03)
 
-# column A: mirror row, follower, then the pMOS sources in their well
-arrays_a = []
+
+# sense column, flipped
+left_jumpers = max(margin_count(stacks, per, True, "right")["left"] for _, stacks, per, _, _, _ in SENSE)
+right_sense = sum(margin_count(stacks, per, True, "right", SENSE_SPREAD)["right"] for _, stacks, per, _, _, _ in SENSE)
+sense_right = RING + 0.5 + 1.0 + left_jumpers * COLUMN_PITCH + max(
+    stripe_width(per, length, width) for _, _, per, _, length, width in SENSE)
+x_tie = sense_right + 1.0 + right_sense * COLUMN_PITCH + 0.6
+
+# mirror column
+mirror_groups = [(MIRROR, LONG_PER_STRIPE), (FOLLOWER, 8), (IBIAS, LONG_PER_STRIPE), (FLOOR, LONG_PER_STRIPE)]
+left_mirror = sum(margin_count(stacks, per, False, "left", SPREAD)["left"] for stacks, per in mirror_groups)
+x_mirror = x_tie + RING + 0.5 + 1.0 + left_mirror * COLUMN_PITCH
+mirror_end = x_mirror + LONG_STRIPE
+
+mirror_arrays = []
 y = RING + 0.6
-arrays_a.append(long_array("nmos", x_a, y, MIRROR, UNITS_PER_STRIPE, "X", dummies=True,
-                           common_centroid=True))
-y = arrays_a[-1]["outline"][3] + 0.5
-ties = [("ptap1", x_a - 0.5, x_a + stripe_length + 0.5, y)]
+mirror_arrays.append(series_array("nmos", x_mirror, y, MIRROR, LONG_PER_STRIPE, "X", dummies=True,
+                                  common_centroid=True))
+y = mirror_arrays[-1]["outline"][3] + 0.5
+band_ties(None, mirror_end + 0.5, y, x_tie, "left")
 y += RING + 0.5
-arrays_a.append(long_array("nmos", x_a, y, FOLLOWER, UNITS_PER_STRIPE, "G"))
-y = arrays_a[-1]["outline"][3] + 0.5
-ties.append(("ptap1", x_a - 0.5, x_a + stripe_length + 0.5, y))
+mirror_arrays.append(series_array("nmos", x_mirror, y, FOLLOWER, 8, "G", length=0.13, width=0.15))
+y = mirror_arrays[-1]["outline"][3] + 0.5
+band_ties(None, mirror_end + 0.5, y, x_tie, "left")
 well_bottom = y + RING + 0.7
 y = well_bottom + 0.9
-arrays_a.append(long_array("pmos", x_a, y, IBIAS, UNITS_PER_STRIPE, "VBP_IB"))
-y = arrays_a[-1]["outline"][3] + 0.7
+mirror_arrays.append(series_array("pmos", x_mirror, y, IBIAS, LONG_PER_STRIPE, "VBP_IB"))
+y = mirror_arrays[-1]["outline"][3] + 0.7
 well_tie_y = y
 y += 1.0 + 0.7
-arrays_a.append(long_array("pmos", x_a, y, FLOOR, UNITS_PER_STRIPE, "VBP_FL"))
-well_top = arrays_a[-1]["outline"][3] + 0.9
-top_a = well_top
+mirror_arrays.append(series_array("pmos", x_mirror, y, FLOOR, LONG_PER_STRIPE, "VBP_FL"))
+well_top = mirror_arrays[-1]["outline"][3] + 0.9
+top_mirror = well_top
 
-# column B: limit and the two threshold sinks
-arrays_b = []
-y = RING + 0.6
-for stacks, gate in ((LIMIT, "VBN_LIM"), (SINK_N, "VBN_THN"), (SINK_P, "VBN_THP")):
-    arrays_b.append(long_array("nmos", x_b, y, stacks, UNITS_PER_STRIPE, gate))
-    y = arrays_b[-1]["outline"][3] + 0.5
-    ties.append(("ptap1", x_b - 0.5, x_b + stripe_length + 0.5, y))
+# sense column, top-aligned with the mirror column so that its terminal
+# columns stay short
+sense_height = sum(array_height(sum(units for *_, units in stacks) // per, width) + RING + 1.0
+                   for _, stacks, per, _, _, width in SENSE)
+sense_arrays = []
+y = max(RING + 0.6, top_mirror - sense_height)
+for device, stacks, per, gate, length, width in SENSE:
+    x0 = sense_right - stripe_width(per, length, width)
+    sense_arrays.append(series_array(device, x0, y, stacks, per, gate, length=length, width=width, flip=True))
+    y = sense_arrays[-1]["outline"][3] + 0.5
+    band_ties(RING + 1.0, None, y, x_tie, "right")
     y += RING + 0.5
-top_b = y
+top_sense = y
+
+# middle tie column
+place(pcell("ptap1", w=um(RING), l=um(round(max(top_sense, top_mirror) - RING - 0.9, 3))), x_tie, RING + 0.3)
+rect("pSD", x_tie - 0.03, 0.5, x_tie + RING + 0.03, RING + 0.5)
+rect("Metal1", x_tie + 0.14, 0.09, x_tie + RING - 0.14, RING + 1.0)
+
+# pMOS well of the Ibias and floor sources
+tie_strip("ntap1", x_mirror, mirror_end, well_tie_y)
+rect("NWell", x_mirror - 0.6, well_bottom, mirror_end + 0.6, well_top)
+rect("pSD", x_mirror - 0.2, well_bottom + 0.5, mirror_end + 0.2, well_tie_y - 0.5)
+rect("pSD", x_mirror - 0.2, well_tie_y + 1.5, mirror_end + 0.2, well_top - 0.5)
 
 # ---------------------------------------------------------------------------
 # Channel
 # ---------------------------------------------------------------------------
 
-channel = Channel(BAND_NETS + ROW_NETS, max(top_a, top_b) + 0.6)
+channel = Channel(TRACKS, max(top_sense, top_mirror) + 0.6)
 
-for arrays, x0, x_vss in ((arrays_a, x_a, x_vss_a), (arrays_b, x_b, x_vss_b)):
-    margins = {"left": Margin(x0, -1), "right": Margin(x0 + stripe_length, 1)}
-    for index, array in enumerate(arrays):
-        wire_array(array, margins, channel, x_vss + RING / 2, x0 + 2.0 + index * COLUMN_PITCH)
-    if arrays is arrays_a:
-        # well tie of the pMOS sources
-        x = margins["left"].next()
-        rect("Metal1", x, well_tie_y + 0.37, x0 + 1.0, well_tie_y + 0.63)
-        via1(x, well_tie_y + 0.5, "VDD")
-        channel.drop("VDD", x, well_tie_y + 0.5)
+terminal_margin = Margin(sense_right, 1)
+for index, array in enumerate(sense_arrays):
+    margins = {"left": Margin(array["outline"][0], -1), "right": terminal_margin}
+    wire_array(array, margins, channel, x_tie + RING / 2, "right", array["outline"][0] + 2.0 + index * GATE_PITCH,
+               SENSE_SPREAD)
 
-for kind, x0, x1, y in ties:
-    x_vss = x_vss_a if x0 < x_vss_b else x_vss_b
-    tie_strip(kind, x_vss + RING + 0.3, x1, y)
-    rect("Metal1", x_vss, y + 0.09, x_vss + RING + 1.0, y + 0.69)
-    rect("pSD", x_vss, y - 0.03, x_vss + RING + 0.5, y + RING + 0.03)
-place(pcell("ptap1", w=um(RING), l=um(round(max(top_a, top_b) - RING - 0.9, 3))), x_vss_b, RING + 0.3)
-rect("pSD", x_vss_b - 0.03, 0.5, x_vss_b + RING + 0.03, RING + 0.5)
-tie_strip("ntap1", x_a, x_a + stripe_length, well_tie_y)
-rect("NWell", x_a - 0.6, well_bottom, x_a + stripe_length + 0.6, well_top)
-rect("pSD", x_a - 0.2, well_bottom + 0.5, x_a + stripe_length + 0.2, well_tie_y - 0.5)
-rect("pSD", x_a - 0.2, well_tie_y + 1.5, x_a + stripe_length + 0.2, well_top - 0.5)
-rect("Metal1", x_vss_b + 0.14, 0.09, x_vss_b + RING - 0.14, RING + 1.0)
+# The sources in the well are wired first, so that the columns nearest the
+# sense column carry X and COPY rather than A.
+margins = {"left": Margin(x_mirror, -1), "right": Margin(mirror_end, 1)}
+for index in (2, 3, 0, 1):
+    array = mirror_arrays[index]
+    wire_array(array, margins, channel, x_tie + RING / 2, "left", x_mirror + 2.0 + index * GATE_PITCH, SPREAD)
+x = margins["right"].next()
+rect("Metal1", mirror_end - 1.0, well_tie_y + 0.37, x, well_tie_y + 0.63)
+via1(x, well_tie_y + 0.5, "VDD")
+channel.drop("VDD", x, well_tie_y + 0.5)
+band_right = x + 1.0
 
 # ---------------------------------------------------------------------------
 # Short-device row
 # ---------------------------------------------------------------------------
 
 row_y = channel.top + 4.6
-
-# x ranges of the band's columns that reach the channel
-blocked = [(box.left, box.right) for net, box in segments["Metal2"] if box.top >= channel.bottom]
 tie_y = row_y + 1.3
 
+# band columns that rise into the channel, with their tops
+blocked = [(box.left, box.right, box.top) for net, box in segments["Metal2"] if box.top >= channel.bottom]
+
 # buffer follower in a well on A_BUF
-first, last = short_row(FOLLOWER_BUF, RING + 4.0, row_y, channel, "A_BUF", tie_y, blocked)
-tie_strip("ntap1", first - 0.6, last + 0.6, tie_y)
-rect("NWell", first - 1.0, row_y - 1.0, last + 1.0, tie_y + 1.24)
-x = last + 1.0 + 2.0
+first, last = short_row(BUFFER, RING + 2.0, row_y, channel, "ntap1", "A_BUF", tie_y, blocked)
+rect("NWell", first - 0.4, row_y - 1.0, last + 1.0, tie_y + 1.24)
 
-# detector and inverter nMOS under a substrate tie
-first, last = short_row(SHORT_N, x, row_y, channel, "VSS", tie_y, blocked)
-tie_strip("ptap1", first - 0.6, last + 0.6, tie_y)
-
-# pMOS on VDD
-x = last + 3.0
-first, last = short_row(SHORT_P, x, row_y, channel, "VDD", tie_y, blocked)
-vdd_well_left = first - 1.2
+# buffer source and injector switches, well on VDD
+first, last = short_row(SWITCHES, last + 1.0 + WELL_SPACE + 0.8, row_y, channel, "ntap1", "VDD", tie_y,
+                        blocked)
+vdd_well_left = first - 0.4
 vdd_tie_right = last + 0.6
-tie_strip("ntap1", first - 0.6, last + 0.6, tie_y)
 
-# p1 in its own well, ringed by a VDD well
+# p1 in its own well, ringed by a VDD well. Its gates are joined on poly
+# and leave on one column, as does its source, so that each sense drain
+# drops alone and crosses no Metal1 of A.
+P1_PITCH = 2.45
 ring_left = last + 1.2
-g_well_left = ring_left + 1.24 + WELL_SPACE
-first, last = short_row(TRANSCONDUCTOR, g_well_left + 1.3, row_y, channel, "G", tie_y, blocked)
-g_well = (g_well_left, row_y - 1.0, last + 1.0, tie_y + 1.24)
-tie_strip("ntap1", first - 0.6, last + 0.6, tie_y)
+while True:
+    g_well_left = ring_left + 1.24 + WELL_SPACE
+    start = g_well_left + 2.6
+    units = [start + index * P1_PITCH for index in range(len(TRANSCONDUCTOR))]
+    columns = [(start - 1.7, "G"), (start - 1.0, "A")]
+    columns += [(x + 1.53, net) for x, net in zip(units, TRANSCONDUCTOR)]
+    if clear_of(blocked, columns, channel):
+        break
+    ring_left += 0.1
+
+gate_y = row_y - 0.5
+for x, drain in zip(units, TRANSCONDUCTOR):
+    place(pcell("pmos", w="0.5u", l="1u", ng="1"), x, row_y)
+    rect("GatPoly", x + 0.34, gate_y - 0.15, x + 1.34, row_y)
+    pad_y = row_y + 0.25
+    for pad_x in (x + 0.15, x + 1.53):
+        rect("Metal1", pad_x - 0.145, pad_y - 0.25, pad_x + 0.145, pad_y + 0.145)
+    rect("Metal1", x + 0.07, pad_y, x + 0.23, tie_y + 0.5)
+    via1(x + 1.53, pad_y, drain)
+    channel.drop(drain, x + 1.53, pad_y)
+rect("GatPoly", start - 1.15, gate_y - 0.15, units[-1] + 1.34, gate_y + 0.15)
+poly_contact(start - 1.0, gate_y)
+rect("Metal1", start - 1.145, gate_y - 0.4, start - 0.855, gate_y + 0.145)
+via1(start - 1.0, gate_y, "A")
+channel.drop("A", start - 1.0, gate_y)
+centre = tie_strip("ntap1", start - 2.1, units[-1] + 1.68 + 0.6, tie_y)
+via1(start - 1.7, centre, "G")
+channel.drop("G", start - 1.7, centre)
+
+g_well = (g_well_left, row_y - 1.0, units[-1] + 1.68 + 1.0, tie_y + 1.24)
 rect("NWell", *g_well)
 ring_outer = (g_well[0] - WELL_SPACE - 1.24, g_well[1] - WELL_SPACE - 1.24,
               g_well[2] + WELL_SPACE + 1.24, g_well[3] + WELL_SPACE + 1.24)
@@ -587,47 +710,58 @@ rect("nBuLay", vdd_tie_right, tie_y - 0.24, ring_outer[0] + 0.5, tie_y + 1.24)
 via1(ring_outer[0] + 0.74, ring_bottom + 0.5, "VDD")
 channel.drop("VDD", ring_outer[0] + 0.74, ring_bottom + 0.5)
 
+# detector nMOS, then their loads and inverter pMOS in a VDD well
+first, last = short_row(DETECT_N, ring_outer[2] + 1.0, row_y, channel, "ptap1", "VSS", tie_y, blocked)
+first, last = short_row(DETECT_P, last + 3.0, row_y, channel, "ntap1", "VDD", tie_y, blocked)
+rect("NWell", first - 0.4, row_y - 1.0, last + 1.0, tie_y + 1.24)
+
 row_top = ring_outer[3]
-core_right = max(core_right, ring_outer[2] + 1.5 + RING)
+core_right = max(band_right, last + 1.0) + 0.6 + RING
 
 # ---------------------------------------------------------------------------
 # Loop and feedforward capacitors
 # ---------------------------------------------------------------------------
+# Cff stands on the left so that its plates reach A and G beside p1. Every
+# tab leaves a plate at its lower edge and drops on Metal4.
 
 cap_y = row_top + 1.5
-cloop_x = RING + 5.0
-cff_x = cloop_x + CLOOP + 2.7
-place(pcell("cmim", w=um(CLOOP), l=um(CLOOP)), cloop_x, cap_y)
+cff_x = RING + 3.0
+cloop_x = cff_x + CFF + 2.7
 place(pcell("cmim", w=um(CFF), l=um(CFF)), cff_x, cap_y)
+place(pcell("cmim", w=um(CLOOP), l=um(CLOOP)), cloop_x, cap_y)
+core_right = max(core_right, cloop_x + CLOOP + 0.6 + 1.0 + RING)
 
 
 def top_via1(x, y):
     square("TopVia1", x, y, 0.42)
 
 
+# A: Cff top plate down to an island
+rect("TopMetal1", cff_x + 11.5, cap_y - 4.6, cff_x + 14.5, cap_y + 1.0)
+rect("Metal5", cff_x + 11.3, cap_y - 4.8, cff_x + 16.0, cap_y - 2.2)
+top_via1(cff_x + 12.4, cap_y - 3.5)
+top_via1(cff_x + 13.6, cap_y - 3.5)
+square("Via4", cff_x + 15.2, cap_y - 3.5, CUT)
+channel.drop_top("A", cff_x + 15.2, cap_y - 3.5)
+
 # G: Cloop top plate to the Cff bottom plate, then down
-rect("Metal5", cff_x - 0.6, cap_y - 5.0, cff_x + 6.0, cap_y - 0.5)
-rect("TopMetal1", cloop_x + CLOOP - 7.0, cap_y - 4.6, cloop_x + CLOOP - 0.55, cap_y + 1.5)
-rect("TopMetal1", cloop_x + CLOOP - 7.0, cap_y - 4.6, cff_x + 3.0, cap_y - 2.4)
-top_via1(cff_x + 0.5, cap_y - 3.5)
-top_via1(cff_x + 1.6, cap_y - 3.5)
-square("Via4", cff_x + 4.5, cap_y - 3.5, CUT)
-channel.drop_top("G", cff_x + 4.5, cap_y - 3.5)
+rect("Metal5", cff_x + CFF - 6.0, cap_y - 5.0, cff_x + CFF + 0.6, cap_y - 0.5)
+rect("TopMetal1", cloop_x + 0.55, cap_y - 4.6, cloop_x + 7.0, cap_y + 1.5)
+rect("TopMetal1", cff_x + CFF - 3.0, cap_y - 4.6, cloop_x + 7.0, cap_y - 2.4)
+top_via1(cff_x + CFF - 0.5, cap_y - 3.5)
+top_via1(cff_x + CFF - 1.6, cap_y - 3.5)
+square("Via4", cff_x + CFF - 4.5, cap_y - 3.5, CUT)
+channel.drop_top("G", cff_x + CFF - 4.5, cap_y - 3.5)
 
-# A: Cff top plate to an island, then down
-rect("TopMetal1", cff_x + CFF - 1.0, cap_y + 5.0, cff_x + CFF + 4.0, cap_y + 7.2)
-rect("Metal5", cff_x + CFF + 2.5, cap_y + 4.8, cff_x + CFF + 5.5, cap_y + 7.4)
-top_via1(cff_x + CFF + 3.2, cap_y + 6.1)
-square("Via4", cff_x + CFF + 5.0, cap_y + 6.1, CUT)
-channel.drop_top("A", cff_x + CFF + 5.0, cap_y + 6.1)
-
-# VSS: Cloop bottom plate, shield tab and the track
-rect("Metal5", cloop_x - 3.8, cap_y + 1.5, cloop_x - 0.5, cap_y + 8.5)
-rect("TopMetal1", cloop_x - 3.6, cap_y + 2.0, cloop_x - 1.2, cap_y + 8.0)
-top_via1(cloop_x - 2.4, cap_y + 3.0)
-square("TopVia2", cloop_x - 2.4, cap_y + 6.5, 0.9)
-square("Via4", cloop_x - 3.0, cap_y + 5.0, CUT)
-channel.drop_top("VSS", cloop_x - 3.0, cap_y + 5.0)
+# VSS: Cloop bottom plate, shield via and the track
+vss_tab = (cloop_x + CLOOP - 6.0, cap_y - 5.5)
+rect("Metal5", vss_tab[0], vss_tab[1], cloop_x + CLOOP + 0.6, cap_y - 0.5)
+rect("TopMetal1", vss_tab[0] + 0.5, vss_tab[1] + 0.3, cloop_x + CLOOP - 1.0, cap_y - 2.2)
+top_via1(cloop_x + CLOOP - 2.0, cap_y - 3.0)
+shield_via = (vss_tab[0] + 2.0, vss_tab[1] + 1.5)
+square("TopVia2", shield_via[0], shield_via[1], 0.9)
+square("Via4", cloop_x + CLOOP - 2.0, cap_y - 4.8, CUT)
+channel.drop_top("VSS", cloop_x + CLOOP - 2.0, cap_y - 4.8)
 
 # ---------------------------------------------------------------------------
 # Substrate ring, shield and ports
@@ -654,18 +788,19 @@ channel.finish()
 # the kit forbids there.
 shield_top = cap_y - 1.0
 rect("TopMetal2", 0.0, 0.0, core_right, shield_top)
-rect("TopMetal2", 0.0, 0.0, cloop_x - 1.0, cap_y + 9.0)
 
 # Slits keep every part of the plate under 30 um wide. They stay off the
-# ring round p1's well, the part that the shield is for.
-keep_clear = pya.DBox(*ring_outer).enlarged(pya.DVector(3.0, 3.0))
+# ring round p1's well, the part that the shield is for, and off the via
+# that holds the shield on VSS.
+keep_clear = [pya.DBox(*ring_outer).enlarged(pya.DVector(3.0, 3.0)),
+              pya.DBox(shield_via[0] - 2.0, shield_via[1] - 2.0, shield_via[0] + 2.0, shield_via[1] + 2.0)]
 slit_count = int(core_right // 28.0)
 for index in range(1, slit_count + 1):
-    x_slit = index * core_right / (slit_count + 1)
+    x_slit = round(index * core_right / (slit_count + 1) / 0.005) * 0.005
     y_slit = 1.5
     while y_slit + 4.0 < shield_top - 1.5:
         slit = pya.DBox(x_slit - 1.4, y_slit, x_slit + 1.4, min(y_slit + 16.0, shield_top - 1.5))
-        if not slit.overlaps(keep_clear):
+        if not any(slit.overlaps(box) for box in keep_clear):
             rect("TopMetal2.slit", slit.left, slit.bottom, slit.right, slit.top)
         y_slit += 18.0
 
