@@ -162,6 +162,26 @@ class Channel:
                   y + CUT_PAD / 2)
 
 
+class LocalTracks(Channel):
+    """Metal3 tracks at given heights, for nets that never enter the channel."""
+
+    def __init__(self, levels):
+        self.track = dict(levels)
+        self.reach = {net: [] for net in levels}
+
+
+class Routes:
+    """Sends each net to the local tracks that hold it, else to the channel."""
+
+    def __init__(self, channel, local):
+        self.channel = channel
+        self.local = local
+        self.track = {**channel.track, **local.track}
+
+    def drop(self, net, x, y):
+        (self.local if net in self.local.track else self.channel).drop(net, x, y)
+
+
 # ---------------------------------------------------------------------------
 # Device units
 # ---------------------------------------------------------------------------
@@ -476,8 +496,8 @@ IBIAS    = [("ib",  "G",  "VDD", 4)]                # gate VBP_IB, pMOS
 FLOOR    = [("fla", "A",  "VDD", 4),
             ("flb", "A",  "VDD", 4)]                # gate VBP_FL, pMOS
 LIMIT    = [("lim", "D1", "VSS", 8)]                # gate VBN_LIM
-SINK_N   = [("thn", "SN", "VSS", 32)]               # gate VBN_THN, short units
-SINK_P   = [("thp", "SP", "VSS", 64)]               # gate VBN_THP, short units
+SINK_N   = [("thn", "SN", "VSS", 32)]               # gate VBN_THN, short units, in the row
+SINK_P   = [("thp", "SP", "VSS", 64)]               # gate VBN_THP, short units, in the row
 
 # kind, W, L, drain, gate, source
 BUFFER = [("pmos", 0.5, 1.0, "VSS", "A", "A_BUF")]  # xpf, well A_BUF
@@ -489,10 +509,12 @@ SWITCHES = [                                        # well VDD, beside p1
     ("pmos", 0.5, 0.13, "A",      "STB",     "INJ_ST"),  # xsst
     ("pmos", 0.5, 0.13, "VSS",    "ST",      "INJ_ST"),  # xsdp
 ]
-TRANSCONDUCTOR = ["D1", "D1", "SN", "SP", "SP"]     # p1 drains, W 0.5 um, L 1 um, well G
-DETECT_N = [
+TRANSCONDUCTOR = ["D1", "D1", "SP", "SP", "SN"]     # p1 drains, W 0.5 um, L 1 um, well G
+DETECT_READ = [
     ("nmos", 0.5,  2.0,  "detn", "SN",   "VSS"),     # xdn.xmd
     ("nmos", 0.5,  2.0,  "detp", "SP",   "VSS"),     # xdp.xmd
+]
+DETECT_N = [
     ("nmos", 0.5,  2.0,  "pr",   "VSS",  "VSS"),     # xref.xmr
     ("nmos", 0.15, 0.13, "EVN",  "detn", "VSS"),     # xdn.xin
     ("nmos", 0.15, 0.13, "spo",  "detp", "VSS"),     # xdp.xin
@@ -513,30 +535,27 @@ CFF   = 25.8                      # cap_cmim side, A to G
 PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "EVP", "EVN", "VBP_IB", "VBP_FL", "VBN_LIM", "VBN_THN",
          "VBN_THP", "VBP_BUF", "INJ_BG", "INJ_ST", "TE", "TEB", "ST", "STB"]
 
-# Tracks from the bottom. The loop and sense nodes take the top tracks, each
-# with an empty track beside it, so that the short devices reach them on
-# short columns and the band's columns that swing stop well below.
+# Tracks from the bottom. The loop nodes take the top tracks, each with an
+# empty track beside it, so that the short devices reach them on short
+# columns. SN and SP never enter the channel.
 TRACKS = ["VBN_LIM", "VBN_THN", "VBN_THP", "VBP_IB", "VBP_FL", "VDD", "COPY", None, "X", None,
           "A_BUF", "INJ_ST", "INJ_BG", "ST", "TE", "STB", "TEB", "EVP", "EVN", "spo", "bs", "VBP_BUF",
-          "detp", "detn", "pr", None, "G", None, "D1", None, "SN", None, "VSS", None, "SP", None, None, "A"]
+          "detp", "detn", "pr", None, "G", None, "D1", None, "VSS", None, "A"]
 # ---------------------------------------------------------------------------
 # Long-device band
 # ---------------------------------------------------------------------------
-# The sense stacks stand on the left with their terminals on the right, and
-# the mirror column stands on the right with its terminals on the left, so
-# that every loop and sense node leaves the band beside the middle tie
-# column, under p1.
+# The limit stands on the left with its terminals on the right, and the
+# mirror column stands on the right with its terminals on the left, so that
+# every loop node leaves the band beside the middle tie column, under p1.
 
 RING = 0.78
 SPREAD = 2                         # empty margin columns before each terminal column
-SENSE_SPREAD = 4                   # the same beside D1, SN and SP
+SENSE_SPREAD = 4                   # the same beside D1
 GATE_PITCH = 1.5                   # gate columns rising over the arrays above
 LONG_STRIPE = LONG_PER_STRIPE * unit_shape(0.3, 10.0)[1] + 0.30
 
 SENSE = [                          # device, stacks, per stripe, gate, L, W
     ("nmos", LIMIT,  LIMIT_PER_STRIPE, "VBN_LIM", 10.0, 0.3),
-    ("nmos", SINK_N, SHORT_PER_STRIPE, "VBN_THN", 0.13, 0.15),
-    ("nmos", SINK_P, SHORT_PER_STRIPE, "VBN_THP", 0.13, 0.15),
 ]
 
 
@@ -589,8 +608,7 @@ mirror_arrays.append(series_array("pmos", x_mirror, y, FLOOR, LONG_PER_STRIPE, "
 well_top = mirror_arrays[-1]["outline"][3] + 0.9
 top_mirror = well_top
 
-# sense column, top-aligned with the mirror column so that its terminal
-# columns stay short
+# limit, top-aligned with the mirror column so that D1 stays short
 sense_height = sum(array_height(sum(units for *_, units in stacks) // per, width) + RING + 1.0
                    for _, stacks, per, _, _, width in SENSE)
 sense_arrays = []
@@ -644,6 +662,8 @@ band_right = x + 1.0
 
 row_y = channel.top + 4.6
 tie_y = row_y + 1.3
+local = LocalTracks({"SN": row_y - 1.4, "SP": row_y - 3.4})
+routes = Routes(channel, local)
 
 # band columns that rise into the channel, with their tops
 blocked = [(box.left, box.right, box.top) for net, box in segments["Metal2"] if box.top >= channel.bottom]
@@ -669,7 +689,7 @@ while True:
     units = [start + index * P1_PITCH for index in range(len(TRANSCONDUCTOR))]
     columns = [(start - 1.7, "G"), (start - 1.0, "A")]
     columns += [(x + 1.53, net) for x, net in zip(units, TRANSCONDUCTOR)]
-    if clear_of(blocked, columns, channel):
+    if clear_of(blocked, columns, routes):
         break
     ring_left += 0.1
 
@@ -682,7 +702,7 @@ for x, drain in zip(units, TRANSCONDUCTOR):
         rect("Metal1", pad_x - 0.145, pad_y - 0.25, pad_x + 0.145, pad_y + 0.145)
     rect("Metal1", x + 0.07, pad_y, x + 0.23, tie_y + 0.5)
     via1(x + 1.53, pad_y, drain)
-    channel.drop(drain, x + 1.53, pad_y)
+    routes.drop(drain, x + 1.53, pad_y)
 rect("GatPoly", start - 1.15, gate_y - 0.15, units[-1] + 1.34, gate_y + 0.15)
 poly_contact(start - 1.0, gate_y)
 rect("Metal1", start - 1.145, gate_y - 0.4, start - 0.855, gate_y + 0.145)
@@ -710,12 +730,40 @@ rect("nBuLay", vdd_tie_right, tie_y - 0.24, ring_outer[0] + 0.5, tie_y + 1.24)
 via1(ring_outer[0] + 0.74, ring_bottom + 0.5, "VDD")
 channel.drop("VDD", ring_outer[0] + 0.74, ring_bottom + 0.5)
 
-# detector nMOS, then their loads and inverter pMOS in a VDD well
-first, last = short_row(DETECT_N, ring_outer[2] + 1.0, row_y, channel, "ptap1", "VSS", tie_y, blocked)
+# sense cluster: the read nMOS, then both threshold sinks stacked beside
+# them on a tie column of their own, all on local tracks
+first, last = short_row(DETECT_READ, ring_outer[2] + 1.0, row_y, routes, "ptap1", "VSS", tie_y, blocked)
+x_column = last + 1.2
+sinks = [(SINK_N, "VBN_THN"), (SINK_P, "VBN_THP")]
+terminal_count = sum(margin_count(stacks, SHORT_PER_STRIPE, False, "left", 1)["left"] for stacks, _ in sinks)
+x_sink = x_column + RING + 0.5 + 1.0 + terminal_count * COLUMN_PITCH
+sink_width = stripe_width(SHORT_PER_STRIPE, 0.13, 0.15)
+y = row_y - 4.0
+tie_rows = [y]
+sink_arrays = []
+for stacks, gate in sinks:
+    y += RING + 0.3
+    sink_arrays.append(series_array("nmos", x_sink, y, stacks, SHORT_PER_STRIPE, gate, length=0.13, width=0.15))
+    y = sink_arrays[-1]["outline"][3] + 0.5
+    tie_rows.append(y)
+for y in tie_rows:
+    band_ties(None, x_sink + sink_width + 0.5, y, x_column, "left")
+sink_top = tie_rows[-1] + RING
+place(pcell("ptap1", w=um(RING), l=um(round(sink_top - tie_rows[0], 3))), x_column, tie_rows[0])
+via1(x_column + RING / 2, tie_rows[0] + RING / 2, "VSS")
+channel.drop("VSS", x_column + RING / 2, tie_rows[0] + RING / 2)
+margins = {"left": Margin(x_sink, -1), "right": Margin(x_sink + sink_width, 1)}
+for index, array in enumerate(sink_arrays):
+    wire_array(array, margins, routes, x_column + RING / 2, "left", x_sink + 2.0 + index * GATE_PITCH, 1)
+local.finish()
+
+# rest of the detector nMOS, then their loads and inverter pMOS in a VDD well
+first, last = short_row(DETECT_N, margins["right"].next() + 1.0, row_y, channel, "ptap1", "VSS", tie_y,
+                        blocked)
 first, last = short_row(DETECT_P, last + 3.0, row_y, channel, "ntap1", "VDD", tie_y, blocked)
 rect("NWell", first - 0.4, row_y - 1.0, last + 1.0, tie_y + 1.24)
 
-row_top = ring_outer[3]
+row_top = max(ring_outer[3], sink_top)
 core_right = max(band_right, last + 1.0) + 0.6 + RING
 
 # ---------------------------------------------------------------------------
