@@ -510,24 +510,27 @@ SWITCHES = [                                        # well VDD, beside p1
     ("pmos", 0.5, 0.13, "VSS",    "ST",      "INJ_ST"),  # xsdp
 ]
 TRANSCONDUCTOR = ["D1", "D1", "SP", "SP", "SN"]     # p1 drains, W 0.5 um, L 1 um, well G
-DETECT_READ = [
+DETECT_N = [
     ("nmos", 0.5,  2.0,  "detn", "SN",   "VSS"),     # xdn.xmd
     ("nmos", 0.5,  2.0,  "detp", "SP",   "VSS"),     # xdp.xmd
-]
-DETECT_N = [
-    ("nmos", 0.5,  2.0,  "pr",   "VSS",  "VSS"),     # xref.xmr
     ("nmos", 0.15, 0.13, "EVN",  "detn", "VSS"),     # xdn.xin
     ("nmos", 0.15, 0.13, "spo",  "detp", "VSS"),     # xdp.xin
     ("nmos", 0.3,  1.0,  "EVP",  "spo",  "VSS"),     # xip3
+    ("nmos", 0.5,  2.0,  "pr",   "VSS",  "VSS"),     # xref.xmr
 ]
 DETECT_P = [
-    ("pmos", 0.5, 2.0,  "pr",   "pr",   "VDD"),      # xref.xpr
+    ("pmos", 0.3, 1.0,  "EVN",  "detn", "VDD"),      # xdn.xip
     *[("pmos", 0.5, 2.0, "detn", "pr", "VDD")] * 4,  # xdn.xl1 to xl4
     *[("pmos", 0.5, 2.0, "detp", "pr", "VDD")] * 4,  # xdp.xl1 to xl4
-    ("pmos", 0.3, 1.0,  "EVN",  "detn", "VDD"),      # xdn.xip
     ("pmos", 0.3, 1.0,  "spo",  "detp", "VDD"),      # xdp.xip
     ("pmos", 0.3, 1.0,  "EVP",  "spo",  "VDD"),      # xip4
+    ("pmos", 0.5, 2.0,  "pr",   "pr",   "VDD"),      # xref.xpr
 ]
+
+# Heights of the local tracks under the short-device row. The detector
+# nodes carry pA like the sense nodes, so they stay off the channel too.
+# Two nets share a height where their spans do not meet.
+LOCAL = {"SN": -1.2, "spo": -1.2, "detn": -2.2, "SP": -3.2, "detp": -4.2}
 
 CLOOP = 57.7                      # cap_cmim side, G to VSS
 CFF   = 25.8                      # cap_cmim side, A to G
@@ -539,8 +542,9 @@ PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "EVP", "EVN", "VBP_IB", "VBP_FL", "
 # empty track beside it, so that the short devices reach them on short
 # columns. SN and SP never enter the channel.
 TRACKS = ["VBN_LIM", "VBN_THN", "VBN_THP", "VBP_IB", "VBP_FL", "VDD", "COPY", None, "X", None,
-          "A_BUF", "INJ_ST", "INJ_BG", "ST", "TE", "STB", "TEB", "EVP", "EVN", "spo", "bs", "VBP_BUF",
-          "detp", "detn", "pr", None, "G", None, "D1", None, "VSS", None, "A"]
+          "A_BUF", "INJ_ST", "INJ_BG", "ST", "TE", "STB", "TEB", "EVP", "EVN", "bs", "VBP_BUF", "pr", None,
+          "G", None, "D1", None, "VSS", None, "A"]
+
 # ---------------------------------------------------------------------------
 # Long-device band
 # ---------------------------------------------------------------------------
@@ -662,7 +666,7 @@ band_right = x + 1.0
 
 row_y = channel.top + 4.6
 tie_y = row_y + 1.3
-local = LocalTracks({"SN": row_y - 1.4, "SP": row_y - 3.4})
+local = LocalTracks({net: row_y + level for net, level in LOCAL.items()})
 routes = Routes(channel, local)
 
 # band columns that rise into the channel, with their tops
@@ -730,10 +734,8 @@ rect("nBuLay", vdd_tie_right, tie_y - 0.24, ring_outer[0] + 0.5, tie_y + 1.24)
 via1(ring_outer[0] + 0.74, ring_bottom + 0.5, "VDD")
 channel.drop("VDD", ring_outer[0] + 0.74, ring_bottom + 0.5)
 
-# sense cluster: the read nMOS, then both threshold sinks stacked beside
-# them on a tie column of their own, all on local tracks
-first, last = short_row(DETECT_READ, ring_outer[2] + 1.0, row_y, routes, "ptap1", "VSS", tie_y, blocked)
-x_column = last + 1.2
+# both threshold sinks stacked beside p1 on a tie column of their own
+x_column = ring_outer[2] + 1.2
 sinks = [(SINK_N, "VBN_THN"), (SINK_P, "VBN_THP")]
 terminal_count = sum(margin_count(stacks, SHORT_PER_STRIPE, False, "left", 1)["left"] for stacks, _ in sinks)
 x_sink = x_column + RING + 0.5 + 1.0 + terminal_count * COLUMN_PITCH
@@ -755,12 +757,12 @@ channel.drop("VSS", x_column + RING / 2, tie_rows[0] + RING / 2)
 margins = {"left": Margin(x_sink, -1), "right": Margin(x_sink + sink_width, 1)}
 for index, array in enumerate(sink_arrays):
     wire_array(array, margins, routes, x_column + RING / 2, "left", x_sink + 2.0 + index * GATE_PITCH, 1)
-local.finish()
 
-# rest of the detector nMOS, then their loads and inverter pMOS in a VDD well
-first, last = short_row(DETECT_N, margins["right"].next() + 1.0, row_y, channel, "ptap1", "VSS", tie_y,
+# detector nMOS, then their loads and inverter pMOS in a VDD well
+first, last = short_row(DETECT_N, margins["right"].next() + 1.0, row_y, routes, "ptap1", "VSS", tie_y,
                         blocked)
-first, last = short_row(DETECT_P, last + 3.0, row_y, channel, "ntap1", "VDD", tie_y, blocked)
+first, last = short_row(DETECT_P, last + 3.0, row_y, routes, "ntap1", "VDD", tie_y, blocked)
+local.finish()
 rect("NWell", first - 0.4, row_y - 1.0, last + 1.0, tie_y + 1.24)
 
 row_top = max(ring_outer[3], sink_top)
