@@ -771,10 +771,15 @@ core_right = max(band_right, last + 1.0) + 0.6 + RING
 # ---------------------------------------------------------------------------
 # Loop and feedforward capacitors
 # ---------------------------------------------------------------------------
-# Cff stands on the left so that its plates reach A and G beside p1. Every
-# tab leaves a plate at its lower edge and drops on Metal4.
+# The capacitors lie over the band, the channel and the row, which use no
+# metal above Metal4. Cloop's bottom plate (VSS) then shields what lies
+# under it, and Cff stands on the left over the limit and the switches, so
+# that its plates reach A and G beside p1. Tabs leave Cff at its upper edge
+# and drop on Metal4, and Cloop's bottom plate reaches VSS through a Via4
+# under it.
 
-cap_y = row_top + 1.5
+cap_y = RING + 1.2
+cap_top = cap_y + CFF
 cff_x = RING + 3.0
 cloop_x = cff_x + CFF + 2.7
 place(pcell("cmim", w=um(CFF), l=um(CFF)), cff_x, cap_y)
@@ -786,38 +791,40 @@ def top_via1(x, y):
     square("TopVia1", x, y, 0.42)
 
 
-# A: Cff top plate down to an island
-rect("TopMetal1", cff_x + 11.5, cap_y - 4.6, cff_x + 14.5, cap_y + 1.0)
-rect("Metal5", cff_x + 11.3, cap_y - 4.8, cff_x + 16.0, cap_y - 2.2)
-top_via1(cff_x + 12.4, cap_y - 3.5)
-top_via1(cff_x + 13.6, cap_y - 3.5)
-square("Via4", cff_x + 15.2, cap_y - 3.5, CUT)
-channel.drop_top("A", cff_x + 15.2, cap_y - 3.5)
+# A: Cff top plate up to an island
+rect("TopMetal1", cff_x + 2.0, cap_top - 1.0, cff_x + 5.0, cap_top + 4.6)
+rect("Metal5", cff_x + 1.8, cap_top + 1.4, cff_x + 7.0, cap_top + 4.8)
+top_via1(cff_x + 2.9, cap_top + 3.5)
+top_via1(cff_x + 4.1, cap_top + 3.5)
+square("Via4", cff_x + 6.2, cap_top + 3.5, CUT)
+channel.drop_top("A", cff_x + 6.2, cap_top + 3.5)
 
-# G: Cloop top plate to the Cff bottom plate, then down
-rect("Metal5", cff_x + CFF - 6.0, cap_y - 5.0, cff_x + CFF + 0.6, cap_y - 0.5)
-rect("TopMetal1", cloop_x + 0.55, cap_y - 4.6, cloop_x + 7.0, cap_y + 1.5)
-rect("TopMetal1", cff_x + CFF - 3.0, cap_y - 4.6, cloop_x + 7.0, cap_y - 2.4)
-top_via1(cff_x + CFF - 0.5, cap_y - 3.5)
-top_via1(cff_x + CFF - 1.6, cap_y - 3.5)
-square("Via4", cff_x + CFF - 4.5, cap_y - 3.5, CUT)
-channel.drop_top("G", cff_x + CFF - 4.5, cap_y - 3.5)
+# G: Cloop top plate to the Cff bottom plate, then up
+rect("Metal5", cff_x + CFF - 6.0, cap_top + 0.5, cff_x + CFF + 0.6, cap_top + 5.0)
+rect("TopMetal1", cff_x + CFF - 3.0, cap_top + 1.4, cloop_x + 1.0, cap_top + 3.6)
+top_via1(cff_x + CFF - 1.6, cap_top + 2.5)
+top_via1(cff_x + CFF - 0.5, cap_top + 2.5)
+square("Via4", cff_x + CFF - 4.5, cap_top + 3.5, CUT)
+channel.drop_top("G", cff_x + CFF - 4.5, cap_top + 3.5)
 
-# VSS: Cloop bottom plate, shield via and the track
-vss_tab = (cloop_x + CLOOP - 6.0, cap_y - 5.5)
-rect("Metal5", vss_tab[0], vss_tab[1], cloop_x + CLOOP + 0.6, cap_y - 0.5)
-rect("TopMetal1", vss_tab[0] + 0.5, vss_tab[1] + 0.3, cloop_x + CLOOP - 1.0, cap_y - 2.2)
-top_via1(cloop_x + CLOOP - 2.0, cap_y - 3.0)
-shield_via = (vss_tab[0] + 2.0, vss_tab[1] + 1.5)
-square("TopVia2", shield_via[0], shield_via[1], 0.9)
-square("Via4", cloop_x + CLOOP - 2.0, cap_y - 4.8, CUT)
-channel.drop_top("VSS", cloop_x + CLOOP - 2.0, cap_y - 4.8)
+# VSS: Cloop bottom plate down to the track, and out to both shield pieces
+vss_y = channel.track["VSS"] + 2.0
+square("Via4", cloop_x + CLOOP - 2.0, vss_y, CUT)
+channel.drop_top("VSS", cloop_x + CLOOP - 2.0, vss_y)
+rect("Metal5", cloop_x + CLOOP, cap_y + 8.0, cloop_x + CLOOP + 4.0, cap_y + 12.0)
+rect("TopMetal1", cloop_x + CLOOP + 1.2, cap_y + 8.2, cloop_x + CLOOP + 3.8, cap_y + 11.8)
+top_via1(cloop_x + CLOOP + 2.5, cap_y + 9.0)
+square("TopVia2", cloop_x + CLOOP + 2.5, cap_y + 10.6, 0.9)
+rect("Metal5", cloop_x - 4.0, cap_top + 10.0, cloop_x, cap_top + 14.0)
+rect("TopMetal1", cloop_x - 3.8, cap_top + 10.2, cloop_x - 1.2, cap_top + 13.8)
+top_via1(cloop_x - 2.5, cap_top + 11.0)
+square("TopVia2", cloop_x - 2.5, cap_top + 12.6, 0.9)
 
 # ---------------------------------------------------------------------------
 # Substrate ring, shield and ports
 # ---------------------------------------------------------------------------
 
-core_top = cap_y + CLOOP + 0.6 + 1.0 + RING
+core_top = max(cap_y + CLOOP + 0.6, row_top) + 1.0 + RING
 tie_strip("ptap1", 0.0, core_right, 0.0)
 tie_strip("ptap1", 0.0, core_right, core_top - RING)
 for x_side in (0.0, core_right - RING):
@@ -832,27 +839,19 @@ channel.drop("VSS", RING / 2, channel.track["VSS"] - 0.6)
 
 channel.finish()
 
-# The shield is VSS on TopMetal2 over the devices, because p1's well junction
-# collects light as a photodiode on G. The capacitors need none, as Cloop's
-# bottom plate is VSS already, and TopMetal2 over a MIM would need slits that
-# the kit forbids there.
-shield_top = cap_y - 1.0
-rect("TopMetal2", 0.0, 0.0, core_right, shield_top)
-
-# Slits keep every part of the plate under 30 um wide. They stay off the
-# ring round p1's well, the part that the shield is for, and off the via
-# that holds the shield on VSS.
-keep_clear = [pya.DBox(*ring_outer).enlarged(pya.DVector(3.0, 3.0)),
-              pya.DBox(shield_via[0] - 2.0, shield_via[1] - 2.0, shield_via[0] + 2.0, shield_via[1] + 2.0)]
-slit_count = int(core_right // 28.0)
-for index in range(1, slit_count + 1):
-    x_slit = round(index * core_right / (slit_count + 1) / 0.005) * 0.005
-    y_slit = 1.5
-    while y_slit + 4.0 < shield_top - 1.5:
-        slit = pya.DBox(x_slit - 1.4, y_slit, x_slit + 1.4, min(y_slit + 16.0, shield_top - 1.5))
-        if not any(slit.overlaps(box) for box in keep_clear):
-            rect("TopMetal2.slit", slit.left, slit.bottom, slit.right, slit.top)
-        y_slit += 18.0
+# The shield is VSS on TopMetal2 over what the capacitor plates leave open,
+# because p1's well junction collects light as a photodiode on G. It stays
+# off the MIM, where the kit forbids the slits that TopMetal2 would need,
+# and every piece is under 30 um wide so that it needs none. Under the gap
+# between the capacitors and beside Cff lie only ties and Metal2.
+shield = [
+    (1.7,                       cap_top + 1.0,  cloop_x - 0.6,        core_top),
+    (cloop_x + CLOOP + 0.6,     0.0,            core_right,           core_top),
+]
+for box in shield:
+    if box[2] - box[0] >= 30.0:
+        fail(f"shield piece {box} is 30 um wide or more")
+    rect("TopMetal2", *box)
 
 for net in PORTS:
     x = min(channel.reach[net])
