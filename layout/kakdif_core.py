@@ -509,7 +509,7 @@ SWITCHES = [                                        # well VDD, beside p1
     ("pmos", 0.5, 0.13, "A",      "STB",     "INJ_ST"),  # xsst
     ("pmos", 0.5, 0.13, "VSS",    "ST",      "INJ_ST"),  # xsdp
 ]
-TRANSCONDUCTOR = ["D1", "D1", "SP", "SP", "SN"]     # p1 drains, W 0.5 um, L 1 um, well G
+TRANSCONDUCTOR = ["D1", "D1", "SN", "SP", "SP"]     # p1 drains, W 0.5 um, L 1 um, well G
 DETECT_N = [
     ("nmos", 0.5,  2.0,  "detn", "SN",   "VSS"),     # xdn.xmd
     ("nmos", 0.5,  2.0,  "detp", "SP",   "VSS"),     # xdp.xmd
@@ -529,8 +529,11 @@ DETECT_P = [
 
 # Heights of the local tracks under the short-device row. The detector
 # nodes carry pA like the sense nodes, so they stay off the channel too.
-# Two nets share a height where their spans do not meet.
-LOCAL = {"SN": -1.2, "spo": -1.2, "detn": -2.2, "SP": -3.2, "detp": -4.2}
+# A joins the buffer, the switches and p1 here, so that the switch drains
+# do not run down to the channel beside their test nets, and reaches the
+# channel once, on p1's gate column, and D1 likewise joins p1's two units
+# before it drops. Two nets share a height where their spans do not meet.
+LOCAL = {"A": -1.2, "SN": -1.2, "spo": -1.2, "D1": -2.2, "detn": -2.2, "SP": -3.2, "detp": -4.2}
 
 CLOOP = 57.7                      # cap_cmim side, G to VSS
 CFF   = 25.8                      # cap_cmim side, A to G
@@ -664,7 +667,13 @@ band_right = x + 1.0
 # Short-device row
 # ---------------------------------------------------------------------------
 
-row_y = channel.top + 4.6
+# The row and its local tracks stand 1.5 um clear of Cloop's plates, which
+# would add a fF or more to every pA node of the sense cluster.
+cap_y = RING + 1.2
+cap_top = cap_y + CFF
+cff_x = RING + 3.0
+cloop_x = cff_x + CFF + 2.7
+row_y = max(channel.top + 4.6, cap_y + CLOOP + 0.6 + 6.0)
 tie_y = row_y + 1.3
 local = LocalTracks({net: row_y + level for net, level in LOCAL.items()})
 routes = Routes(channel, local)
@@ -673,11 +682,11 @@ routes = Routes(channel, local)
 blocked = [(box.left, box.right, box.top) for net, box in segments["Metal2"] if box.top >= channel.bottom]
 
 # buffer follower in a well on A_BUF
-first, last = short_row(BUFFER, RING + 2.0, row_y, channel, "ntap1", "A_BUF", tie_y, blocked)
+first, last = short_row(BUFFER, RING + 2.0, row_y, routes, "ntap1", "A_BUF", tie_y, blocked)
 rect("NWell", first - 0.4, row_y - 1.0, last + 1.0, tie_y + 1.24)
 
 # buffer source and injector switches, well on VDD
-first, last = short_row(SWITCHES, last + 1.0 + WELL_SPACE + 0.8, row_y, channel, "ntap1", "VDD", tie_y,
+first, last = short_row(SWITCHES, last + 1.0 + WELL_SPACE + 0.8, row_y, routes, "ntap1", "VDD", tie_y,
                         blocked)
 vdd_well_left = first - 0.4
 vdd_tie_right = last + 0.6
@@ -691,9 +700,10 @@ while True:
     g_well_left = ring_left + 1.24 + WELL_SPACE
     start = g_well_left + 2.6
     units = [start + index * P1_PITCH for index in range(len(TRANSCONDUCTOR))]
-    columns = [(start - 1.7, "G"), (start - 1.0, "A")]
-    columns += [(x + 1.53, net) for x, net in zip(units, TRANSCONDUCTOR)]
-    if clear_of(blocked, columns, routes):
+    d1_x = [x + 1.53 for x, net in zip(units, TRANSCONDUCTOR) if net == "D1"]
+    down = [(start - 1.7, "G"), (start - 1.0, "A"), (d1_x[-1], "D1")]
+    drains = [(x + 1.53, net) for x, net in zip(units, TRANSCONDUCTOR)]
+    if clear_of(blocked, down, channel) and clear_of(blocked, drains, routes):
         break
     ring_left += 0.1
 
@@ -710,8 +720,11 @@ for x, drain in zip(units, TRANSCONDUCTOR):
 rect("GatPoly", start - 1.15, gate_y - 0.15, units[-1] + 1.34, gate_y + 0.15)
 poly_contact(start - 1.0, gate_y)
 rect("Metal1", start - 1.145, gate_y - 0.4, start - 0.855, gate_y + 0.145)
+channel.drop("D1", d1_x[-1], local.track["D1"])
 via1(start - 1.0, gate_y, "A")
 channel.drop("A", start - 1.0, gate_y)
+via2(start - 1.0, local.track["A"], "A")
+local.reach["A"].append(start - 1.0)
 centre = tie_strip("ntap1", start - 2.1, units[-1] + 1.68 + 0.6, tie_y)
 via1(start - 1.7, centre, "G")
 channel.drop("G", start - 1.7, centre)
@@ -771,17 +784,12 @@ core_right = max(band_right, last + 1.0) + 0.6 + RING
 # ---------------------------------------------------------------------------
 # Loop and feedforward capacitors
 # ---------------------------------------------------------------------------
-# The capacitors lie over the band, the channel and the row, which use no
-# metal above Metal4. Cloop's bottom plate (VSS) then shields what lies
-# under it, and Cff stands on the left over the limit and the switches, so
-# that its plates reach A and G beside p1. Tabs leave Cff at its upper edge
-# and drop on Metal4, and Cloop's bottom plate reaches VSS through a Via4
-# under it.
+# The capacitors lie over the band and the channel, which use no metal
+# above Metal4. Cloop's bottom plate (VSS) then shields what lies under it,
+# and Cff stands on the left over the limit, so that its plates reach A and
+# G beside p1. Tabs leave Cff at its upper edge and drop on Metal4, and
+# Cloop's bottom plate reaches VSS through a Via4 under it.
 
-cap_y = RING + 1.2
-cap_top = cap_y + CFF
-cff_x = RING + 3.0
-cloop_x = cff_x + CFF + 2.7
 place(pcell("cmim", w=um(CFF), l=um(CFF)), cff_x, cap_y)
 place(pcell("cmim", w=um(CLOOP), l=um(CLOOP)), cloop_x, cap_y)
 core_right = max(core_right, cloop_x + CLOOP + 0.6 + 1.0 + RING)
@@ -845,11 +853,12 @@ channel.finish()
 # and every piece is under 30 um wide so that it needs none. Under the gap
 # between the capacitors and beside Cff lie only ties and Metal2.
 shield = [
-    (1.7,                       cap_top + 1.0,  cloop_x - 0.6,        core_top),
-    (cloop_x + CLOOP + 0.6,     0.0,            core_right,           core_top),
+    (1.7,                       cap_top + 1.0,          cloop_x - 0.6,          core_top),
+    (cloop_x - 0.6,             cap_y + CLOOP + 0.6,    cloop_x + CLOOP + 0.6,  core_top),
+    (cloop_x + CLOOP + 0.6,     0.0,                    core_right,             core_top),
 ]
 for box in shield:
-    if box[2] - box[0] >= 30.0:
+    if min(box[2] - box[0], box[3] - box[1]) >= 30.0:
         fail(f"shield piece {box} is 30 um wide or more")
     rect("TopMetal2", *box)
 

@@ -11,9 +11,10 @@ IMAGE = os.environ.get("KAKDIF_PNG", "layout/kakdif_core.png")
 PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 SIZE = 800
 
-# The shield on TopMetal2 and its slits would hide the devices
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (31, 0), (36, 0), (126, 0),
-         (14, 0)}
+# The capacitor plates and the shield would hide the devices, so the MIM
+# is drawn as an outline only.
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (31, 0), (36, 0), (14, 0)}
+OUTLINE = {(36, 0)}
 
 view = pya.LayoutView()
 view.load_layout(SOURCE, True)
@@ -23,7 +24,11 @@ view.max_hier()
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()
-    node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    key = (node.source_layer, node.source_datatype)
+    node.visible = key in SHOWN
+    if key in OUTLINE:
+        node.dither_pattern = 1
+        node.width = 2
     layers.next()
 
 view.set_config("background-color", "#ffffff")
