@@ -134,3 +134,61 @@ shows the same undershoot (14.8% at tt), so the extracted wiring of the loop
 nodes is the likely cause. The extraction puts 61 fF of wiring on node A
 (Metal3 track, Metal4 drop and coupling). Shorter tracks for A and G, which a
 tighter channel would give, have not been tried yet.
+
+14. Bulk of the short sink stacks
+=================================
+
+In the draft of kakdif_diff the first half of kakdif_diff_s16 had its bulk
+on the stack's own source node (``xa d g m s``), which no p-substrate can
+draw and LVS cannot match. The bulk of both halves is now the substrate pin.
+
+15. Sense and detector nodes on the shared channel
+==================================================
+
+The first layout of the draft netlist drew both threshold sinks in the band
+and ran SP, SN, D1 and the detector nodes on channel tracks. The extraction
+put 4.8 fF between SN and D1 and 3.0 fF between SP and SN, and the core
+step testbench at tt flagged one step of two. With the sinks moved beside
+p1, the detector nodes, still on the channel, carried 31.7 fF and 25.8 fF
+of wiring. The sinks now stand beside p1 on a tie column of their own, and
+SP, SN, the detector nodes and spo run on local tracks under the row, which
+leaves at most 0.9 fF between any two of them and 6.5 fF and 8.1 fF on the
+detector nodes.
+
+16. Core settling at slow
+=========================
+
+With the draft netlist G charges Cloop from Ibias for about 150 ms after
+power-up at slow, and A sits above VDD until then, so both steps of the core
+step testbench at 105 ms and 130 ms fell inside the settling (response 25 ms,
+missed, on the schematic as well). The core step testbench now settles for
+200 ms before its steps. The settling time itself belongs to the startup
+item of the pending list.
+
+17. Negative step missed by the extracted core (open)
+=====================================================
+
+On the core step testbench the extracted core misses the negative step
+(read on SN) at every corner, and at tt and slow the positive step asserts
+EVT for under 20 us. The schematic flags both steps at tt (EVT delays 0.73
+and 0.61 ms, the negative one released after 0.79 ms, a thin margin
+already), misses the negative step at slow and flags both at fast. The
+attempts and their figures are listed below (core step testbench,
+extracted core, flagged steps of two). The first layout was run only with
+the earlier 100 ms settling, which is too short at slow.
+
+===========================================  ==  ====  =======================
+Layout                                       tt  slow  Wiring SP, SN, DET (fF)
+===========================================  ==  ====  =======================
+Sinks in the band, all nodes on the channel  1   n/a   7.7, 7.6, not recorded
+Sinks beside p1, SP and SN on local tracks   1   0     4.4, 2.9, 31.7 and 25.8
+Detector nodes on local tracks as well       1   1     5.3, 3.6, 6.5 and 7.7
+Capacitors over the row as well              1   0     6.4, 4.5, not recorded
+Row clear of Cloop (drawn now)               1   1     5.5, 4.1, 6.5 and 8.1
+===========================================  ==  ====  =======================
+
+The wiring left on SN and on the detector nodes is of the order of the
+devices' own capacitance there, and each detector still spans p1, the sinks
+and its loads along one row. A detector cell with its loads stacked over its
+nMOS, or more margin on the negative detector in the netlist, has not been
+tried.
