@@ -169,11 +169,16 @@ item of the pending list.
 =====================================================
 
 On the core step testbench the extracted core misses the negative step
-(read on SN) at every corner, and at tt and slow the positive step asserts
-EVT for under 20 us. The schematic flags both steps at tt (EVT delays 0.73
-and 0.61 ms, the negative one released after 0.79 ms, a thin margin
-already), misses the negative step at slow and flags both at fast. The
-attempts and their figures are listed below (core step testbench,
+(read on SN) at every corner. The schematic flags both steps at tt (EVT
+delays 0.73 and 0.61 ms, the negative one released after 0.79 ms, a thin
+margin already), misses the negative step at slow and flags both at fast.
+A probe run of the drawn core at tt shows SN peaking at 51.0 mV on the
+negative step (53.5 mV on the schematic) and the negative detector's node
+falling only to 0.57 V (0.44 V), short of the inverter's threshold. The
+same run shows EVT chattering for about 20 us, in about a dozen pulses, as the
+positive step asserts it, before it holds from 1.09 ms to 2.77 ms.
+
+The attempts and their figures are listed below (core step testbench,
 extracted core, flagged steps of two). The first layout was run only with
 the earlier 100 ms settling, which is too short at slow.
 
@@ -185,10 +190,18 @@ Sinks beside p1, SP and SN on local tracks   1   0     4.4, 2.9, 31.7 and 25.8
 Detector nodes on local tracks as well       1   1     5.3, 3.6, 6.5 and 7.7
 Capacitors over the row as well              1   0     6.4, 4.5, not recorded
 Row clear of Cloop (drawn now)               1   1     5.5, 4.1, 6.5 and 8.1
+Each detector's devices together             1   0     8.0, 4.0, 3.8 and 5.7
+SN's read nMOS beside p1 as well             1   0     8.8, 2.6, 7.2 and 5.6
 ===========================================  ==  ====  =======================
 
-The wiring left on SN and on the detector nodes is of the order of the
-devices' own capacitance there, and each detector still spans p1, the sinks
-and its loads along one row. A detector cell with its loads stacked over its
-nMOS, or more margin on the negative detector in the netlist, has not been
-tried.
+The last two layouts kept the two detector nodes apart but gave SP or the
+negative detector's node more wiring, and lost the positive step at slow,
+so the drawn core keeps the layout of the fifth row. Loads added to the
+schematic alone at tt (4 fF on SN with 5.5 fF on SP, or 7 fF on each
+detector node, or 1.3 fF from each detector node to its output) each still
+leave both steps flagged, so the negative step is likely lost to their sum
+together with the loop's own wiring. SN's wiring cannot be shorter than the
+way from p1's drain past the 4 um of its wells and ring, so more margin on the negative
+detector in the netlist (a lower SN sink current or a larger share of p1 on
+SN) is the likely remedy. A detector cell with its loads stacked over its
+nMOS has not been tried.

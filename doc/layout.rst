@@ -108,7 +108,9 @@ X       63.99       VSS 56.79, COPY 1.96, A 1.53, G 0.93, VDD 0.74
 
 The detector nodes carry pA as well. Their wiring totals are 6.53 fF on the
 negative detector's node, 8.13 fF on the positive detector's node and
-5.61 fF on spo.
+5.61 fF on spo. Both detector nodes share the span from the read nMOS to the
+loads, so they couple 0.94 fF to each other, and the negative one couples
+1.42 fF to spo.
 
 4. Sign-off
 ===========
@@ -152,9 +154,10 @@ slow    0.98          1.56          1 of 2             1 of 2
 fast    1.02          1.57          1 of 2             2 of 2
 ======  ============  ============  =================  ===================
 
-The step that the drawn core misses is the negative one, read on SN, and at
-tt and slow the positive step asserts EVT for under 20 us. Section 17 of the
-failure notes gives the figures.
+The step that the drawn core misses is the negative one, read on SN. At tt
+and slow EVT also chatters for about 20 us as the positive step asserts it,
+so the testbench's release figure for that step is the end of the first
+pulse. Section 17 of the failure notes gives the figures.
 
 5. Rule figures
 ===============
