@@ -527,12 +527,9 @@ DETECT_P = [
     ("pmos", 0.5, 2.0,  "pr",   "pr",   "VDD"),      # xref.xpr
 ]
 
-# Heights of the local tracks under the short-device row. The detector
-# nodes carry pA like the sense nodes, so they stay off the channel too.
-# A joins the buffer, the switches and p1 here, so that the switch drains
-# do not run down to the channel beside their test nets, and reaches the
-# channel once, on p1's gate column, and D1 likewise joins p1's two units
-# before it drops. Two nets share a height where their spans do not meet.
+# Local tracks under the row, in um from it. The sense and detector nodes
+# carry pA and never enter the channel, and A and D1 gather here so that
+# each drops to the channel once, away from the switches' test nets.
 LOCAL = {"A": -1.2, "SN": -1.2, "spo": -1.2, "D1": -2.2, "detn": -2.2, "SP": -3.2, "detp": -4.2}
 
 CLOOP = 57.7                      # cap_cmim side, G to VSS
