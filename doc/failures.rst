@@ -203,5 +203,9 @@ leave both steps flagged, so the negative step is likely lost to their sum
 together with the loop's own wiring. SN's wiring cannot be shorter than the
 way from p1's drain past the 4 um of its wells and ring, so more margin on the negative
 detector in the netlist (a lower SN sink current or a larger share of p1 on
-SN) is the likely remedy. A detector cell with its loads stacked over its
-nMOS has not been tried.
+SN) is the likely remedy. A run of the same testbench with only its SN sink
+bias lowered from 27 pA to 20 pA flags both steps on the drawn core at tt,
+slow and fast (negative step delays 0.41, 0.55 and 0.42 ms). Whether the
+sink then still holds SN under the trip at rest, with the sink 30% low as
+the netlist intends, has not been checked. A detector cell with its loads
+stacked over its nMOS has not been tried.
