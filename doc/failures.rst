@@ -252,3 +252,79 @@ With the SN sink at 2.7 times its unit's rest current and the D1 limit at
 was cut to 2.4 times (36 pA), which still keeps SN under half of its trip with
 the sink 30% low, and the limit was put back to 60 pA, so that p1 discharges G
 more slowly and its VSG swing grows.
+
+
+23. Bulk of the short sink stacks
+=================================
+
+In the draft of kakdif_diff the first half of kakdif_diff_s16 had its bulk
+on the stack's own source node (``xa d g m s``), which no p-substrate can
+draw and LVS cannot match. The bulk of both halves is now the substrate pin.
+
+24. Sense and detector nodes on the shared channel
+==================================================
+
+The first layout of the draft netlist drew both threshold sinks in the band
+and ran SP, SN, D1 and the detector nodes on channel tracks. The extraction
+put 4.8 fF between SN and D1 and 3.0 fF between SP and SN, and the core
+step testbench at tt flagged one step of two. With the sinks moved beside
+p1, the detector nodes, still on the channel, carried 31.7 fF and 25.8 fF
+of wiring. The sinks now stand beside p1 on a tie column of their own, and
+SP, SN, the detector nodes and spo run on local tracks under the row, which
+leaves at most 0.9 fF between any two of them and 6.5 fF and 8.1 fF on the
+detector nodes.
+
+25. Core settling at slow
+=========================
+
+With the draft netlist G charges Cloop from Ibias for about 150 ms after
+power-up at slow, and A sits above VDD until then, so both steps of the core
+step testbench at 105 ms and 130 ms fell inside the settling (response 25 ms,
+missed, on the schematic as well). The core step testbench now settles for
+200 ms before its steps. The settling time itself belongs to the startup
+item of the pending list.
+
+26. Negative step missed by the extracted core (open)
+=====================================================
+
+On the core step testbench the extracted core misses the negative step
+(read on SN) at every corner. The schematic flags both steps at tt (EVT
+delays 0.73 and 0.61 ms, the negative one released after 0.79 ms, a thin
+margin already), misses the negative step at slow and flags both at fast.
+A probe run of the drawn core at tt shows SN peaking at 51.0 mV on the
+negative step (53.5 mV on the schematic) and the negative detector's node
+falling only to 0.57 V (0.44 V), short of the inverter's threshold. The
+same run shows EVT chattering for about 20 us, in about a dozen pulses, as the
+positive step asserts it, before it holds from 1.09 ms to 2.77 ms.
+
+The attempts and their figures are listed below (core step testbench,
+extracted core, flagged steps of two). The first layout was run only with
+the earlier 100 ms settling, which is too short at slow.
+
+===========================================  ==  ====  =======================
+Layout                                       tt  slow  Wiring SP, SN, DET (fF)
+===========================================  ==  ====  =======================
+Sinks in the band, all nodes on the channel  1   n/a   7.7, 7.6, not recorded
+Sinks beside p1, SP and SN on local tracks   1   0     4.4, 2.9, 31.7 and 25.8
+Detector nodes on local tracks as well       1   1     5.3, 3.6, 6.5 and 7.7
+Capacitors over the row as well              1   0     6.4, 4.5, not recorded
+Row clear of Cloop (drawn now)               1   1     5.5, 4.1, 6.5 and 8.1
+Each detector's devices together             1   0     8.0, 4.0, 3.8 and 5.7
+SN's read nMOS beside p1 as well             1   0     8.8, 2.6, 7.2 and 5.6
+===========================================  ==  ====  =======================
+
+The last two layouts kept the two detector nodes apart but gave SP or the
+negative detector's node more wiring, and lost the positive step at slow,
+so the drawn core keeps the layout of the fifth row. Loads added to the
+schematic alone at tt (4 fF on SN with 5.5 fF on SP, or 7 fF on each
+detector node, or 1.3 fF from each detector node to its output) each still
+leave both steps flagged, so the negative step is likely lost to their sum
+together with the loop's own wiring. SN's wiring cannot be shorter than the
+way from p1's drain past the 4 um of its wells and ring, so more margin on the negative
+detector in the netlist (a lower SN sink current or a larger share of p1 on
+SN) is the likely remedy. A run of the same testbench with only its SN sink
+bias lowered from 27 pA to 20 pA flags both steps on the drawn core at tt,
+slow and fast (negative step delays 0.41, 0.55 and 0.42 ms). Whether the
+sink then still holds SN under the trip at rest, with the sink 30% low as
+the netlist intends, has not been checked. A detector cell with its loads
+stacked over its nMOS has not been tried.
