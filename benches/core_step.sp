@@ -56,14 +56,14 @@ ilim   vdd      vbn_lim  60p
 xdlim1 vbn_lim  vbn_lim  lim1     core_step_n4
 xdlim2 lim1     vbn_lim  0        core_step_n4
 
-* SN sink 27 pA, 32 short nMOS in series
+* SN sink 36 pA, 32 short nMOS in series
 ithn   vdd      vbn_thn  36p
 xdthn1 vbn_thn  vbn_thn  thn1     core_step_s8
 xdthn2 thn1     vbn_thn  thn2     core_step_s8
 xdthn3 thn2     vbn_thn  thn3     core_step_s8
 xdthn4 thn3     vbn_thn  0        core_step_s8
 
-* SP sink 9 pA, 64 short nMOS in series
+* SP sink 16 pA, 64 short nMOS in series
 ithp   vdd      vbn_thp  16p
 xdthp1 vbn_thp  vbn_thp  thp1     core_step_s8
 xdthp2 thp1     vbn_thp  thp2     core_step_s8
