@@ -24,7 +24,7 @@ xpd    a     vpd  dpantenna w=8u l=8u
 
 * bias
 iref   vrs   iref 10n
-xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj vdd kakdif_bias
+xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
 
 * loop, opened at GN
 xdiff  vdd 0 a g gn x d1 sp sn copy vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp kakdif_diff

@@ -103,7 +103,7 @@ xcr    R    VSS  cap_cmim w=8u l=8u
 * ---------------------------------------------------------------------------
 
 .subckt kakdif_bias VDD VSS IREF VBP_IB VBP_FL VBN_LIM VBN_THN VBN_THP VBP_BUF
-+ VBP_INJ TEB
++ VBP_INJ
 
 * Reference diode
 * Four parallel 4-stacks keep the diode above 0.1 V at the fast corner,
@@ -113,16 +113,15 @@ xref2    IREF     IREF     VSS      VSS  kakdif_bias_n4
 xref3    IREF     IREF     VSS      VSS  kakdif_bias_n4
 xref4    IREF     IREF     VSS      VSS  kakdif_bias_n4
 
-* Buffer source replica, 2 nA, test mode only
-* The test-only replicas draw 3 nA together, so their pMOS are cut by TEB.
+* Buffer source replica, 2 nA
 xsbuf    VBP_BUF  IREF     VSS      VSS  kakdif_bias_n5
-xswbuf   sbuf     TEB      VDD      VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xswbuf   sbuf     VSS      VDD      VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrbuf    VBP_BUF  VBP_BUF  sbuf     VDD  sg13_lv_pmos w=0.5u l=2u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Injector master, 1 nA, test mode only
+* Injector master, 1 nA
 xsinj1   VBP_INJ  IREF     sinj     VSS  kakdif_bias_n5
 xsinj2   sinj     IREF     VSS      VSS  kakdif_bias_n5
-xswinj   sminj    TEB      VDD      VDD  sg13_lv_pmos w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xswinj   sminj    VSS      VDD      VDD  sg13_lv_pmos w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrinj1   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 xrinj2   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 xrinj3   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj

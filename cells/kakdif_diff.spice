@@ -108,6 +108,9 @@ xtpc  tpm2  VBN_THP tpm3  VSS  kakdif_diff_s16
 xtpd  tpm3  VBN_THP VSS   VSS  kakdif_diff_s16
 
 * loop and feedforward capacitors
+* Cff is 1.0 pF, under the 1.3 pF that the measured slopes give for a
+* damping of 0.7, because 1.3 pF shrank the peak at A until the fast corner
+* flagged one step only. Undershoot stays under 5% at every corner.
 xcl   G     VSS     cap_cmim w=57.7u l=57.7u
 xcff  A     G       cap_cmim w=25.8u l=25.8u
 

@@ -159,3 +159,36 @@ With the SN sink at 2.7 times its unit's rest current and the D1 limit at
 was cut to 2.4 times (36 pA), which still keeps SN under half of its trip with
 the sink 30% low, and the limit was put back to 60 pA, so that p1 discharges G
 more slowly and its VSG swing grows.
+
+15. Test-only replicas switched by TEB (open)
+=============================================
+
+The buffer's and the injector's replicas in the splitter were given TEB on
+their pMOS switches (a new splitter port), so that their 3 nA stop with test
+mode off. With the switches open, the replicas' gate lines fall towards VSS,
+and the step testbench at slow then either stopped with "timestep too small"
+at 1 ms or ran several times longer than before. The change was taken out
+again, so the replicas still draw their current with test mode off and the
+power target of 7 nW is not met yet. A clamp that holds the gate lines near
+their working level while the switches are open is the next step.
+
+16. Sense testbench operating point at slow
+===========================================
+
+The sense block testbench swept the detector in a DC analysis before its
+transient. At slow the operating point failed at time zero, with the supplies
+and the reference at 0 V. The testbench now starts its transient from all
+nodes at 0 V (uic), which is the state of a power-up, and takes the
+detector's trip from a slow ramp of its input in the same run.
+
+17. Feedforward capacitor from the measured slopes
+==================================================
+
+The slopes of VG and of p1's VSG against ln I, measured on the chosen n1 and
+n3 (leakage note, section 2), give Cff of 1.24 to 1.31 pF for a damping of 0.7
+at 1 nA. With Cff at 1.3 pF the step testbench at fast flagged one step only
+(peak at A 48 to 51 mV, undershoot 1.2%). Cff stays at 1.0 pF, where the
+undershoot is 4.6% at tt, 4.4% at fast and 3.8% at slow and both steps are
+flagged at every corner. The phase margin was not measured, because the loop
+testbench's estimated start levels belong to the first cut and its settling
+transient stops at the new levels.

@@ -45,7 +45,7 @@ vload    vload    0        {vdd}
 vrefsup  vrefsup  0        {vdd}
 iref     vrefsup  iref     10n
 
-xdut vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj 0 kakdif_bias
+xdut vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
 
 * ---------------------------------------------------------------------------
 * Loads at their drain levels

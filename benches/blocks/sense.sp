@@ -13,9 +13,9 @@
 vdd      vdd      0  pwl(0 0 100u {vdd})
 vpd      vpd      0  pwl(0 0 100u {vdd})
 vrs      vrs      0  pwl(0 0 100u {vdd})
-iref     vrs      iref  10n
+iref     vrs      iref  pwl(0 0 100u 10n)
 
-xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj vdd kakdif_bias
+xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
 
 * ---------------------------------------------------------------------------
 * Core in the dark
@@ -103,20 +103,21 @@ xlow     g ga rthnl rthpl snl spl vdd scaled_sense
 * ---------------------------------------------------------------------------
 * Detector trip
 * ---------------------------------------------------------------------------
+* The detector's input is ramped at 2.6 V/s and its trip is taken where OUT
+* crosses half the supply.
 
-vdet     vdet     0  {vdd}
-vs       s        0  0
+vdet     vdet     0  pwl(0 0 100u {vdd})
+vs       s        0  pwl(0 0 5m 0 120m 0.3)
 xdref    vdet 0 pr  kakdif_core_ref
 xdet     vdet 0 pr s out  kakdif_core_detect
 
+* The run starts from all nodes at 0 V with uic, which is the state of a
+* power-up, because the operating point at time zero fails at slow.
 .control
-dc vs 0 0.3 0.0005
+tran 10u 120m 0 20u uic
 let half = 0.5 * v(vdet)
-meas dc trip when v(out)=half rise=1
-set trip_level = $&trip
-
-tran 10u 120m 0 20u
-let trip = $trip_level
+meas tran tcross when v(out)=half rise=1 td=5m
+let trip = 0.3 * (tcross - 5m) / 115m
 meas tran vg    avg v(g)     from=115m to=120m
 meas tran va    avg v(a)     from=115m to=120m
 meas tran vsp   avg v(esp)   from=115m to=120m

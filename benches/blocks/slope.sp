@@ -23,7 +23,7 @@ xn3a   x     x    n3m  0  kakdif_diff_n8
 xn3b   n3m   x    0    0  kakdif_diff_n8
 
 * p1 group, well on its source, gate at 0.3 V
-vs     s     0    pwl(0 0 1m 0.3 1 1.05)
+vs     s     0    pwl(0 0 1m 0 1 1.05)
 vd     d     0    0
 xp1a   d     ga   s    s  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp1b   d     ga   s    s  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u

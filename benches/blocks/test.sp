@@ -46,7 +46,7 @@ vten     test_en   0  pwl(0 0 1m {enable})
 vstep    test_step 0  pwl(0 0 1m {step})
 vsel     ana_sel   0  pwl(0 0 1m {select})
 
-xbias vddb 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj teb kakdif_bias
+xbias vddb 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
 xtest vddt 0 test_en test_step ana_sel ana_out a_buf copy inj_bg inj_st te teb st stb
 + vbp_inj kakdif_test
 
