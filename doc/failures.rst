@@ -192,3 +192,13 @@ undershoot is 4.6% at tt, 4.4% at fast and 3.8% at slow and both steps are
 flagged at every corner. The phase margin was not measured, because the loop
 testbench's estimated start levels belong to the first cut and its settling
 transient stops at the new levels.
+
+18. Negative detector output halfway at ss, 1.32 V, 0 C
+=======================================================
+
+The inverter after each detector had a 0.3/1 nMOS, whose gate tunnelling at
+1.32 V (about 10 pA) competed with the detector's load of four reference
+currents (about 4 pA each at ss, 0 C). The detector's node then rested near
+0.93 V and the inverter drew 12 nA. The inverter's nMOS is now of minimum
+size (0.15/0.13), with about a fifteenth of the gate area. This was not rerun
+at the crossing.
