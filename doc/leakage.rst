@@ -8,8 +8,10 @@ kakdif leakage at the pA nodes
 The gate and junction currents at G, D1 and A were read at the fast corner
 (ff, 1.32 V, 70 C) from benches/blocks/leakage.sp, which biases each group of
 devices that touches one of these nodes from its own source, at the rest
-levels that the step testbench reaches there at 1 nA (G 0.372 V, A 0.443 V,
-X 0.153 V, D1 5 mV). n1 is the 8-stack of W = 0.15 um, L = 0.13 um devices.
+levels that the step testbench reached there at 1 nA (G 0.372 V, A 0.443 V,
+X 0.153 V, D1 5 mV) in a run made while Ibias was still 40 pA. G and X are set
+by the mirror current alone, and A moves by a few mV with Ibias. n1 is the
+8-stack of W = 0.15 um, L = 0.13 um devices.
 The run was made once with the command below, from the project root, with the
 kit's OSDI models loaded by the .spiceinit described in the README.
 
