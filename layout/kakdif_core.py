@@ -356,7 +356,12 @@ def series_array(device, x0, y0, stacks, units_per_stripe, gate_net, length=10.0
 
 
 def wire_array(array, margins, channel, vss_x, vss_side, gate_x, spread=0):
+    """Wires an array to its margins and the channel, returning its terminal columns.
+
+    A gate_x of None leaves the gate to the caller.
+    """
     ends = array["ends"]
+    columns = []
     for name, side, y_low, y_high in array["jumpers"]:
         x = margins[side].next()
         for y in (y_low, y_high):
@@ -373,12 +378,15 @@ def wire_array(array, margins, channel, vss_x, vss_side, gate_x, spread=0):
         rect("Metal1", ends[side], y - 0.13, x, y + 0.13)
         via1(x, y, net)
         channel.drop(net, x, y)
+        columns.append((net, x, y))
     for x0, y0, x1, y1 in array["dummies"]:
         centre = (y0 + y1) / 2
         rect("Metal1", vss_x, centre - 0.13, x0 if vss_side == "left" else x1, centre + 0.13)
-    net, y = array["gate"]
-    via1(gate_x, y, net)
-    channel.drop(net, gate_x, y)
+    if gate_x is not None:
+        net, y = array["gate"]
+        via1(gate_x, y, net)
+        channel.drop(net, gate_x, y)
+    return columns
 
 
 # ---------------------------------------------------------------------------
@@ -491,8 +499,9 @@ MIRROR   = [                      # n2, n3 and COPY, gate X
     ("n3",   "X",    "VSS", 16),
     ("copy", "COPY", "VSS", 16),
 ]
-FOLLOWER = [("n1",  "X",  "VDD", 8)]                # gate G, short units
-IBIAS    = [("ib",  "G",  "VDD", 4)]                # gate VBP_IB, pMOS
+FOLLOWER = [("n1",  "X",  "VDD", 8)]                # gate GN, short units
+IBIAS    = [("iba", "G",  "VDD", 4),
+            ("ibb", "G",  "VDD", 8)]                # gate VBP_IB, pMOS, ibb holds xibb and xibc
 FLOOR    = [("fla", "A",  "VDD", 4),
             ("flb", "A",  "VDD", 4)]                # gate VBP_FL, pMOS
 LIMIT    = [("lim", "D1", "VSS", 8)]                # gate VBN_LIM
@@ -537,6 +546,7 @@ CFF   = 25.8                      # cap_cmim side, A to G
 
 PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "EVP", "EVN", "VBP_IB", "VBP_FL", "VBN_LIM", "VBN_THN",
          "VBN_THP", "VBP_BUF", "INJ_BG", "INJ_ST", "TE", "TEB", "ST", "STB"]
+EDGE_PORTS = ["G", "GN"]          # on the lower edge, side by side, strapped outside the core
 
 # Tracks from the bottom. The loop nodes take the top tracks, each with an
 # empty track beside it, so that the short devices reach them on short
@@ -599,7 +609,7 @@ mirror_arrays.append(series_array("nmos", x_mirror, y, MIRROR, LONG_PER_STRIPE, 
 y = mirror_arrays[-1]["outline"][3] + 0.5
 band_ties(None, mirror_end + 0.5, y, x_tie, "left")
 y += RING + 0.5
-mirror_arrays.append(series_array("nmos", x_mirror, y, FOLLOWER, 8, "G", length=0.13, width=0.15))
+mirror_arrays.append(series_array("nmos", x_mirror, y, FOLLOWER, 8, "GN", length=0.13, width=0.15))
 y = mirror_arrays[-1]["outline"][3] + 0.5
 band_ties(None, mirror_end + 0.5, y, x_tie, "left")
 well_bottom = y + RING + 0.7
@@ -651,9 +661,29 @@ for index, array in enumerate(sense_arrays):
 # The sources in the well are wired first, so that the columns nearest the
 # sense column carry X and COPY rather than A.
 margins = {"left": Margin(x_mirror, -1), "right": Margin(mirror_end, 1)}
+mirror_columns = {}
 for index in (2, 3, 0, 1):
     array = mirror_arrays[index]
-    wire_array(array, margins, channel, x_tie + RING / 2, "left", x_mirror + 2.0 + index * GATE_PITCH, SPREAD)
+    gate_x = None if index == 1 else x_mirror + 2.0 + index * GATE_PITCH
+    mirror_columns[index] = wire_array(array, margins, channel, x_tie + RING / 2, "left", gate_x, SPREAD)
+
+# G and GN down to the lower edge
+# n1's gate row runs left to the empty column beside the margin, and GN
+# drops from there, so that GN never enters the channel. G follows on the
+# Ibias drain column next to it.
+edge_y = RING / 2
+edge_ports = {}
+_, gate_y = mirror_arrays[1]["gate"]
+gn_x = x_mirror - 1.0
+rect("Metal1", gn_x, gate_y - 0.13, x_mirror + unit_shape(0.15, 0.13)[0], gate_y + 0.13)
+via1(gn_x, gate_y, "GN")
+column("GN", gn_x, edge_y, gate_y)
+g_x, g_y = next((x, y) for net, x, y in mirror_columns[2] if net == "G")
+column("G", g_x, edge_y, g_y)
+for net, x in (("GN", gn_x), ("G", g_x)):
+    via2(x, edge_y, net)
+    claim("Metal3", net, x - 0.2, edge_y - 0.2, x + 0.2, edge_y + 0.2)
+    edge_ports[net] = (x, edge_y)
 x = margins["right"].next()
 rect("Metal1", mirror_end - 1.0, well_tie_y + 0.37, x, well_tie_y + 0.63)
 via1(x, well_tie_y + 0.5, "VDD")
@@ -859,9 +889,10 @@ for box in shield:
         fail(f"shield piece {box} is 30 um wide or more")
     rect("TopMetal2", *box)
 
-for net in PORTS:
-    x = min(channel.reach[net])
-    y = channel.track[net]
+port_places = {net: (min(channel.reach[net]), channel.track[net]) for net in PORTS}
+port_places.update(edge_ports)
+for net in PORTS + EDGE_PORTS:
+    x, y = port_places[net]
     pin, text = PIN_LAYERS["Metal3"]
     top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
     top.shapes(layout.layer(*text)).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
