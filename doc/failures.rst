@@ -328,3 +328,19 @@ slow and fast (negative step delays 0.41, 0.55 and 0.42 ms). Whether the
 sink then still holds SN under the trip at rest, with the sink 30% low as
 the netlist intends, has not been checked. A detector cell with its loads
 stacked over its nMOS has not been tried.
+
+27. Negative step missed at slow on the netlist of record (open)
+================================================================
+
+With Ibias at 60 pA from three stacks, the SN sink at 36 pA, the SP sink at
+16 pA and n1's gates on GN, the core step testbench misses the negative step
+at slow on the schematic and on the extracted core alike (peak at A 45.3 mV
+and 44.9 mV). Both steps are flagged at tt and fast on both. The layout is
+therefore not its cause, and no change was made for it in the drawn core.
+
+The drawn core also lets EVT chatter once it asserts: six pulses from 0.68
+to 2.30 ms after the positive step at tt, thirteen from 1.65 to 2.28 ms at
+slow, and five from 0.52 to 0.78 ms after the negative step at fast. The
+schematic gives one pulse in each case. The cause has not been traced.
+Coupling onto the detector nodes is the first suspect, since the negative
+detector's node couples 1.42 fF to spo and the positive one 0.62 fF to EVN.

@@ -18,7 +18,8 @@ contacted on one row in the middle of the group. The mirror column on the
 right holds n2, n3 and COPY in one common-centroid row (n2, n3, COPY, COPY,
 n3, n2, twice) with a dummy stripe at each end, whose every terminal is on
 VSS. Above it are n1, one stripe of eight short units, and the Ibias and
-floor sources in a pMOS well. The series limit stands on the left, folded
+floor sources in a pMOS well. Ibias is drawn as a 4-stack (xiba) and an
+8-stack whose jumper is the node ibm between xibc and xibb. The series limit stands on the left, folded
 two units to a stripe. Its terminals face right and those of the mirror
 column face left, so that A, G, X and D1 leave the band beside the tie column
 between them.
@@ -50,8 +51,14 @@ long groups. TopMetal2 on VSS covers what the capacitor plates leave open,
 because p1's well junction collects light as a photodiode on G. It is drawn
 in three pieces under 30 um wide, because TopMetal2 over a MIM would need
 slits that the kit forbids there. Every active area of a device lies under a
-capacitor plate or the shield, and only substrate ties are left open. Every
-port is labelled on its Metal3 track in the top cell.
+capacitor plate or the shield, and only substrate ties are left open.
+
+Every port is labelled on Metal3 in the top cell. Most are labelled on
+their channel tracks. G and GN are separate nets in the core and are
+labelled 1 um apart at the lower edge, where the channel joins them with a
+short strap and the loop testbench can open it. n1's gate row runs left to
+an empty margin column and GN drops from there to the edge, so GN never
+enters the channel. G reaches the edge on the column of xiba's drain.
 
 2. Bringing in a new netlist
 ============================
@@ -76,7 +83,8 @@ path.
 +---------------------------------+------------------------------------------+
 | Cff or Cloop size               | CFF or CLOOP (side in um)                |
 +---------------------------------+------------------------------------------+
-| New port                        | PORTS and TRACKS                         |
+| New port                        | PORTS and TRACKS, or EDGE_PORTS with its |
+|                                 | own route to the lower edge              |
 +---------------------------------+------------------------------------------+
 
 A stack's unit count must be a multiple of its units to a stripe, and a
@@ -98,13 +106,19 @@ Node    Total (fF)  Couplings of 0.5 fF or more (fF)
 ======  ==========  ===================================================
 SP      5.46        VSS 3.22, SN 0.87
 SN      4.07        VSS 2.42, SP 0.87
-D1      5.62        VSS 3.77, G 0.78
-G       48.61       VSS 33.68, A 8.52, VDD 1.94, VBN_LIM 0.98, X 0.93,
-                    D1 0.78
-A       31.65       VSS 17.16, G 8.52, X 1.53, VDD 1.04, A_BUF 0.61,
+D1      5.47        VSS 3.66, G 0.75
+G       48.39       VSS 33.66, A 8.09, VDD 2.21, GN 0.99, VBN_LIM 0.93,
+                    D1 0.75, X 0.56
+GN      4.27        VSS 2.16, G 0.99, X 0.56
+A       32.56       VSS 17.99, G 8.09, X 1.73, VDD 1.38, A_BUF 0.56,
                     INJ_BG 0.55, INJ_ST 0.54
-X       63.99       VSS 56.79, COPY 1.96, A 1.53, G 0.93, VDD 0.74
+X       65.71       VSS 57.46, COPY 2.19, A 1.73, VDD 0.89, GN 0.56,
+                    G 0.56
 ======  ==========  ===================================================
+
+GN's coupling to X lies across n1's gate and source and adds to the
+device's own overlap capacitance. G and GN run down to the lower edge on
+Metal2 columns 1 um apart.
 
 The detector nodes carry pA as well. Their wiring totals are 6.53 fF on the
 negative detector's node, 8.13 fF on the positive detector's node and
@@ -116,48 +130,64 @@ loads, so they couple 0.94 fF to each other, and the negative one couples
 ===========
 
 ``signoff run signoff/kakdif_core.toml`` judges the core alone on its
-extraction. The results of that run are listed below.
+extraction. The results of that run on the present layout are listed below.
 
 ============================  ==============================================
 Check                         Result
 ============================  ==============================================
 DRC (main and maximal deck)   pass, zero errors
-LVS                           match
-core_response_time            pass at every corner
+LVS                           match, 21 ports with G and GN apart
+core_response_time            0.82 ms, pass at every corner
 Planted jumper via fault      caught by LVS
+Verdict                       SIGNOFF PASS
 ============================  ==============================================
 
 The core step testbench (``benches/core_step.sp``) holds the core with a
 bench bias of ideal currents into diodes of the receivers' own units, and a
-200 pA step up and down on a 1 nA background after 200 ms of settling. Its
-bias currents are listed below.
+200 pA step up and down on a 1 nA background after 200 ms of settling. G
+and GN are strapped in the testbench. Its bias currents are listed below.
 
 ==========  ============  ==============================================
 Receiver    Current (pA)  Diode
 ==========  ============  ==============================================
-Ibias       40            long pMOS 4-stack
+Ibias       40            long pMOS 4-stack, the unit of xiba
 Floor       500           two long pMOS 4-stacks in parallel
 Limit       60            long nMOS 8-stack
-SN sink     27            32 short nMOS in series
-SP sink     9             64 short nMOS in series
+SN sink     36            32 short nMOS in series
+SP sink     16            64 short nMOS in series
 ==========  ============  ==============================================
 
-The response times and the flagged steps of the core step testbench, run one
-corner at a time with ``signoff sim`` on the extracted core, are listed below
-beside the flagged steps of the same testbench on the schematic.
+The Ibias diode matches xiba alone, and the 8-stack of xibb and xibc adds
+its share to G, as the channel's splitter feeds them.
 
-======  ============  ============  =================  ===================
-Corner  Shorter (ms)  Longer (ms)   Flagged, drawn     Flagged, schematic
-======  ============  ============  =================  ===================
-tt      0.96          1.55          1 of 2             2 of 2
-slow    0.98          1.56          1 of 2             1 of 2
-fast    1.02          1.57          1 of 2             2 of 2
-======  ============  ============  =================  ===================
+The figures of the core step testbench on the extracted core come from the
+sign-off run above (``core_step``, each corner). The same deck with the
+schematic of the core in place of the extraction was run by hand with
+ngspice and measured by the same script. Both are listed below.
 
-The step that the drawn core misses is the negative one, read on SN. At tt
-and slow EVT also chatters for about 20 us as the positive step asserts it,
-so the testbench's release figure for that step is the end of the first
-pulse. Section 17 of the failure notes gives the figures.
+======  ==============  ==============  ==========  ==============  ==========
+Corner  Response (ms),  EVT delay (ms)  Flagged     EVT delay (ms)  Flagged
+        drawn           drawn           drawn       schematic       schematic
+======  ==============  ==============  ==========  ==============  ==========
+tt      1.20, 0.82      0.68, 0.57      2 of 2      0.47, 0.51      2 of 2
+slow    1.20, 0.82      1.65, missed    1 of 2      0.86, missed    1 of 2
+fast    1.21, 0.85      0.50, 0.52      2 of 2      0.39, 0.47      2 of 2
+======  ==============  ==============  ==========  ==============  ==========
+
+Each pair gives the positive step first and the negative step second. The
+negative step is missed at slow on the schematic as well, so it belongs to
+the netlist rather than to the layout (section 27 of the failure notes). On
+the drawn core EVT chatters after it first asserts, where the schematic
+gives one clean pulse. The pulses are listed below, and the testbench's
+release figure is the end of the first pulse.
+
+======  ========  ======  ================================
+Corner  Step      Pulses  Span after the step (ms)
+======  ========  ======  ================================
+tt      positive  6       0.68 to 2.30
+slow    positive  13      1.65 to 2.28
+fast    negative  5       0.52 to 0.78
+======  ========  ======  ================================
 
 5. Rule figures
 ===============
