@@ -204,7 +204,7 @@ Rule      Figure                                       Value (um)  Limit (um)
 LU.b      largest distance from N+ to a tie            7.00        20 max
 M1.e      Metal1 space beside lines over 0.3 um        0.59        0.22 min
 M1.f      Metal1 beside lines over 10 um               none        0.60 min
-Mn.e      Metal2 to Metal4 beside lines over 0.39 um   none        0.24 min
+Mn.e      Metal2 to Metal4 beside lines over 0.39 um   over 0.72   0.24 min
 M5.e      Metal5 beside lines over 0.39 um             over 0.72   0.24 min
 M5.f      Metal5 beside lines over 10 um               1.50        0.60 min
 TM2.bR    TopMetal2 beside lines over 5 um             over 15     5.00 min
