@@ -371,3 +371,19 @@ currents (about 4 pA each at ss, 0 C). The detector's node then rested near
 0.93 V and the inverter drew 12 nA. The inverter's nMOS is now of minimum
 size (0.15/0.13), with about a fifteenth of the gate area. This was not rerun
 at the crossing.
+
+31. Negative step missed at slow on the netlist of record (open)
+================================================================
+
+With Ibias at 60 pA from three stacks, the SN sink at 36 pA, the SP sink at
+16 pA and n1's gates on GN, the core step testbench misses the negative step
+at slow on the schematic and on the extracted core alike (peak at A 45.3 mV
+and 44.9 mV). Both steps are flagged at tt and fast on both. The layout is
+therefore not its cause, and no change was made for it in the drawn core.
+
+The drawn core also lets EVT chatter once it asserts: six pulses from 0.68
+to 2.30 ms after the positive step at tt, thirteen from 1.65 to 2.28 ms at
+slow, and five from 0.52 to 0.78 ms after the negative step at fast. The
+schematic gives one pulse in each case. The cause has not been traced.
+Coupling onto the detector nodes is the first suspect, since the negative
+detector's node couples 1.42 fF to spo and the positive one 0.62 fF to EVN.
