@@ -27,10 +27,10 @@ iph      vpd      a  pwl(0 0 100u 1n 80m 1n 81m 1f)
 xpd      a        vpd  dpantenna w=8u l=8u
 cw_a     a        0    10f
 xcore vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
-+     vbp_buf inj_bg inj_st 0 vdd 0 vdd g g kakdif_core
++     vbp_buf inj_bg inj_st 0 vdd 0 vdd gcore gcore kakdif_core
 
 * copies of G and A
-eg       g        0  xcore.g  0  1
+eg       g        0  gcore    0  1
 ea       ga       0  a        0  1
 
 * ---------------------------------------------------------------------------
