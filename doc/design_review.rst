@@ -218,3 +218,91 @@ the corners, and 52.6 mV mean with 6.2 mV sigma over 40 mismatch samples at tt,
 against SN's rest of 20 to 23 mV. The currents at 5 nA and slow, the stacks at
 tt and slow, the test path (a kick of 1 to 2 mV on A at test entry, by hand)
 and the power row were also found sound.
+
+5. Second review of the plan
+============================
+
+The second revision of the plan (the first cut as built, the rules for the
+fast corner, the damping relation, solved operating points and the shielded
+layout) was reviewed by reading and hand calculation. The table below gives
+each of its findings with the fix carried into the design and the run that
+covers it. Figures name their run, and "extracted" means the channel with
+the drawn core as extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R10
+     - Scaling Ibias and Cloop by 4 needs Cff of about 12 pF for a damping
+       of 0.7, and G then follows A so closely that the positive detector
+       never trips.
+     - Serious
+     - Sense currents grow by 1.5 at most. Ibias is 60 pA (1.5 times the
+       first cut's 40 pA) with Cloop unchanged at 5 pF, and p1 is split into
+       five units so that each sense node gets a larger share of it.
+     - loop testbench, tt, extracted: 62.5 degrees at 1 nA. step testbench,
+       tt, extracted: both steps flagged. The slow and fast runs are those
+       of the sign-off run (README, section 2).
+   * - R11
+     - A single long sink needs a rail of about 150 mV at ff, 70 C, which
+       puts the positive trip above SP's rest level in the dark.
+     - Serious
+     - No sink rail. The sinks are stacks of minimum nMOS (64 units on SP,
+       32 on SN), which carry 8 and 9 times their off current at fast, on
+       replicas of the same stack with a driven gate. n2, n3 and COPY are
+       16-stacks with a 0.5 nA floor, which lifts VG in the dark at fast to
+       0.26 V.
+     - sense block testbench, own row sense_headroom: spare_mv 405 (tt,
+       extracted), 611 (slow) and 162 (fast, both schematic). dark testbench,
+       fast, schematic: no event, release in 7.1 ms.
+   * - R12
+     - Current drawn from G (n1's gate tunnelling, light on p1's well)
+       lowers p1's rest current under fixed thresholds.
+     - Serious
+     - n1 is an 8-stack of minimum nMOS, because the tunnelling of a long
+       stack scales with its whole gate area (about 120 pA from G for a
+       32-stack of 0.3/10 at fast). The well is shielded in the layout.
+     - leakage deck, fast: 0.37 pA into G through n1 (doc/leakage.rst).
+       light testbench: 1.5% (tt) and 0.7% (slow) on the first cut only;
+       not yet rerun on the redesign (pending).
+   * - R13
+     - SN rests at 0.9 UT above VSS with a 1.7 times sink, so a sink 27%
+       low trips at rest.
+     - Serious
+     - The SN sink is 2.4 times its unit's rest current (36 pA). At 2.7
+       times the slow corner missed the negative step.
+     - sense block testbench, own row sense_rest with the sink references
+       at 0.7: rest_share_pct 46.9 (tt, extracted), 40.4 (slow) and 41.2
+       (fast, both schematic).
+   * - R14
+     - Cff sized from n·(n + 1)·UT is about 16% too small for longer stacks.
+     - Moderate
+     - The slope of VG against ln I was measured on the chosen n1 and n3:
+       106.0 mV (fast), 92.6 mV (tt) and 82.6 mV (slow) per e-fold, which
+       gives 1.24 to 1.31 pF for a damping of 0.7. Cff stays at 1.0 pF,
+       because 1.3 pF shrank the peak at A until the fast corner flagged one
+       step only.
+     - loop testbench at every corner, step testbench undershoot at every
+       corner and in 20 mismatch samples (own row undershoot_mc).
+   * - R15
+     - A higher floor costs about 1 nW over a 7 nW power target.
+     - Moderate
+     - The test-only replicas were switched by TEB, which stopped or slowed
+       the slow corner's step run, so the change was taken out (failure note
+       27). The power row's limit of 120 nW is met; the 7 nW target is not.
+     - power testbench, tt: 9.56 nW (schematic and extracted).
+   * - R16
+     - Holding G alone makes the held operating point ill-conditioned.
+     - Moderate
+     - No node is held. The loop and noise testbenches take nodesets for
+       every node from the end of a settling transient and solve the true
+       operating point (benches/settled.py), which fails the run when it
+       does not converge.
+     - noise testbench: 1.14 pA rms at slow and 70 C (schematic). loop
+       testbench at every corner.
