@@ -9,10 +9,10 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typ corners mc tester light test pytest signoff pending layout ext picture model datasheet clean
+.PHONY: typ corners mc tester light crossings test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
-typ:
+typ: layout
 	@mkdir -p build/typ
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee build/typ/$$bench.txt || exit 1; \
@@ -21,7 +21,7 @@ typ:
 	done
 
 # process, supply and temperature
-corners:
+corners: layout
 	@mkdir -p build/corners
 	@for bench in $(BENCHES); do \
 	  for corner in slow fast; do \
@@ -30,20 +30,24 @@ corners:
 	done
 
 # mismatch at typical
-mc:
+mc: layout
 	@mkdir -p build/mc
 	@for bench in step ramp tester dark; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 --seed $(SEED) | tee build/mc/$$bench.txt || exit 1; \
 	done
 
 # production procedure
-tester:
+tester: layout
 	signoff sim $(CONFIG) tester --corner tt --samples 0
 
 # largest light share on p1's well, each corner (LIGHT_FLAGS=--schematic)
-light:
+light: layout
 	@mkdir -p build
 	$(PYTHON) benches/light_share.py $(LIGHT_FLAGS)
+
+# block testbenches at the crossings of the ranges, schematic
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # tests and sign-off
 test: layout pytest signoff pending

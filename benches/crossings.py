@@ -75,7 +75,7 @@ def run(crossing, block, bench):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or re.search(r"error|too small|op failed", log, re.IGNORECASE):
+    if result.returncode != 0 or re.search(r"(^|\s)error\b|too small|op failed", log, re.IGNORECASE | re.MULTILINE):
         raise CrossingError(f"{name} {block}: ngspice failed, see {folder}/run.log")
     figures = {}
     for line in log.splitlines():

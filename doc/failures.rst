@@ -387,3 +387,35 @@ slow, and five from 0.52 to 0.78 ms after the negative step at fast. The
 schematic gives one pulse in each case. The cause has not been traced.
 Coupling onto the detector nodes is the first suspect, since the negative
 detector's node couples 1.42 fF to spo and the positive one 0.62 fF to EVN.
+
+32. Relative tolerance of 1e-3 stops the power-up at tt
+=======================================================
+
+To cut CI time, the relative tolerance was raised from 1e-4 to 1e-3. On the
+first cut's schematic at tt it halved the CPU time of the tester testbench
+(94 to 43 s) and moved its figures by less than 0.1 point (step_error_pct
+0.88 to 0.96%), and on the step testbench it moved the negative step's
+undershoot from 9.54% to 9.79% against 9.31% with a tolerance of 1e-5 and a
+20 us maximum step. On the extracted channel it cut a 20 ms power-up from
+102 to 39 s. In the sign-off run of the redesign, however, every step run at
+tt (the typical one and its mismatch samples) stopped with "timestep too
+small" at the photodiode's perimeter diode 109 us after power-up, while slow
+and fast ran through. The tolerance is back at 1e-4. The trapezoidal method
+(tester testbench 94 to 55 s, undershoot 9.49%) was measured on the first
+cut only and not adopted.
+
+33. CI time over 60 CPU minutes (open)
+======================================
+
+The whole CI run took 115 CPU minutes with the first cut. A 200 us maximum
+step away from edges cut every transient testbench by a factor of 2 to 4
+(note 15), but the redesign doubled the device count (790 MOS, of which 511
+are in the splitter with its regulated replicas) and the extracted core
+slows every run by 4 to 6 times against the schematic (the power testbench's
+first 20 ms at tt: 4,715 accepted time points against 1,081, from the
+coupling capacitors of the extraction). The tester testbench at tt took
+about 10.5 CPU minutes on the extracted channel, and the specification's
+rows run it 21 times. A relative tolerance of 1e-3 (note 32) and the
+default time-step tolerance (trtol 7, which moved the undershoot by 0.6
+points on the first cut) were tried and dropped. The CPU time of the whole
+run is printed by .ci/run and recorded in the README.
