@@ -218,3 +218,108 @@ the corners, and 52.6 mV mean with 6.2 mV sigma over 40 mismatch samples at tt,
 against SN's rest of 20 to 23 mV. The currents at 5 nA and slow, the stacks at
 tt and slow, the test path (a kick of 1 to 2 mV on A at test entry, by hand)
 and the power row were also found sound.
+
+5. Review of the second revision
+================================
+
+The second revision changes the threshold sinks and their replicas, n1 and
+the mirror stacks, Cff, the detector inverter, the loop break at GN and the
+small-signal operating point, and it draws the core. These changes were
+reviewed by reading, hand calculation and short single-corner runs, by a
+reviewer who had no part in them. The sense testbench was run with
+``signoff sim`` on the schematic. Where it failed, its generated deck was run
+again with ngspice with the one line named in S1 removed. The D1 limit was
+read from a splitter deck (kakdif_bias fed 10 nA, copies of the sinks with
+their drains held at 0.3 V, 30 ms of settling). The findings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S1
+     - The sense testbench stops at its first time point ("timestep too
+       small", at the photodiode junction), after a singular matrix at
+       xcore.g. None of sense_sink, sense_headroom and sense_rest gets a
+       value. Since G became a port of kakdif_core, the
+       source eg drives the net g, which is now the core's own loop node, from
+       xcore.g, which is now a new floating node and no longer a copy of G.
+     - Serious
+     - Delete eg. The net g is the loop node itself and feeds the scaled
+       sense copies directly.
+     - sense testbench at tt, slow and fast, schematic: not measured at any
+       corner. The same deck with eg removed runs through in 224 s (slow),
+       142 s (tt) and 162 s (fast).
+   * - S2
+     - SN rests above half of its trip with its sink on target (53 to 66%
+       in the dark), and above the trip itself with the sink 30% low at every
+       corner, so such a die holds EVT (table below). By the triode relation, SN's
+       rest of 1.05 UT at tt means that its 32-stack sinks about 22 pA near
+       VSS, against the 34.3 pA that it carries at SP's level. Its replica's
+       drain sits at 0.52 V (tt) and 0.21 V (fast), so the short stack's
+       drain dependence is not copied.
+     - Serious
+     - Bias the SN sink from a replica whose drain is held near SN's rest
+       level, or raise the SN sink to about 3.5 times its unit's rest current
+       at that level. Either change must be rerun on the negative step at
+       slow, which is already missed (failure notes, section 31).
+     - sense testbench with eg removed, schematic: rest_share_pct 123.4
+       (slow), 139.5 (tt) and 103.5 (fast), against the row's 50.
+   * - S3
+     - The sense testbench measures the SN sink with its drain at SP's level
+       (0.48 V at tt), where it never works, and it checks SP's rest only with
+       the SP sink 30% low, which is the harmless side. Its comment that a
+       sink 30% high only moves SP further from its trip does not hold. SP's
+       units are in triode at rest, and SP sits UT ln(Isat / (Isat - Isink))
+       below G, which is 0.42 UT with the sink 30% low and 1.59 UT with it
+       30% high (Ibias 60 pA, by hand). The high side still passes (about 24%
+       of SP's span at fast in the dark), but it is not simulated.
+     - Moderate
+     - Measure the SN sink at SN's rest level, and rebuild SP with its sink
+       about 30% high.
+     - Hand calculation, and the sense testbench with eg removed: sink_sn_pa
+       34.3 at tt, while SN's rest implies about 22 pA (S2).
+   * - S4
+     - The D1 limit sink, an 8-stack of W 0.3 um, L 10 um, is asked for 60 pA
+       but carries 82.9 pA with its gate at VSS at ff, 1.32 V, 70 C, which is
+       0.72 times and not the 3 times of the budget. Its diode-connected
+       replica then sits at 20.0 mV, out of saturation, and the sink passes
+       142.5 pA with D1 at 0.3 V, 2.4 times its target. p1 can then discharge
+       G about twice as fast as Ibias charges it, which the failure notes
+       (section 22) found to cost the negative step its swing.
+     - Moderate
+     - Build the limit sink and its replica as the threshold sinks are built,
+       from minimum devices on a regulated replica. A 16-stack of W 0.15 um,
+       L 0.13 um leaks 8.2 pA at fast, seven times under 60 pA.
+     - Splitter deck at ff, 1.32 V, 70 C: VBN_LIM 20.0 mV, limit sink
+       142.5 pA, 82.9 pA with its gate at VSS. At tt it carries 61.4 pA.
+
+The rest levels of SN in the sense testbench with eg removed (schematic) are
+listed below, with the sink on target and with its references at 0.7.
+
+======  =========  ===================  ===================
+Corner  Trip, mV   SN on target, mV     SN with sink at 0.7,
+                   (1 nA, dark)         mV (1 nA, dark)
+======  =========  ===================  ===================
+slow    47.9       23.2, 25.2           49.9, 59.1
+tt      51.3       27.0, 30.4           55.8, 71.5
+fast    61.4       36.5, 40.8           52.3, 63.6
+======  =========  ===================  ===================
+
+The following were checked and found sound. The threshold sinks carry 18.1 pA
+(SP) and 39.4 pA (SN) at fast against off currents of 2.1 and 4.1 pA, with
+Ibias at 63.5 pA (splitter deck), and their share of Ibias is within 0.3% at
+slow, 1.0% at tt and 6.8% at fast at SP's level. SP keeps 638 mV (slow), 428
+mV (tt) and 183 mV (fast) of spare above the positive trip in the dark. The
+regulated replica's loop has its unity gain near 2,500 rad/s and its second
+pole above 15,000 rad/s (by hand). The loop break at GN loads G with a few fF
+only, and 1e15 H is 6e14 ohm at 0.1 Hz, more than a thousand times Cloop's own
+impedance there. settled.py fails a run whose log reports a singular matrix or
+a transient operating point. The slow corner of the splitter deck stopped at
+2.5 ms ("timestep too small" at IREF), and the step, loop, noise, startup and
+tester testbenches, mismatch and the crossings were not run in this review.

@@ -387,3 +387,34 @@ slow, and five from 0.52 to 0.78 ms after the negative step at fast. The
 schematic gives one pulse in each case. The cause has not been traced.
 Coupling onto the detector nodes is the first suspect, since the negative
 detector's node couples 1.42 fF to spo and the positive one 0.62 fF to EVN.
+
+32. Sense testbench stopped by the G port (open)
+================================================
+
+Since G became a port of kakdif_core, the sense block testbench drives the
+core's loop node through its copy source eg from xcore.g, which is now a
+floating node. The run stops at its first time point at slow, tt and fast,
+so no sense row gets a value. Deleting eg, because the net g is the loop node
+itself, lets the deck run through at every corner (review of the second
+revision, S1).
+
+33. SN rests near its trip (open)
+=================================
+
+With eg removed from the sense block testbench (schematic), SN rests at 53%
+(slow), 59% (tt) and 66% (fast) of the negative trip in the dark with its sink
+on target, and above the trip with the sink references at 0.7 (rest_share_pct
+123.4, 139.5 and 103.5). The 32-stack of short devices sinks about 22 pA at
+SN's rest level of about 30 mV, against the 34.3 pA that it carries at 0.48 V,
+while its replica's drain sits at 0.52 V (tt). The SN replica must be held
+near SN's rest level, or the sink raised at that level (review of the second
+revision, S2).
+
+34. D1 limit below its off current at fast (open)
+=================================================
+
+The 8-stack of W 0.3 um, L 10 um that limits D1 carries 82.9 pA with its gate
+at VSS at ff, 1.32 V, 70 C, more than its 60 pA target. Its diode-connected
+replica sits at 20.0 mV, and the sink passes 142.5 pA with D1 at 0.3 V. A
+stack of minimum devices on a regulated replica, as for the threshold sinks,
+is the fix (review of the second revision, S4).
