@@ -420,15 +420,17 @@ default time-step tolerance (trtol 7, which moved the undershoot by 0.6
 points on the first cut) were tried and dropped. The CPU time of the whole
 run is printed by .ci/run and recorded in the README.
 
-34. Sense testbench stopped by the G port (open)
-================================================
+34. Sense testbench stopped by the G port
+=========================================
 
 Since G became a port of kakdif_core, the sense block testbench drives the
 core's loop node through its copy source eg from xcore.g, which is now a
 floating node. The run stops at its first time point at slow, tt and fast,
 so no sense row gets a value. Deleting eg, because the net g is the loop node
 itself, lets the deck run through at every corner (review of the second
-revision, S1).
+revision, S1), but then the scaled copies' p1 units draw from the loop node.
+The testbench now straps the core's G and GN to their own net, gcore, and
+eg copies that net for the copies.
 
 35. SN rests near its trip (open)
 =================================
@@ -440,7 +442,9 @@ on target, and above the trip with the sink references at 0.7 (rest_share_pct
 SN's rest level of about 30 mV, against the 34.3 pA that it carries at 0.48 V,
 while its replica's drain sits at 0.52 V (tt). The SN replica must be held
 near SN's rest level, or the sink raised at that level (review of the second
-revision, S2).
+revision, S2). The figures with eg removed are of a loop loaded by the
+copies' p1 units, but the core's own SN already rests at 53% of the trip at
+tt with its sink on target.
 
 36. D1 limit below its off current at fast (open)
 =================================================
