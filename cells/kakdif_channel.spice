@@ -17,9 +17,9 @@ xtest  VDD VSS TEST_EN TEST_STEP ANA_SEL ANA_OUT a_buf copy inj_bg inj_st
 +      te teb st stb vbp_inj kakdif_test
 
 * wire load estimates
-* These are the routes between the blocks, outside the drawn core, whose own
-* wiring comes from its extraction. Metal1 to Metal3 at about 0.1 fF per um,
-* with the core placed beside its bias and test blocks.
+* These are the routes between the blocks, outside the drawn core. Metal1 to
+* Metal3 at about 0.1 fF per um, with the core placed beside its bias and
+* test blocks. The core's own wiring is in its extraction.
 cw_in     IN      VSS  10f
 cw_evp    evp     VSS  3f
 cw_evn    evn     VSS  3f
