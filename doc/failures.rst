@@ -454,3 +454,33 @@ at VSS at ff, 1.32 V, 70 C, more than its 60 pA target. Its diode-connected
 replica sits at 20.0 mV, and the sink passes 142.5 pA with D1 at 0.3 V. A
 stack of minimum devices on a regulated replica, as for the threshold sinks,
 is the fix (review of the second revision, S4).
+
+37. Steps missed in mismatch samples (open)
+===========================================
+
+In the sign-off run of commit fe81bcf (schematic), four of the 20 mismatch
+samples at tt miss one step: samples 1, 5 and 20 the negative step and
+sample 8 the positive one, while every corner flags both. The negative
+detector needs p1's SN unit to rise from 12 pA to about 31 pA (the 36 pA
+sink is still out of saturation at the 51 mV trip), 2.6 times in all, and
+the step lifts it about 3.4 times at tt, so the margin is about a quarter
+and mismatch of p1, the sink stack and the detector pair takes it. Three
+changes were tried with ``signoff sim signoff/kakdif.toml step --corner tt
+--samples 20`` on copies of the tree, with the same samples:
+
+===================================================  ================================
+Change                                               Samples that miss a step
+===================================================  ================================
+none (commit fe81bcf)                                1, 5, 8, 20
+detector reference 1 um wide, trip at n UT ln 8      1, 5, 12, 19
+Cff 0.9 pF in place of 1.0 pF                        1, 20 (undershoot up to 7.3%)
+SN sink 32 pA in place of 36 pA                      1, 5, 8, 20
+===================================================  ================================
+
+A higher trip moves SN's rest further from it but asks SN to rise further,
+and a smaller SN sink brings SN's rest closer to its trip, so neither gains.
+A smaller Cff gives p1 a larger swing on both steps and halves the misses,
+but it lowers the damping (phase margin 62.5 degrees at tt with 1.0 pF) and
+was not carried into the drawn core and the corners in this revision. The
+signal at p1 has to grow, for example through a larger share of Ibias in the
+sense units, before every sample flags both steps.

@@ -10,9 +10,11 @@ of light only move the loop's operating point. A test mode injects a 1 nA
 background and a 200 pA step in the dark and routes node A or a copy of the
 input current to ANA_OUT, so that a production tester can screen every die.
 
-The circuits are hand-written SPICE on sg13_lv MOS, cap_cmim and rppd. This is
-the first cut: every block is transistors, the core is not drawn yet, and the
-Verilog-A model is not written yet.
+The circuits are hand-written SPICE on sg13_lv MOS, cap_cmim and rppd. The
+core (the differentiator, the buffer, the detectors and the injector
+switches) is drawn by a klayout.db script from the kit's PCells, passes the
+kit's DRC and LVS, and is signed off on its extracted netlist in its own
+configuration. The Verilog-A model and the datasheet are not written yet.
 
 ## 1. Block diagram
 
