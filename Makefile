@@ -77,10 +77,11 @@ layout:
 picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
 
+# The channel's configuration simulates the core's schematic (see its
+# comment), so the extracted core is run in the core's own step testbench.
 ext: layout
 	signoff extract signoff/kakdif_core.toml kakdif_core
 	signoff sim signoff/kakdif_core.toml core_step --corner tt --samples 0
-	signoff sim $(CONFIG) step --corner tt --samples 0
 
 # not built yet
 model datasheet:

@@ -54,44 +54,60 @@ The top ports are listed below.
 ## 2. Results
 
 The table below gives each row of the specification with its limit and the
-figure of the testbench named beside it. All figures are from the schematic
-with estimated wire loads; no layout exists yet. The corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C).
+figures of the sign-off run of commit fe81bcf (`signoff run
+signoff/kakdif.toml`, run by .ci/run), which simulates the channel with the
+core's schematic and estimated wire loads. The corners are tt (1.2 V, 27 C),
+slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C,
+best-case passives), and the mismatch column gives the worst of 20 samples
+at tt drawn by signoff with its fixed seed. The last column gives the same
+testbench on the channel with the drawn core as extracted, at tt, from
+single runs (`signoff sim ... --corner tt --samples 0`) made with the
+core's layout key, on the circuits of commit fe81bcf.
 
-| Row | Limit | tt | slow | fast | Mismatch, 20 samples at tt | Run |
-|---|---|---|---|---|---|---|
-| Both steps flagged (main function) | 2 | 2 | 2 | 0 (not met) | 2 in every sample | step, schematic |
-| 1. EVT delay after a step | 5 ms | 0.68 ms | 1.41 ms | none (not met) | 0.73 ms worst | step, schematic |
-| 2. Events during the 200 ms ramp | 0 | 0 | 0 | 1 (not met) | 0 in every sample | ramp, schematic |
-| 3. Response time at A | 0.2 to 5 ms | 0.90 to 1.32 ms | 0.97 to 1.30 ms | 0.56 to 1.36 ms | | step, schematic |
-| 4. Undershoot after the peak | 10% | 9.3% | 9.6% | 17.9% (not met) | | step, schematic |
-| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | 1.17 pA (27 C) | 1.14 pA (70 C) | 1.11 pA | | noise, schematic |
-| 6. Injected step error | 30% | 0.97% | 0.39% | 6.1% | 8.76% worst | tester, schematic |
-| 6. Injected steps flagged | 2 | 2 | 2 | 0 (not met) | 2 in every sample | tester, schematic |
-| 7. Power at rest | 120 nW | 9.22 nW | | | | power, schematic |
-| Phase margin at 1 nA | 60 degrees | 63.6 | 61.7 | 59.99 (not met) | | loop, schematic |
-| Model against transistors | 20% | not built | | | | model |
-| Stretch: 50 pA steps on 80 pA flagged | 2 | 2 | | | | dim, schematic |
-| Own: events after settling in the dark | 0 | 0 | 0 | 1 (not met) | | dark, schematic |
-| Own: EVT release after the dark edge | 200 ms | 18.3 ms | 20.0 ms | never (not met) | | dark, schematic |
-| Own: start-up, 1 nA and dark | 400 ms | 55.8 and 44.3 ms | 84.4 and 73.1 ms | never (not met) | | startup, schematic |
+| Row | Limit | tt | slow | fast | Mismatch, worst of 20 | Extracted core, tt | Testbench |
+|---|---|---|---|---|---|---|---|
+| Both steps flagged (main function) | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | step |
+| 1. EVT delay after a step | 5 ms | 0.34, 0.62 ms | 0.41, 1.13 ms | 0.36, 0.44 ms | missed in 4 samples (not met) | 0.37, 0.90 ms | step |
+| 2. Events during the 200 ms ramp | 0 | 0 | 0 | 0 | 0 | 0 | ramp |
+| 3. Response time at A | 0.2 to 5 ms | 0.78 to 1.02 ms | 0.79 to 1.00 ms | 0.76 to 1.04 ms | | 0.77 to 1.04 ms | step |
+| 4. Undershoot after the peak | 10% | 4.9% | 4.1% | 5.0% | 7.7% | 5.1% | step |
+| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | 1.89 pA (70 C) | | | | noise |
+| 6. Injected step error | 30% | 0.27% | 0.04% | 4.5% | 6.5% | 0.38% | tester |
+| 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | tester |
+| 7. Power at rest | 120 nW | 9.56 nW | | | | 9.56 nW | power |
+| Phase margin at 1 nA | 60 degrees | 63.1 | no value (not met) | 65.2 | | 62.5 | loop |
+| Model against transistors | 20% | not built | | | | | model |
+| Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | dim |
+| Own: events after settling in the dark | 0 | 0 | 0 | 0 | | | dark |
+| Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | | | dark |
+| Own: start-up, 1 nA and dark | 400 ms | 52.3, 46.8 ms | 77.8, 72.3 ms | 25.5, 20.7 ms | | | startup |
+| Own: threshold sink against target | 30% | 1.0% | 0.4% | 6.8% | | 1.0% | sense |
+| Own: spare headroom in the dark | 50 mV | 405 mV | 615 mV | 166 mV | | 405 mV | sense |
+| Own: sense node rest, sinks at 0.7 | 50% | 46.8% | 41.8% | 43.2% | | 46.9% | sense |
 
-The production procedure of the tester testbench acquires in 19.3 ms (tt),
-18.8 ms (slow) and 59.9 ms (fast) after TEST_EN. Each figure was printed by
-`signoff sim signoff/kakdif.toml BENCH --corner CORNER` (with `--samples 20`
-for the mismatch column) on the schematic, and the CI run repeats every one
-of them. Every transient testbench powers the channel up from 0 V and lets
-it settle for 100 ms before its stimulus. The noise and loop testbenches are
-run by benches/settled.py, which settles the channel in a transient from
-power-up and passes the last node levels as nodesets to a second run that
-solves the operating point with `op` before the small-signal analysis. The
-phase margin at 80 pA is 37.4 (tt), 36.4 (slow) and 41.3 degrees (fast), and
-at 5 nA 81.3, 78.6 and 87.0 degrees. These two are printed and not judged.
-The kit's rppd makes thermal noise in .noise: benches/blocks/rppd_noise.sp
-reads a ratio of 1.00 between its noise and sqrt(4kTR) at 70 C.
+The four mismatch samples that miss a step are the same in the step and
+tester testbenches (samples 1, 5 and 20 miss the negative step, sample 8 the
+positive one). The ramp is quiet in every sample. The phase margin at 80 pA
+is 51.9 (tt) and 51.3 degrees (fast), and at 5 nA 76.1 and 76.0 degrees;
+these are printed and not judged. At slow the loop testbench's operating
+point does not converge from its nodesets. The tester's procedure acquires
+in 8.5 ms (tt), 8.4 ms (slow) and 8.5 ms (fast) after TEST_EN.
+
+The drawn core is signed off on its own in signoff/kakdif_core.toml: zero
+DRC errors in the kit's decks, an LVS match, and core_response_time on the
+extracted netlist (core step testbench: 0.82 to 1.20 ms at tt, slow and fast,
+layout datasheet doc/layout.rst). It measures 114.2 um by 73.6 um
+(0.0084 mm2); its picture is layout/kakdif_core.png. The channel runs on the
+extracted core take four to six times longer than on the schematic, so CI
+keeps the channel on the schematic. On the extracted channel the slow corner
+and one tt mismatch sample miss the positive step (pending list,
+extracted_channel).
 
 Rows that are not met are listed with their figures and reasons in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. The CI run of commit fe81bcf took about
+140 CPU minutes (8,343 s of user time for kakdif.toml alone, 30 minutes on
+8 cores), over the 60 CPU minutes that a 2-core machine allows. The
+crossings of the ranges are recorded in doc/crossings.rst (`make crossings`).
 
 ## 3. Use
 
@@ -100,27 +116,35 @@ Set up and run the whole channel at typical, then the tests and sign-off:
     make typ
     make test
 
-`make typ` runs every testbench at the typical corner in ngspice and writes
-its runs to build/typ/. `make test` runs the pytest cases of the measurement
-code, then `signoff run` on each configuration in signoff/, then prints
-signoff/pending. CI runs `bash .ci/run`, which installs what it uses and runs
-`make test`. `make corners`, `make mc SEED=7` and `make tester` run the slow
-and fast corners, a 20-sample mismatch run and the production procedure.
-`make light` searches, at each corner, the largest share of the photocurrent
-that light on p1's well may draw from G with the main function kept, and
-writes doc/light.rst (add `LIGHT_FLAGS=--schematic` to simulate the core's
-schematic). `make layout` draws the core and prints its own rule figures, `make ext`
-extracts it and runs the core and channel step testbenches at typical, and
-`make picture` renews the core's picture (doc/layout.rst). `make model` and
-`make datasheet` are not built yet and stop with an error.
+`make typ` draws the core and runs every testbench at the typical corner in
+ngspice, writing its runs to build/typ/. `make test` draws the core, runs the
+pytest cases, then `signoff run` on each configuration in signoff/, then
+prints signoff/pending. CI runs `bash .ci/run`, which installs what it uses
+(apt packages where missing, and numpy, pytest, matplotlib and klayout in a
+virtual environment under build/venv, because a distribution's python3
+refuses pip outside one), runs `make test` and prints its CPU time. The other
+targets are listed below.
+
+| Target | Does |
+|---|---|
+| make corners | every testbench at the slow and fast corners |
+| make mc SEED=7 | step, ramp, tester and dark testbenches with 20 mismatch samples at tt |
+| make tester | the production procedure at tt |
+| make layout | draws the core into build/layout/ and prints its own LU.b and wide-line spacing figures |
+| make ext | extracts the core and runs the core's step testbench on it at tt |
+| make picture | renews layout/kakdif_core.png |
+| make crossings | block testbenches at the crossings of the ranges, writes doc/crossings.rst |
+| make light | largest share of the photocurrent that light on p1's well may draw from G, writes doc/light.rst |
+| make model, make datasheet | not built yet, stop with an error |
 
 The project needs the sign-off command `signoff`, installed on the machine,
-and ngspice with the IHP SG13G2 kit under $PDK_ROOT. Only a last line of
-SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that every failing item is on
-the pending list. To run a block deck of benches/blocks/ by hand, use a
-.spiceinit that sets `num_threads=1`, adds the kit's model folder and the
-project root to `sourcepath`, and loads psp103.osdi, psp103_nqs.osdi and
-r3_cmc.osdi.
+and ngspice, KLayout, Magic and netgen with the IHP SG13G2 kit under
+$PDK_ROOT. Only a last line of SIGNOFF PASS is a sign-off; SIGNOFF OPEN means
+that every failing item is on the pending list. To run a block testbench of
+benches/blocks/ by hand, use a .spiceinit that sets `num_threads=1`, adds the
+kit's model folder and the project root to `sourcepath`, and loads
+psp103.osdi, psp103_nqs.osdi and r3_cmc.osdi, as benches/crossings.py writes
+one.
 
 ## 4. Files
 
@@ -128,10 +152,13 @@ r3_cmc.osdi.
 |---|---|
 | cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
 | benches/ | step, dim, ramp, dark, tester, noise, power, loop and startup testbenches, and settled.py, which runs the noise and loop testbenches from a settled operating point |
-| benches/blocks/ | block decks for the splitter, test block, event sink, the leakage at pA nodes and the rppd's thermal noise |
+| benches/blocks/ | block testbenches for the splitter, the sense path, a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
+| benches/core_step.sp | step testbench of the drawn core alone, for its own configuration |
+| benches/crossings.py | runner of the block testbenches at the crossings of the ranges |
+| layout/ | the core's layout script, its own rule measurement and its picture |
 | benches/light.sp, benches/light_share.py | step testbench with light on p1's well, and the search of `make light` |
 | kakdif/measure.py | delays, counts, response time, peak and undershoot from a testbench's waveform |
 | tests/cases/ | pytest cases of the measurement code |
 | tests/faults/ | planted faults, applied by signoff to a copy |
-| signoff/ | the configuration, the specification's locked limits and the pending list |
-| doc/ | design review table, failure notes, block and leakage notes |
+| signoff/ | the configurations of the channel and of the drawn core, the specification's locked limits and the pending list |
+| doc/ | design review table, failure notes, layout, leakage, crossings, light and block notes |
