@@ -246,9 +246,10 @@ the drawn core as extracted.
      - Sense currents grow by 1.5 at most. Ibias is 60 pA (1.5 times the
        first cut's 40 pA) with Cloop unchanged at 5 pF, and p1 is split into
        five units so that each sense node gets a larger share of it.
-     - loop testbench, tt, extracted: 62.5 degrees at 1 nA. step testbench,
-       tt, extracted: both steps flagged. The slow and fast runs are those
-       of the sign-off run (README, section 2).
+     - loop testbench, tt, extracted: 62.5 degrees at 1 nA. Sign-off run of
+       commit fe81bcf (schematic): 63.1 (tt) and 65.2 degrees (fast), no
+       value at slow (pending). step testbench: both steps flagged at every
+       corner, but 4 of 20 mismatch samples miss one (pending).
    * - R11
      - A single long sink needs a rail of about 150 mV at ff, 70 C, which
        puts the positive trip above SP's rest level in the dark.
@@ -288,8 +289,10 @@ the drawn core as extracted.
        gives 1.24 to 1.31 pF for a damping of 0.7. Cff stays at 1.0 pF,
        because 1.3 pF shrank the peak at A until the fast corner flagged one
        step only.
-     - loop testbench at every corner, step testbench undershoot at every
-       corner and in 20 mismatch samples (own row undershoot_mc).
+     - Sign-off run of commit fe81bcf (schematic): undershoot 4.9% (tt),
+       4.1% (slow) and 5.0% (fast), worst of 20 mismatch samples 7.7% (own
+       row undershoot_mc). Phase margin 63.1 (tt) and 65.2 degrees (fast),
+       no value at slow (pending).
    * - R15
      - A higher floor costs about 1 nW over a 7 nW power target.
      - Moderate
@@ -304,8 +307,10 @@ the drawn core as extracted.
        every node from the end of a settling transient and solve the true
        operating point (benches/settled.py), which fails the run when it
        does not converge.
-     - noise testbench: 1.14 pA rms at slow and 70 C (schematic). loop
-       testbench at every corner.
+     - Sign-off run of commit fe81bcf (schematic): noise 1.89 pA rms at
+       slow and 70 C. The loop testbench's operating point converges at tt
+       and fast (node A within 0.05 mV of its settled level) but not at
+       slow, which fails the run (pending).
 
 6. Review of the second revision
 ================================
