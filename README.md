@@ -134,7 +134,7 @@ targets are listed below.
 | make ext | extracts the core and runs the core's step testbench on it at tt |
 | make picture | renews layout/kakdif_core.png |
 | make crossings | block testbenches at the crossings of the ranges, writes doc/crossings.rst |
-| make light | largest share of the photocurrent that light on p1's well may draw from G, writes doc/light.rst |
+| make light | largest share of the photocurrent that light on p1's well may draw from G, writes doc/light.rst (last run on the circuit before the sense redesign) |
 | make model, make datasheet | not built yet, stop with an error |
 
 The project needs the sign-off command `signoff`, installed on the machine,
