@@ -30,6 +30,10 @@ rten   tlow  ten  10k
 rtst   tlow  tstp 10k
 rsel   tlow  asel 10k
 cana   ana_out 0  10p
+* ANA_OUT idles with every mux switch off, so its level at DC rests on fA of
+* leakage and the operating point at ss, 0 C does not converge. The tester's
+* 1 Gohm voltmeter holds it, and the margin at tt moves by under 0.1 degree.
+rvm    ana_out 0  1g
 
 * ---------------------------------------------------------------------------
 * Channel with the loop strap opened

@@ -247,8 +247,9 @@ the drawn core as extracted.
        first cut's 40 pA) with Cloop unchanged at 5 pF, and p1 is split into
        five units so that each sense node gets a larger share of it.
      - loop testbench, tt, extracted: 62.5 degrees at 1 nA. Sign-off run of
-       commit fe81bcf (schematic): 63.1 (tt) and 65.2 degrees (fast), no
-       value at slow (pending). step testbench: both steps flagged at every
+       commit fe81bcf (schematic): 63.1 (tt) and 65.2 degrees (fast), and
+       64.6 at slow once ANA_OUT carries the tester's voltmeter (failure
+       note 38). step testbench: both steps flagged at every
        corner, but 4 of 20 mismatch samples miss one (pending).
    * - R11
      - A single long sink needs a rail of about 150 mV at ff, 70 C, which
@@ -291,8 +292,8 @@ the drawn core as extracted.
        step only.
      - Sign-off run of commit fe81bcf (schematic): undershoot 4.9% (tt),
        4.1% (slow) and 5.0% (fast), worst of 20 mismatch samples 7.7% (own
-       row undershoot_mc). Phase margin 63.1 (tt) and 65.2 degrees (fast),
-       no value at slow (pending).
+       row undershoot_mc). Phase margin 63.1 (tt), 64.6 (slow) and 65.2
+       degrees (fast).
    * - R15
      - A higher floor costs about 1 nW over a 7 nW power target.
      - Moderate
@@ -309,8 +310,9 @@ the drawn core as extracted.
        does not converge.
      - Sign-off run of commit fe81bcf (schematic): noise 1.89 pA rms at
        slow and 70 C. The loop testbench's operating point converges at tt
-       and fast (node A within 0.05 mV of its settled level) but not at
-       slow, which fails the run (pending).
+       and fast (node A within 0.05 mV of its settled level), and at slow
+       once ANA_OUT, which idles on fA of leakage, carries the tester's
+       1 Gohm voltmeter (failure note 38).
 
 6. Review of the second revision
 ================================

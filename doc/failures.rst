@@ -484,3 +484,17 @@ but it lowers the damping (phase margin 62.5 degrees at tt with 1.0 pF) and
 was not carried into the drawn core and the corners in this revision. The
 signal at p1 has to grow, for example through a larger share of Ibias in the
 sense units, before every sample flags both steps.
+
+38. Loop testbench's operating point at slow
+============================================
+
+At ss, 0 C the loop testbench's operating point did not converge from the
+nodesets of its settling run ("Transient op started"), so loop_stability had
+no value at slow in the sign-off run of commit 105b9f5. After 200 ms the
+test path's idle nodes (ANA_OUT, the mux node, A_BUF, the COPY dummy) were
+still drifting by tens of mV/s, because with every mux switch off their DC
+level rests on fA of leakage. A shunt of 1e13 ohm on every node converged
+but moved the margin at tt from 63.1 to 65.4 degrees, so it was not used.
+The tester's 1 Gohm voltmeter on ANA_OUT, as in the tester testbench, lets
+the operating point converge: 64.6 degrees at slow, while tt moves from
+63.10 to 63.08 degrees (loop testbench, schematic, single runs).

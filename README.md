@@ -75,7 +75,7 @@ core's layout key, on the circuits of commit fe81bcf.
 | 6. Injected step error | 30% | 0.27% | 0.04% | 4.5% | 6.5% | 0.38% | tester |
 | 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | tester |
 | 7. Power at rest | 120 nW | 9.56 nW | | | | 9.56 nW | power |
-| Phase margin at 1 nA | 60 degrees | 63.1 | no value (not met) | 65.2 | | 62.5 | loop |
+| Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | loop |
 | Model against transistors | 20% | not built | | | | | model |
 | Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | dim |
 | Own: events after settling in the dark | 0 | 0 | 0 | 0 | | | dark |
@@ -88,14 +88,17 @@ core's layout key, on the circuits of commit fe81bcf.
 The four mismatch samples that miss a step are the same in the step and
 tester testbenches (samples 1, 5 and 20 miss the negative step, sample 8 the
 positive one). The ramp is quiet in every sample. The phase margin at 80 pA
-is 51.9 (tt) and 51.3 degrees (fast), and at 5 nA 76.1 and 76.0 degrees;
-these are printed and not judged. At slow the loop testbench's operating
-point does not converge from its nodesets. The tester's procedure acquires
+is 51.9 (tt), 52.7 (slow) and 51.3 degrees (fast), and at 5 nA 76.1, 76.2
+and 76.0 degrees; these are printed and not judged. The slow figures of the
+loop testbench come from single runs at commit 105b9f5's successor, after
+the tester's voltmeter was added on ANA_OUT so that the operating point
+converges at slow (failure note 38). The tester's procedure acquires
 in 8.5 ms (tt), 8.4 ms (slow) and 8.5 ms (fast) after TEST_EN.
 
 The drawn core is signed off on its own in signoff/kakdif_core.toml: zero
 DRC errors in the kit's decks, an LVS match, and core_response_time on the
-extracted netlist (core step testbench: 0.82 to 1.20 ms at tt, slow and fast,
+extracted netlist (core step testbench in the CI run: 0.82 to 1.21 ms at tt,
+slow and fast,
 layout datasheet doc/layout.rst). It measures 114.2 um by 73.6 um
 (0.0084 mm2); its picture is layout/kakdif_core.png. The channel runs on the
 extracted core take four to six times longer than on the schematic, so CI
@@ -104,9 +107,10 @@ and one tt mismatch sample miss the positive step (pending list,
 extracted_channel).
 
 Rows that are not met are listed with their figures and reasons in
-signoff/pending, which CI prints. The CI run of commit fe81bcf took about
-140 CPU minutes (8,343 s of user time for kakdif.toml alone, 30 minutes on
-8 cores), over the 60 CPU minutes that a 2-core machine allows. The
+signoff/pending, which CI prints. The CI run of commit 105b9f5 took about
+122 CPU minutes (7,267 s of user and 32 s of system time for make test,
+20.5 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
+allows. The
 crossings of the ranges are recorded in doc/crossings.rst (`make crossings`).
 
 ## 3. Use
