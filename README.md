@@ -89,10 +89,11 @@ The four mismatch samples that miss a step are the same in the step and
 tester testbenches (samples 1, 5 and 20 miss the negative step, sample 8 the
 positive one). The ramp is quiet in every sample. The phase margin at 80 pA
 is 51.9 (tt), 52.7 (slow) and 51.3 degrees (fast), and at 5 nA 76.1, 76.2
-and 76.0 degrees; these are printed and not judged. The slow figures of the
-loop testbench come from single runs at commit 105b9f5's successor, after
-the tester's voltmeter was added on ANA_OUT so that the operating point
-converges at slow (failure note 38). The tester's procedure acquires
+and 76.0 degrees; these are printed and not judged. The loop testbench's
+figures are those of the CI run of commit 2d48a4d, in which ANA_OUT carries
+the tester's voltmeter so that the operating point converges at slow
+(failure note 38); the other rows of that run agree with commit fe81bcf's.
+The tester's procedure acquires
 in 8.5 ms (tt), 8.4 ms (slow) and 8.5 ms (fast) after TEST_EN.
 
 The drawn core is signed off on its own in signoff/kakdif_core.toml: zero
@@ -107,9 +108,11 @@ and one tt mismatch sample miss the positive step (pending list,
 extracted_channel).
 
 Rows that are not met are listed with their figures and reasons in
-signoff/pending, which CI prints. The CI run of commit 105b9f5 took about
-122 CPU minutes (7,267 s of user and 32 s of system time for make test,
-20.5 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
+signoff/pending, which CI prints. The CI run of commit 2d48a4d (`bash
+.ci/run` in a clean clone with an empty HOME) ended with SIGNOFF OPEN for the
+channel, SIGNOFF PASS for the drawn core and exit status 0. It took about
+143 CPU minutes (8,560 s of user and 36 s of system time for make test,
+24.4 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
 allows. The
 crossings of the ranges are recorded in doc/crossings.rst (`make crossings`).
 
