@@ -12,7 +12,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: typ corners mc tester light crossings test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
-typ: layout
+typ:
 	@mkdir -p build/typ
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee build/typ/$$bench.txt || exit 1; \
@@ -21,7 +21,7 @@ typ: layout
 	done
 
 # process, supply and temperature
-corners: layout
+corners:
 	@mkdir -p build/corners
 	@for bench in $(BENCHES); do \
 	  for corner in slow fast; do \
@@ -30,18 +30,18 @@ corners: layout
 	done
 
 # mismatch at typical
-mc: layout
+mc:
 	@mkdir -p build/mc
 	@for bench in step ramp tester dark; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 --seed $(SEED) | tee build/mc/$$bench.txt || exit 1; \
 	done
 
 # production procedure
-tester: layout
+tester:
 	signoff sim $(CONFIG) tester --corner tt --samples 0
 
 # largest light share on p1's well, each corner (LIGHT_FLAGS=--schematic)
-light: layout
+light:
 	@mkdir -p build
 	$(PYTHON) benches/light_share.py $(LIGHT_FLAGS)
 

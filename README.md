@@ -123,8 +123,8 @@ Set up and run the whole channel at typical, then the tests and sign-off:
     make typ
     make test
 
-`make typ` draws the core and runs every testbench at the typical corner in
-ngspice, writing its runs to build/typ/. `make test` draws the core, runs the
+`make typ` runs every testbench at the typical corner in ngspice, writing
+its runs to build/typ/. `make test` draws the core, runs the
 pytest cases, then `signoff run` on each configuration in signoff/, then
 prints signoff/pending. CI runs `bash .ci/run`, which installs what it uses
 (apt packages where missing, and numpy, pytest, matplotlib and klayout in a
