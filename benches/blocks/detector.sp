@@ -14,7 +14,8 @@ vvdd   vdd   0    {vdd}
 vdet   vdd   vdet 0
 
 * sense node
-* 20 mV is SN's rest level with its sink at target (sense testbench).
+* 20 mV sits just under SN's rest level with its sink at target, which is
+* 24 to 27 mV at tt (sense testbench and its review).
 vs     s     0    20m
 
 xref   vdet  0    pr       kakdif_core_ref
