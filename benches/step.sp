@@ -14,7 +14,10 @@ vrs    vrs   0  pwl(0 0 100u {vdd})
 vpu    vpu   0  pwl(0 0 100u {vdd})
 
 * photodiode, 1 nA from power-up, steps with 100 us edges
-iph    vpd   a  pwl(0 0 100u 1n 105m 1n 105.1m 1.2n 130m 1.2n 130.1m 1n)
+.param background = 1n
+.param step = 200p
+iph    vpd   a  pwl(0 0 100u {background} 105m {background} 105.1m {background+step}
++                   130m {background+step} 130.1m {background})
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * reference and readout
