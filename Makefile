@@ -9,7 +9,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typ corners mc tester light crossings test pytest signoff pending layout ext picture model datasheet clean
+.PHONY: typ corners mc tester light crossings nodesets test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
 typ:
@@ -44,6 +44,10 @@ tester:
 light:
 	@mkdir -p build
 	$(PYTHON) benches/light_share.py $(LIGHT_FLAGS)
+
+# testbenches' starting levels, after a change of the circuit
+nodesets:
+	$(PYTHON) benches/nodesets.py
 
 # block testbenches at the crossings of the ranges, schematic
 crossings:

@@ -74,8 +74,9 @@ lbrk   g     gn   1e15
 cinj   gn    inj  1
 vinj   inj   0    dc 0 ac 1
 
-* The operating point does not converge from zero, so settled.py first runs
-* this deck with settle defined and passes the last levels on as nodesets.
+* The operating point does not converge from zero. settled.py guides it by
+* the channel's nodesets, or for light far from 1 nA by the last levels of a
+* settling run of this deck with settle defined.
 
 .control
 if $?light

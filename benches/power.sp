@@ -5,16 +5,16 @@
 
 .include cells/kakdif_channel.spice
 
-* supplies, ramped from 0
+* supplies
 * The photodiode, the reference and the readout pull-up have their own
 * supplies, so that vdd carries the channel's current alone.
-vdd    vdd   0  pwl(0 0 100u {vdd})
-vpd    vpd   0  pwl(0 0 100u {vdd})
-vrs    vrs   0  pwl(0 0 100u {vdd})
-vpu    vpu   0  pwl(0 0 100u {vdd})
+vdd    vdd   0  {vdd}
+vpd    vpd   0  {vdd}
+vrs    vrs   0  {vdd}
+vpu    vpu   0  {vdd}
 
 * photodiode, 1 nA
-iph    vpd   a  pwl(0 0 100u 1n)
+iph    vpd   a  1n
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * reference and readout
@@ -22,24 +22,28 @@ iref   vrs   iref 10n
 rpu    vpu   evt  1meg
 cevt   evt   0    1p
 
-* test pins held low through the tester's 10 kohm
+* test pins held low, tester's voltmeter on ANA_OUT
 vtst   tlow  0    0
 rten   tlow  ten  10k
 rtst   tlow  tstp 10k
 rsel   tlow  asel 10k
 cana   ana_out 0  10p
+rvm    ana_out 0  1g
 
 xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 
-* The channel powers up and settles for 100 ms before the stimulus, because
-* its operating point does not converge from zero with the splitter in place.
+* The settled supply current is the operating point's. It does not
+* converge from zero with the splitter in place, so the nodesets of a
+* settled power-up guide it.
+.include benches/nodesets.sp
 
 .control
-tran 10u 120m 0 200u
-meas tran idd avg i(vdd) from=100m to=120m
-meas tran vsupply avg v(vdd) from=100m to=120m
-let power_nw = -idd * vsupply * 1e9
-let idd_na = -idd * 1e9
+* A failed operating point must stop the run, because the transient op
+* that ngspice falls back on leaves the slow nodes unsettled.
+optran 1 1 1 0 0 0
+op
+let power_nw = -i(vdd) * v(vdd) * 1e9
+let idd_na = -i(vdd) * 1e9
 echo "power_nw = $&power_nw"
 echo "idd_na = $&idd_na"
 .endc

@@ -90,18 +90,30 @@ def write_nodesets(path, levels):
 # One case: settling run, then the small-signal run
 # ---------------------------------------------------------------------------
 
+def channel_nodesets(path):
+    # The testbenches' nodesets name the channel's nodes under xdut, where
+    # these decks place its blocks at the top.
+    text = (ROOT / "benches/nodesets.sp").read_text()
+    path.write_text(text.replace("v(xdut.", "v("))
+
+
 def run_case(folder, bench, defines):
-    figure = dict(item.split("=", 1) for item in defines).get("figure")
+    options = dict(item.split("=", 1) for item in defines)
+    figure = options.get("figure")
     if not figure:
         raise RunError(f"case {' '.join(defines)}: no figure= given")
 
-    # power-up and settling
-    write_deck(folder, f"{figure}.settle.sp", bench)
-    ngspice(folder, f"{figure}.settle.sp", ["settle", f"raw={figure}.raw", *defines])
-    levels = last_levels(folder / f"{figure}.raw")
-    if "v(a)" not in levels:
-        raise RunError(f"{figure}.raw: no v(a)")
-    write_nodesets(folder / f"{figure}.nodeset", levels)
+    # power-up and settling, where the channel's nodesets are too far off
+    if options.get("start") == "settle":
+        write_deck(folder, f"{figure}.settle.sp", bench)
+        ngspice(folder, f"{figure}.settle.sp", ["settle", f"raw={figure}.raw", *defines])
+        levels = last_levels(folder / f"{figure}.raw")
+        if "v(a)" not in levels:
+            raise RunError(f"{figure}.raw: no v(a)")
+        write_nodesets(folder / f"{figure}.nodeset", levels)
+    else:
+        levels = None
+        channel_nodesets(folder / f"{figure}.nodeset")
 
     # operating point and small-signal analysis
     write_deck(folder, f"{figure}.sp", bench, f"{figure}.nodeset")
@@ -110,8 +122,11 @@ def run_case(folder, bench, defines):
     for name in (figure, "op_a"):
         if name not in values:
             raise RunError(f"{figure}.sp: no {name} printed")
-    shift = (float(values["op_a"]) - levels["v(a)"]) * 1e3
-    print(f"note: {figure}: node A at {float(values['op_a']):.6f} V, {shift:+.3g} mV from the settled level")
+    if levels:
+        shift = (float(values["op_a"]) - levels["v(a)"]) * 1e3
+        print(f"note: {figure}: node A at {float(values['op_a']):.6f} V, {shift:+.3g} mV from the settled level")
+    else:
+        print(f"note: {figure}: node A at {float(values['op_a']):.6f} V, from the channel's nodesets")
     print(f"{figure} = {values[figure]}")
 
 

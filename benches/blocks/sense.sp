@@ -114,7 +114,7 @@ xdet     vdet 0 pr s out  kakdif_core_detect
 * The run starts from all nodes at 0 V with uic, which is the state of a
 * power-up, because the operating point at time zero fails at slow.
 .control
-tran 10u 120m 0 20u uic
+tran 10u 120m 0 200u uic
 let half = 0.5 * v(vdet)
 meas tran tcross when v(out)=half rise=1 td=5m
 let trip = 0.3 * (tcross - 5m) / 115m

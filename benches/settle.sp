@@ -1,0 +1,39 @@
+* kakdif settling testbench
+* ---------------------------------------------------------------------------
+* settle.sp   Power-up levels for the testbenches' nodesets
+* ---------------------------------------------------------------------------
+
+.include cells/kakdif_channel.spice
+
+* supplies, ramped from 0
+vdd    vdd   0  pwl(0 0 100u {vdd})
+vpd    vpd   0  pwl(0 0 100u {vdd})
+vrs    vrs   0  pwl(0 0 100u {vdd})
+vpu    vpu   0  pwl(0 0 100u {vdd})
+
+* photodiode, 1 nA
+iph    vpd   a  pwl(0 0 100u 1n)
+xpd    a     vpd  dpantenna w=8u l=8u
+
+* reference and readout
+iref   vrs   iref 10n
+rpu    vpu   evt  1meg
+cevt   evt   0    1p
+
+* test pins held low, tester's voltmeter on ANA_OUT
+vtst   tlow  0    0
+rten   tlow  ten  10k
+rtst   tlow  tstp 10k
+rsel   tlow  asel 10k
+cana   ana_out 0  10p
+rvm    ana_out 0  1g
+
+xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
+
+.control
+set filetype=ascii
+tran 10u 100m 99.8m 200u
+write settle.raw
+.endc
+
+.end
