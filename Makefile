@@ -5,6 +5,7 @@
 CONFIG  := signoff/kakdif.toml
 BENCHES := step dim ramp dark tester noise power loop startup
 SEED    ?= 7
+CORNER  ?= tt
 VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -36,9 +37,15 @@ mc:
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 --seed $(SEED) | tee build/mc/$$bench.txt || exit 1; \
 	done
 
-# production procedure
+# production procedure at one corner (CORNER=tt|slow|fast)
+# The procedure runs even when the simulation fails, so that its own
+# message names what the run did not leave.
 tester:
-	signoff sim $(CONFIG) tester --corner tt --samples 0
+	@status=0; \
+	signoff sim $(CONFIG) tester --corner $(CORNER) --samples 0 --out build/tester-$(CORNER) || status=1; \
+	$(PYTHON) -m kakdif.procedure --config $(CONFIG) --corner $(CORNER) \
+	  --dir build/tester-$(CORNER)/spec/tester/$(CORNER) || status=1; \
+	exit $$status
 
 # largest light share on p1's well, each corner (LIGHT_FLAGS=--schematic)
 light:

@@ -56,6 +56,11 @@ def load(path, columns, start, end):
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
+        for number, row in enumerate(rows, start=2):
+            try:
+                [float(field) for field in row]
+            except ValueError:
+                raise MeasureError(f"{path}: line {number} has a non-numeric field ({error})") from None
         raise MeasureError(f"{path}: non-numeric field ({error})") from None
     if not np.all(np.isfinite(data)):
         line = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0]) + 2
