@@ -90,8 +90,12 @@ ext: layout
 	signoff extract signoff/kakdif_core.toml kakdif_core
 	signoff sim signoff/kakdif_core.toml core_step --corner tt --samples 0
 
+# datasheet from the last sign-off run and the model sweeps (RUN names the run)
+datasheet:
+	$(PYTHON) -m kakdif.datasheet $(if $(RUN),--run "$(RUN)")
+
 # not built yet
-model datasheet:
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -1,0 +1,10 @@
+kind = "analog"
+kit  = "ihp-sg13g2"
+
+[[spec]]
+name   = "core_response_time"
+figure = "core_step.response_ms"
+min    = 0.2
+max    = 5
+unit   = "ms"
+about  = "Response time at node A of the extracted core"

@@ -1,0 +1,1 @@
+include = "signoff/kakdif_core.limits.toml"
