@@ -1,4 +1,4 @@
-include = "signoff/kakdif.limits.toml"
+include = "signoff/kakdif_rows.toml"
 
 [[bench]]
 name = "step"

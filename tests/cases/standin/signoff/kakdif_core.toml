@@ -1,1 +1,1 @@
-include = "signoff/kakdif_core.limits.toml"
+include = "signoff/kakdif_core_rows.toml"
