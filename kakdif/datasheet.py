@@ -363,26 +363,25 @@ def plot_sweeps(sweeps, figures):
 # ---------------------------------------------------------------------------
 
 DIAGRAM = r"""
-            VDD                                                VDD
-             |                                                  |
-        photodiode                                        readout pull-up
-             |                                                  |
-   IN (A) ---+------------------------------+                  EVT
-             |                              |                   |
-   +---------+-------- kakdif_core ---------+----+      +-------+------+
-   | kakdif_diff    n1 n2 n3 p1 Cloop Cff        | EVP  | kakdif_event |
-   | kakdif_buffer  pMOS follower on A           |----->| two open-    |
-   | detectors, injector switches                | EVN  | drain sinks  |
-   +-------+---------------+----------+----------+      +--------------+
-           | bias gates    | COPY     | background
-           |               | A_BUF    | and step
-   +-------+-------+  +----+----------+------------------+
-   | kakdif_bias   |  | kakdif_test                      |
-   | splitter      |  | injector, control gates, mux,    |
-   |               |  | rppd, clamps                     |
-   +-------+-------+  +--+---------+---------+--------+--+
-           |             |         |         |        |
-         IREF         TEST_EN  TEST_STEP  ANA_SEL  ANA_OUT
+                VDD                                        VDD
+                 |                                          |
+         photodiode                                   readout pull-up
+                 |                                          |
+      IN (A) ----+------------------------+                EVT
+                 |                        |                 |
+        +--------+---- kakdif_core -------+-----+    +------+-------+
+        | kakdif_diff    n1 n2 n3 p1 Cloop Cff  | EVP| kakdif_event |
+        | kakdif_buffer  pMOS follower on A     |--->| two open-    |
+        | detectors, injector switches          | EVN| drain sinks  |
+        +------+---------------+---------+------+    +--------------+
+               | bias gates    | COPY    | INJ_BG, INJ_ST
+               |               | A_BUF   | TE, ST
+        +------+------+   +----+---------+--------------------+
+        | kakdif_bias |   | kakdif_test                       |
+        | splitter    |   | injector, control gates, mux, rppd|
+        +------+------+   +--+--------+---------+--------+----+
+               |             |        |         |        |
+             IREF         TEST_EN TEST_STEP  ANA_SEL  ANA_OUT
 """
 
 PINS = [

@@ -14,7 +14,10 @@ The circuits are hand-written SPICE on sg13_lv MOS, cap_cmim and rppd. The
 core (the differentiator, the buffer, the detectors and the injector
 switches) is drawn by a klayout.db script from the kit's PCells, passes the
 kit's DRC and LVS, and is signed off on its extracted netlist in its own
-configuration. The Verilog-A model and the datasheet are not written yet.
+configuration. The Verilog-A model is not written yet. The channel is run,
+tested and documented with the specification's make targets (typ, corners,
+mc, tester, model, sweeps, datasheet, layout, ext and test), which section 3
+lists, and its datasheet is generated from the last runs by make datasheet.
 
 ## 1. Block diagram
 
@@ -53,59 +56,60 @@ The top ports are listed below.
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and the
-figures of the sign-off run of commit fe81bcf (`signoff run
-signoff/kakdif.toml`, run by .ci/run), which simulates the channel with the
-core's schematic and estimated wire loads. The corners are tt (1.2 V, 27 C),
-slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C,
-best-case passives), and the mismatch column gives the worst of 20 samples
-at tt drawn by signoff with its fixed seed. The last column gives the same
-testbench on the channel with the drawn core as extracted, at tt, from
-single runs (`signoff sim ... --corner tt --samples 0`) made with the
-core's layout key, on the circuits of commit fe81bcf.
+The table below gives each row of the specification with its limit and its
+figures at each netlist level. The schematic columns come from the sign-off
+run of commit fe81bcf (`signoff run signoff/kakdif.toml`, run by .ci/run),
+which simulates the channel with the core's schematic and estimated wire
+loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case
+passives) and fast (ff, 1.32 V, 70 C, best-case passives), and the mismatch
+column gives the worst of 20 samples at tt drawn by signoff with its fixed
+seed. The extracted column gives the same testbench on the channel with the
+drawn core as extracted, at tt, from single runs (`signoff sim ... --corner
+tt --samples 0`) made with the core's layout key on the circuits of commit
+fe81bcf. The model column is for the Verilog-A model.
 
-| Row | Limit | tt | slow | fast | Mismatch, worst of 20 | Extracted core, tt | Testbench |
-|---|---|---|---|---|---|---|---|
-| Both steps flagged (main function) | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | step |
-| 1. EVT delay after a step | 5 ms | 0.34, 0.62 ms | 0.41, 1.13 ms | 0.36, 0.44 ms | missed in 4 samples (not met) | 0.37, 0.90 ms | step |
-| 2. Events during the 200 ms ramp | 0 | 0 | 0 | 0 | 0 | 0 | ramp |
-| 3. Response time at A | 0.2 to 5 ms | 0.78 to 1.02 ms | 0.79 to 1.00 ms | 0.76 to 1.04 ms | | 0.77 to 1.04 ms | step |
-| 4. Undershoot after the peak | 10% | 4.9% | 4.1% | 5.0% | 7.7% | 5.1% | step |
-| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | 1.89 pA (70 C) | | | | noise |
-| 6. Injected step error | 30% | 0.27% | 0.04% | 4.5% | 6.5% | 0.38% | tester |
-| 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | tester |
-| 7. Power at rest | 120 nW | 9.56 nW | | | | 9.56 nW | power |
-| Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | loop |
-| Model against transistors | 20% | not built | | | | | model |
-| Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | dim |
-| Own: events after settling in the dark | 0 | 0 | 0 | 0 | | | dark |
-| Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | | | dark |
-| Own: start-up, 1 nA and dark | 400 ms | 52.3, 46.8 ms | 77.8, 72.3 ms | 25.5, 20.7 ms | | | startup |
-| Own: threshold sink against target | 30% | 1.0% | 0.4% | 6.8% | | 1.0% | sense |
-| Own: spare headroom in the dark | 50 mV | 405 mV | 615 mV | 166 mV | | 405 mV | sense |
-| Own: sense node rest, sinks at 0.7 | 50% | 46.8% | 41.8% | 43.2% | | 46.9% | sense |
+| Row | Limit | Schematic, tt | Schematic, slow | Schematic, fast | Schematic, worst of 20 | Extracted core, tt | Model | Testbench |
+|---|---|---|---|---|---|---|---|---|
+| Both steps flagged (main function) | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | not built yet | step |
+| 1. EVT delay after a step | 5 ms | 0.34, 0.62 ms | 0.41, 1.13 ms | 0.36, 0.44 ms | missed in 4 samples (not met) | 0.37, 0.90 ms | not built yet | step |
+| 2. Events during the 200 ms ramp | 0 | 0 | 0 | 0 | 0 | 0 | not built yet | ramp |
+| 3. Response time at A | 0.2 to 5 ms | 0.78 to 1.02 ms | 0.79 to 1.00 ms | 0.76 to 1.04 ms | | 0.77 to 1.04 ms | not built yet | step |
+| 4. Undershoot after the peak | 10% | 4.9% | 4.1% | 5.0% | 7.7% | 5.1% | not built yet | step |
+| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | 1.89 pA (70 C) | | | | not built yet | noise |
+| 6. Injected step error | 30% | 0.27% | 0.04% | 4.5% | 6.5% | 0.38% | not built yet | tester |
+| 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | not built yet | tester |
+| 7. Power at rest | 120 nW | 9.56 nW | | | | 9.56 nW | not built yet | power |
+| Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | not built yet | loop |
+| Model against transistors | 20% | | | | | | not built yet | model |
+| Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | not built yet | dim |
+| Own: events after settling in the dark | 0 | 0 | 0 | 0 | | | not built yet | dark |
+| Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | | | not built yet | dark |
+| Own: start-up, 1 nA and dark | 400 ms | 52.3, 46.8 ms | 77.8, 72.3 ms | 25.5, 20.7 ms | | | not built yet | startup |
+| Own: threshold sink against target | 30% | 1.0% | 0.4% | 6.8% | | 1.0% | not built yet | sense |
+| Own: spare headroom in the dark | 50 mV | 405 mV | 615 mV | 166 mV | | 405 mV | not built yet | sense |
+| Own: sense node rest, sinks at 0.7 | 50% | 46.8% | 41.8% | 43.2% | | 46.9% | not built yet | sense |
 
 The four mismatch samples that miss a step are the same in the step and
 tester testbenches (samples 1, 5 and 20 miss the negative step, sample 8 the
-positive one). The ramp is quiet in every sample. The phase margin at 80 pA
-is 51.9 (tt), 52.7 (slow) and 51.3 degrees (fast), and at 5 nA 76.1, 76.2
-and 76.0 degrees; these are printed and not judged. The loop testbench's
-figures are those of the CI run of commit 2d48a4d, in which ANA_OUT carries
-the tester's voltmeter so that the operating point converges at slow
-(failure note 38); the other rows of that run agree with commit fe81bcf's.
-The tester's procedure acquires
-in 8.5 ms (tt), 8.4 ms (slow) and 8.5 ms (fast) after TEST_EN.
+positive one). The phase margin at 80 pA is 51.9 (tt), 52.7 (slow) and
+51.3 degrees (fast), and at 5 nA 76.1, 76.2 and 76.0 degrees, printed and not
+judged. The loop testbench's figures are those of the CI run of commit
+2d48a4d, in which ANA_OUT carries the tester's voltmeter so that the
+operating point converges at slow (failure note 38). The other rows of that
+run agree with commit fe81bcf's.
 
-The drawn core is signed off on its own in signoff/kakdif_core.toml: zero
-DRC errors in the kit's decks, an LVS match, and core_response_time on the
-extracted netlist (core step testbench in the CI run: 0.82 to 1.21 ms at tt,
-slow and fast,
-layout datasheet doc/layout.rst). It measures 114.2 um by 73.6 um
-(0.0084 mm2); its picture is layout/kakdif_core.png. The channel runs on the
-extracted core take four to six times longer than on the schematic, so CI
-keeps the channel on the schematic. On the extracted channel the slow corner
-and one tt mismatch sample miss the positive step (pending list,
-extracted_channel).
+The production procedure (`make tester`, tester testbench, tt, schematic,
+run at commit 303a144) met all eight of its steps. EVT was released 44.1 ms
+after power-up and 8.5 ms after TEST_EN, A_BUF read 0.744 V, I_off 1940.4 pA
+and I_on 2140.9 pA (step error 0.27%), and each injected step asserted EVT
+within 0.63 ms and released it within 1.56 ms.
+
+The drawn core is signed off on its own in signoff/kakdif_core.toml with
+zero DRC errors in the kit's decks, an LVS match, and core_response_time of
+0.82 to 1.21 ms on the extracted netlist at tt, slow and fast (core step
+testbench, CI run of commit 2d48a4d). It measures 114.2 um by 73.6 um
+(0.0084 mm2). The channel runs on the extracted core take four to six times
+longer than on the schematic, so CI keeps the channel on the schematic.
 
 Rows that are not met are listed with their figures and reasons in
 signoff/pending, which CI prints. The CI run of commit 2d48a4d (`bash
@@ -113,40 +117,47 @@ signoff/pending, which CI prints. The CI run of commit 2d48a4d (`bash
 channel, SIGNOFF PASS for the drawn core and exit status 0. It took about
 143 CPU minutes (8,560 s of user and 36 s of system time for make test,
 24.4 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
-allows. The
-crossings of the ranges are recorded in doc/crossings.rst (`make crossings`).
+allows.
 
 ## 3. Use
 
-Set up and run the whole channel at typical, then the tests and sign-off:
+The channel is run at typical, then tested and signed off, with the
+commands below.
 
     make typ
     make test
 
-`make typ` runs every testbench at the typical corner in ngspice, writing
-its runs to build/typ/. `make test` draws the core, runs the
-pytest cases, then `signoff run` on each configuration in signoff/, then
-prints signoff/pending. CI runs `bash .ci/run`, which installs what it uses
-(apt packages where missing, and numpy, pytest, matplotlib and klayout in a
-virtual environment under build/venv, because a distribution's python3
-refuses pip outside one), runs `make test` and prints its CPU time. The other
-targets are listed below.
+`make test` draws the core, runs the pytest cases, then `signoff run` on
+each configuration in signoff/, then prints signoff/pending. CI runs `bash
+.ci/run`, which installs what it uses (apt packages where missing, and
+numpy, pytest, matplotlib and klayout in a virtual environment under
+build/venv, because a distribution's python3 refuses pip outside one), runs
+`make test` and prints its CPU time. The make targets are listed below.
 
 | Target | Does |
 |---|---|
+| make typ | every testbench at the typical corner, runs kept in build/typ/ |
 | make corners | every testbench at the slow and fast corners |
 | make mc SEED=7 | step, ramp, tester and dark testbenches with 20 mismatch samples at tt |
-| make tester | the production procedure at tt |
+| make tester CORNER=tt | the production procedure on the tester testbench at tt, slow or fast, printed step by step with a verdict, non-zero exit status when a step fails |
+| make model | compiles the Verilog-A model with OpenVAF (not built yet, stops with an error) |
+| make sweeps | model sweeps against step size and background into build/sweeps/ (not built yet) |
+| make datasheet | writes doc/datasheet.rst and its plots in doc/figures/ (RUN="..." names the sign-off run) |
 | make layout | draws the core into build/layout/ and prints its own LU.b and wide-line spacing figures |
 | make ext | extracts the core and runs the core's step testbench on it at tt |
+| make test | the pytest cases and the sign-off of every configuration |
 | make picture | renews layout/kakdif_core.png |
 | make crossings | block testbenches at the crossings of the ranges, writes doc/crossings.rst |
 | make light | largest share of the photocurrent that light on p1's well may draw from G, writes doc/light.rst (last run on the circuit before the sense redesign) |
-| make model, make datasheet | not built yet, stop with an error |
+
+`make datasheet` reads the runs that `make test` and `make sweeps` leave in
+build/, so in a clean clone it needs both first. It also reads the
+committed crossings record, the core's picture and signoff/pending, and it
+stops with a message naming every missing input.
 
 The project needs the sign-off command `signoff`, installed on the machine,
 and ngspice, KLayout, Magic and netgen with the IHP SG13G2 kit under
-$PDK_ROOT. Only a last line of SIGNOFF PASS is a sign-off; SIGNOFF OPEN means
+$PDK_ROOT. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that every failing item is on the pending list. To run a block testbench of
 benches/blocks/ by hand, use a .spiceinit that sets `num_threads=1`, adds the
 kit's model folder and the project root to `sourcepath`, and loads
@@ -155,6 +166,8 @@ one.
 
 ## 4. Files
 
+The tree holds the files below.
+
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
@@ -162,10 +175,12 @@ one.
 | benches/blocks/ | block testbenches for the splitter, the sense path, a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
 | benches/core_step.sp | step testbench of the drawn core alone, for its own configuration |
 | benches/crossings.py | runner of the block testbenches at the crossings of the ranges |
-| layout/ | the core's layout script, its own rule measurement and its picture |
 | benches/light.sp, benches/light_share.py | step testbench with light on p1's well, and the search of `make light` |
+| layout/ | the core's layout script, its own rule measurement and its picture |
 | kakdif/measure.py | delays, counts, response time, peak and undershoot from a testbench's waveform |
-| tests/cases/ | pytest cases of the measurement code |
+| kakdif/procedure.py | the production procedure's steps, bounds and verdict from the tester testbench's waveform |
+| kakdif/datasheet.py | generator of doc/datasheet.rst and doc/figures/ |
+| tests/cases/ | pytest cases of the measurement, procedure and datasheet code, and the stand-in tree that the datasheet cases read |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | signoff/ | the configurations of the channel and of the drawn core, the specification's locked limits and the pending list |
-| doc/ | design review table, failure notes, layout, leakage, crossings, light and block notes |
+| doc/ | datasheet (generated), design review table, failure notes, layout, leakage, crossings, light and block notes |
