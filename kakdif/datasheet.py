@@ -322,21 +322,26 @@ def plot_steps(root, channel_run, settings, figures, run_name):
 
 
 def plot_sweeps(sweeps, figures):
-    size = sorted(sweeps["size.csv"], key=lambda row: row["step_pa"])
+    # Positive and negative steps as two curves against the step's size
+    size = sorted(sweeps["size.csv"], key=lambda row: abs(row["step_pa"]))
     figure, (left, right) = plot.subplots(1, 2, figsize=(7.5, 3.0))
-    steps = [row["step_pa"] for row in size]
-    left.plot(steps, [row["response_ms"] for row in size], marker="o", markersize=3)
-    right.plot(steps, [row["peak_mv"] for row in size], marker="o", markersize=3)
+    for label, sign in (("positive", 1), ("negative", -1)):
+        rows = [row for row in size if row["step_pa"] * sign > 0]
+        if not rows:
+            continue
+        steps = [abs(row["step_pa"]) for row in rows]
+        left.plot(steps, [row["response_ms"] for row in rows], marker="o", markersize=3, label=label)
+        right.plot(steps, [row["peak_mv"] for row in rows], marker="o", markersize=3, label=label)
     missed = [row for row in size if row["flagged"] < 1]
-    right.plot([row["step_pa"] for row in missed], [row["peak_mv"] for row in missed], "x", color="red",
-               label="not flagged")
+    if missed:
+        right.plot([abs(row["step_pa"]) for row in missed], [row["peak_mv"] for row in missed], "x",
+                   color="red", label="not flagged")
     left.set_ylabel("response time (ms)")
     right.set_ylabel("peak at node A (mV)")
     for axis in (left, right):
-        axis.set_xlabel("step (pA)")
+        axis.set_xlabel("step size (pA)")
         axis.grid(True, linewidth=0.3)
-    if missed:
-        right.legend(fontsize=7)
+        axis.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0, 1, 0.94))
     stamp_figure(figure, "Verilog-A model, make sweeps.")
     save_figure(figure, os.path.join(figures, "size.png"))
@@ -540,7 +545,7 @@ def section_model(context, index):
     lines += rst_table(["Corner", "Background, pA", "Flagged", "EVT delay, ms", "Response, ms"],
                        [(row["corner"], number(row["background_pa"]), number(row["flagged"]),
                          number(row["evt_delay_ms"]), number(row["response_ms"])) for row in sweeps["ends.csv"]])
-    lines += paragraph("Figure 2 gives the model's response to steps of several sizes on the 1 nA background, "
+    lines += paragraph("Figure 2 gives the model's response to steps of several sizes, "
                        "and figure 3 its response against the background (Verilog-A model, make sweeps).")
     lines += [".. figure:: figures/size.png", "", "   Figure 2. Response time and peak at node A against step "
               "size (Verilog-A model, make sweeps).", ""]
