@@ -1,3 +1,7 @@
+# ---------------------------------------------------------------------------
+# kakdif.toml   Stand-in channel configuration for the datasheet tests
+# ---------------------------------------------------------------------------
+
 include = "signoff/kakdif_rows.toml"
 
 [[bench]]

@@ -1,3 +1,7 @@
+# ---------------------------------------------------------------------------
+# kakdif_core_rows.toml   Stand-in core row
+# ---------------------------------------------------------------------------
+
 kind = "analog"
 kit  = "ihp-sg13g2"
 

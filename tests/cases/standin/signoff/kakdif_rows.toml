@@ -1,3 +1,7 @@
+# ---------------------------------------------------------------------------
+# kakdif_rows.toml   Stand-in channel rows and corners
+# ---------------------------------------------------------------------------
+
 kind = "models"
 kit  = "ihp-sg13g2"
 
