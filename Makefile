@@ -5,6 +5,7 @@
 CONFIG  := signoff/kakdif.toml
 BENCHES := step dim ramp dark tester noise power loop startup
 SEED    ?= 7
+CORNER  ?= tt
 VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -36,9 +37,15 @@ mc:
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 --seed $(SEED) | tee build/mc/$$bench.txt || exit 1; \
 	done
 
-# production procedure
+# production procedure at one corner (CORNER=tt|slow|fast)
+# The procedure runs even when the simulation fails, so that its own
+# message names what the run did not leave.
 tester:
-	signoff sim $(CONFIG) tester --corner tt --samples 0
+	@status=0; \
+	signoff sim $(CONFIG) tester --corner $(CORNER) --samples 0 --out build/tester-$(CORNER) || status=1; \
+	$(PYTHON) -m kakdif.procedure --config $(CONFIG) --corner $(CORNER) \
+	  --dir build/tester-$(CORNER)/spec/tester/$(CORNER) || status=1; \
+	exit $$status
 
 # largest light share on p1's well, each corner (LIGHT_FLAGS=--schematic)
 light:
@@ -87,8 +94,12 @@ ext: layout
 	signoff extract signoff/kakdif_core.toml kakdif_core
 	signoff sim signoff/kakdif_core.toml core_step --corner tt --samples 0
 
+# datasheet from the last sign-off run and the model sweeps (RUN names the run)
+datasheet:
+	$(PYTHON) -m kakdif.datasheet $(if $(RUN),--run "$(RUN)")
+
 # not built yet
-model datasheet:
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
