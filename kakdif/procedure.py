@@ -110,10 +110,14 @@ def window(value, bounds):
 
 
 def power_up(line, time, edges):
-    # Reads from the start of the record, which is the power-up
+    # The tester testbench starts from the channel's operating point in the
+    # dark, so this reads the settled line. The power-up itself is the
+    # startup testbench's dark case.
     start = float(time[0])
     if line.asserted_at(edges["en"]):
         return "asserted at TEST_EN", False
+    if not line.asserted_at(start) and line.asserts_in(start, edges["en"]).size == 0:
+        return "released from the start", True
     released = line.releases_in(start, edges["en"])
     release = float(released[-1]) - start if released.size else 0.0
     return f"{release * 1e3:.2f} ms", release <= RELEASE_S
@@ -155,7 +159,7 @@ def run_procedure(wave_path, edges):
     error = abs(current_on - current_off - measure.STEP_CURRENT_PA) / measure.STEP_CURRENT_PA * 100
 
     steps = []
-    steps.append(("EVT released after power-up", *power_up(line, time, edges),
+    steps.append(("EVT released before TEST_EN", *power_up(line, time, edges),
                   f"at most {RELEASE_S * 1e3:g} ms"))
     steps.append(("EVT released after TEST_EN", *acquire(line, edges), f"at most {RELEASE_S * 1e3:g} ms"))
     steps.append(("A_BUF at ANA_OUT", f"{a_buf:.4f} V", window(a_buf, A_BUF_V),
