@@ -5,6 +5,7 @@
 CONFIG  := signoff/kakdif.toml
 BENCHES := step dim ramp dark tester noise power loop startup
 SEED    ?= 7
+JOBS    ?= $(shell nproc)
 CORNER  ?= tt
 VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
@@ -34,7 +35,8 @@ corners:
 mc:
 	@mkdir -p build/mc
 	@for bench in step ramp tester dark; do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 --seed $(SEED) | tee build/mc/$$bench.txt || exit 1; \
+	  signoff sim $(CONFIG) $$bench -j $(JOBS) --corner tt --samples 20 --seed $(SEED) --out build/mc/$$bench \
+	    | tee build/mc/$$bench.txt || exit 1; \
 	done
 
 # production procedure at one corner (CORNER=tt|slow|fast)

@@ -7,11 +7,13 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 OUT = os.path.join(ROOT, "build", "crossings")
 RECORD = os.path.join(ROOT, "doc", "crossings.rst")
+CONFIG = os.path.join(ROOT, "signoff", "kakdif.toml")
 
 # name, MOS corner, supply, temperature, passives
 CROSSINGS = [
@@ -40,8 +42,19 @@ class CrossingError(Exception):
     pass
 
 
+def spice_options():
+    # The sign-off runs' options, because the test block's testbench stopped
+    # at ss, 1.32 V, 0 C with the testbenches' own options alone.
+    with open(CONFIG, "rb") as handle:
+        options = tomllib.load(handle).get("spice", {}).get("options")
+    if not options:
+        raise CrossingError(f"{CONFIG}: no [spice] options")
+    return options
+
+
 def header(process, vdd, temp, passives):
     return "\n".join([
+        f".option {spice_options()}",
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/models/cornerMOShv.lib mos_{process}",
         f".lib {MODELS}/models/cornerRES.lib res_{passives}",

@@ -498,3 +498,54 @@ but moved the margin at tt from 63.1 to 65.4 degrees, so it was not used.
 The tester's 1 Gohm voltmeter on ANA_OUT, as in the tester testbench, lets
 the operating point converge: 64.6 degrees at slow, while tt moves from
 63.10 to 63.08 degrees (loop testbench, schematic, single runs).
+
+39. Power-up in every transient testbench
+=========================================
+
+Every transient testbench powered the channel up from 0 V and let it settle
+for 100 ms before its stimulus, which cost about 60% of the time points of
+the step testbench (1,030 of 2,839 at tt in the first 10 ms alone). The
+testbenches now start from the channel's operating point and their
+stimulus begins 5 ms later. ``op`` does not converge from zero, so the
+nodesets of settled power-ups at tt, slow and fast (benches/nodesets.sp,
+written by ``make nodesets``) guide it, picked by the supply. Nodesets of
+tt alone, written as shares of VDD or as offsets from the nearer rail, let
+``op`` fall back on ngspice's transient op at slow and reach only source
+stepping at fast. That fallback leaves the slow nodes unsettled (node A
+started at 0.33 V against 0.43 V at fast, and the step testbench flagged one
+step), so every such testbench turns it off with ``optran 1 1 1 0 0 0`` and
+a failed operating point stops the run. ANA_OUT gets the tester's 1 Gohm
+voltmeter in every testbench, because its idle level otherwise rests on fA
+of leakage and the operating point at slow did not converge.
+
+The figures moved by little (step testbench at tt, schematic: delays 0.338
+and 0.618 ms against 0.338 and 0.618, undershoot 4.94% against 4.88%;
+tester at fast 4.53% against 4.47%; power 9.564 nW against 9.562; noise at
+slow, 70 C 1.8866 pA against 1.8866; loop at slow 64.58 degrees against
+64.6). The CPU time of a step run at tt fell from about 55 s to 35 s, of a
+ramp run from 66 s to 31 s and of a dark run from 107 s to 37 s, while the
+tester run fell from 139 s to about 100 s, because its test mode entry and
+readout edges hold most of its time points. The power and noise testbenches
+read the operating point alone, and the loop testbench keeps a settling run
+only at 80 pA and 5 nA, where ``op`` from the 1 nA nodesets found node A at
+the rail at slow.
+
+Two more ways were measured and not taken. ngspice's KLU solver gave no
+gain on the step testbench with power-up (68 s against 65 s at tt), because
+the compact models' evaluation dominates, and it cannot take nodesets. A
+relative tolerance of 1e-3 cut a held step run at tt from 32 to 24 s but
+moved the positive step's undershoot from 4.89% to 5.42% (6.30% in mismatch
+sample 1), which eats into the mismatch row's margin. The sense block
+testbench's maximum step went from 20 us to 200 us, with every figure equal
+to four digits (109 s against 256 s at tt).
+
+40. Test block testbench stopped at ss, 1.32 V, 0 C
+===================================================
+
+``make crossings`` ran each block testbench with the testbench's own
+options alone, and the test block's power-up stopped with "timestep too
+small" at IREF about 2 ms into every state at ss, 1.32 V, 0 C. With the
+sign-off runs' options (charge tolerance 1e-16, second-order gear, trtol 1)
+it runs through and reads COPY within 0.5% of 1 nA there. crossings.py now
+takes its options from the channel's configuration, ahead of each
+testbench's own.
