@@ -24,6 +24,17 @@ class SearchError(Exception):
     pass
 
 
+LEVELS = set()
+
+
+def netlist_level(text, corner):
+    # signoff sim names the netlists that it simulated on its last line
+    line = next((row for row in text.splitlines() if row.startswith("Not a sign-off.")), None)
+    if line is None:
+        raise SearchError(f"no netlist line from the light testbench at {corner}")
+    return "schematic" if line.startswith("Not a sign-off. Schematic of") else "extracted core"
+
+
 # ---------------------------------------------------------------------------
 # One light testbench run
 # ---------------------------------------------------------------------------
@@ -45,6 +56,7 @@ def holds(corner, step, flags, log):
     result = subprocess.run(command, capture_output=True, text=True)
     log.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}\n")
     values = figures(result.stdout, corner)
+    LEVELS.add(netlist_level(result.stdout, corner))
     if "flagged" not in values or "evt_delay_ms" not in values:
         raise SearchError(f"{corner}, share {share}: flagged or evt_delay_ms missing")
     kept = values["flagged"][0] == 2 and values["evt_delay_ms"][1] < DELAY_LIMIT_MS
@@ -155,7 +167,6 @@ def main():
     parser.add_argument("--log", default="build/light.log")
     options = parser.parse_args()
     flags = ["--schematic"] if options.schematic else []
-    netlist = "schematic" if options.schematic else "extracted core"
 
     results = {}
     with open(options.log, "w") as log:
@@ -165,7 +176,11 @@ def main():
         except SearchError as error:
             print(f"light_share.py: error: {error} (see {options.log})", file=sys.stderr)
             return 1
-    write_record(results, netlist)
+    if len(LEVELS) != 1:
+        print(f"light_share.py: error: runs on more than one netlist level: {', '.join(sorted(LEVELS))}",
+              file=sys.stderr)
+        return 1
+    write_record(results, LEVELS.pop())
     for corner, (kept, lost, runs) in results.items():
         largest = "none" if kept is None else percent(kept)
         print(f"{corner}: largest share kept {largest}, in {runs} runs")
