@@ -9,7 +9,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typ corners mc tester light crossings test pytest signoff pending layout ext picture model datasheet clean
+.PHONY: typ corners mc tester light crossings sweeps test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
 typ:
@@ -50,7 +50,7 @@ crossings:
 	$(PYTHON) benches/crossings.py
 
 # tests and sign-off
-test: layout pytest signoff pending
+test: layout model pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/cases
@@ -83,8 +83,17 @@ ext: layout
 	signoff extract signoff/kakdif_core.toml kakdif_core
 	signoff sim signoff/kakdif_core.toml core_step --corner tt --samples 0
 
+# Verilog-A model, compiled for a generic CPU
+model:
+	@mkdir -p build/model
+	openvaf --target_cpu generic -o build/model/kakdif.osdi model/kakdif.va
+
+# model sweeps against step size and background, checked against transistors
+sweeps: model
+	$(PYTHON) benches/sweeps.py
+
 # not built yet
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
