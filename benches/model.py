@@ -38,11 +38,11 @@ FLOOR_WINDOW = (4e-3, 5e-3)
 MIRROR_RAMP_START = 5.2e-3
 MIRROR_END = 105.1e-3
 IBIAS_WINDOW = (4e-3, 5e-3)
-A_TRIANGLE = (12.5e-3, 27.5e-3)
-G_TRIANGLE = (42.5e-3, 57.5e-3)
-TRIANGLE_RATE = 2.0
-A_RAMP = (66e-3, 227.5e-3)
-OFF_WINDOW = (66e-3, 75e-3)
+A_TRIANGLE = (5.75e-3, 7.25e-3)
+G_TRIANGLE = (10.75e-3, 12.25e-3)
+TRIANGLE_RATE = 20.0
+A_RAMP = (15.5e-3, 205e-3)
+OFF_WINDOW = (15.5e-3, 18e-3)
 
 # p1 fit range, A
 FIT_LOW = 2e-12
@@ -225,12 +225,22 @@ def transconductor_parameters(wave, shares, vg_hold):
         raise ModelError(f"transconductor block: no crossing of {', '.join(missing)} on the ramp")
 
     # exponential fit below the first share limit
+    # p1 still carries a little current where A is held, at slow with A only
+    # 0.2 V under VDD, so the fit is repeated with that current added back.
     first = min(crossings["d1"], crossings["sp"], crossings["sn"])
-    top = first_crossing(vsg, current, FIT_HIGH_SHARE * float(np.interp(first, vsg, current)), rising=True)
-    chosen = (current > FIT_LOW) & (vsg < (top if top is not None else first))
-    if np.count_nonzero(chosen) < 5:
-        raise ModelError("transconductor block: fewer than five points below the first share limit")
-    gain, offset = np.polyfit(vsg[chosen], np.log(current[chosen]), 1)
+    off_vsg = float(np.mean((wave["v(g)"] - wave["v(a)"])[(time >= OFF_WINDOW[0]) & (time <= OFF_WINDOW[1])]))
+    hold_vsg = float(np.mean((wave["v(g)"] - wave["v(a)"])[(time >= IBIAS_WINDOW[0]) & (time <= IBIAS_WINDOW[1])]))
+    residual = 0.0
+    for _ in range(2):
+        measured = current + residual
+        top = first_crossing(vsg, measured, FIT_HIGH_SHARE * float(np.interp(first, vsg, measured)), rising=True)
+        chosen = (measured > FIT_LOW) & (vsg < (top if top is not None else first))
+        if np.count_nonzero(chosen) < 5:
+            raise ModelError("transconductor block: fewer than five points below the first share limit")
+        gain, offset = np.polyfit(vsg[chosen], np.log(measured[chosen]), 1)
+        residual = math.exp(offset + gain * off_vsg)
+    current = measured
+    ibias += math.exp(offset + gain * hold_vsg)
     p1_slope, p1_is = 1 / gain, math.exp(offset)
     fit_pct = float(np.max(np.abs(np.expm1(np.log(current[chosen]) - (offset + gain * vsg[chosen]))))) * 100
 

@@ -20,20 +20,21 @@ cw_in  a     0  10f
 * ---------------------------------------------------------------------------
 * Held nodes
 * ---------------------------------------------------------------------------
-* G sits at its rest level. A starts 0.3 V above it with p1 off (Ibias read
-* at 4 to 5 ms), then 30 mV triangles at 2 V/s on A and on G give the node
-* capacitances, and a ramp of A down by 0.65 V at 4 V/s turns p1 on through
-* every share limit. Cff's 4 pA on that ramp is taken out with the measured
-* value.
+* G sits at its rest level and A starts above it with p1 off (Ibias read at
+* 4 to 5 ms). A stays 0.2 V under VDD, because above that the floor source's
+* junctions conduct at slow. 30 mV triangles at 20 V/s on A and then on G
+* give the node capacitances, fast enough that the bias drift does not show.
+* A ramp of A down to 0.45 V under G then turns p1 on through every share
+* limit. Cff's 4 pA on that ramp is taken out with the measured value.
 
-.param va_off = {vg_hold + 0.3}
-.param va_end = {max(vg_hold - 0.35, 0.05)}
-va     a     0  pwl(0 0 100u {va_off} 5m {va_off} 20m {va_off + 0.03} 35m {va_off}
-+                   65m {va_off} 227.5m {va_end})
-vg     g     0  pwl(0 0 100u {vg_hold} 35m {vg_hold} 50m {vg_hold + 0.03} 65m {vg_hold})
+.param va_off = {min(vg_hold + 0.3, vdd - 0.2)}
+.param va_end = {max(vg_hold - 0.45, 0.05)}
+va     a     0  pwl(0 0 100u {va_off} 5m {va_off} 6.5m {va_off + 0.03} 8m {va_off}
++                   15m {va_off} 205m {va_end})
+vg     g     0  pwl(0 0 100u {vg_hold} 10m {vg_hold} 11.5m {vg_hold + 0.03} 13m {vg_hold})
 
 .control
-tran 50u 228.5m 0 1m
+tran 20u 206m 0 1m
 set wr_singlescale
 set wr_vecnames
 wrdata transconductor.txt v(a) v(g) i(va) i(vg) v(xcore.d1) v(xcore.sp)
