@@ -167,19 +167,29 @@ def fit_limits(vsg, current, p1_is, p1_slope, shares, start):
         misfit = np.log(p1_total(vsg, p1_is, p1_slope, shares, limits)) - np.log(current)
         return np.concatenate((misfit, ANCHOR_WEIGHT * (values - anchor)))
 
-    for _ in range(60):
+    # Levenberg-Marquardt steps, damped until each one lowers the cost
+    damping = 1e-3
+    cost = float(np.sum(residual(theta) ** 2))
+    for _ in range(200):
         base = residual(theta)
         jacobian = np.empty((base.size, 3))
         for index in range(3):
             shifted = theta.copy()
-            shifted[index] += 1e-4
-            jacobian[:, index] = (residual(shifted) - base) / 1e-4
-        step, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
-        theta = theta + np.clip(step, -0.5, 0.5)
-        if np.max(np.abs(step)) < 1e-5:
-            break
-    else:
-        raise ModelError("transconductor block: the fit of p1's limits does not converge")
+            shifted[index] += 1e-6
+            jacobian[:, index] = (residual(shifted) - base) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ base
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+        trial = float(np.sum(residual(theta + step) ** 2))
+        if trial < cost:
+            theta, damping = theta + step, damping / 3
+            if cost - trial < 1e-12 * cost:
+                break
+            cost = trial
+        else:
+            damping *= 10
+            if damping > 1e8:
+                break
     misfit = residual(theta)[:vsg.size]
     return dict(zip(names, np.exp(theta))), float(np.max(np.abs(np.expm1(misfit)))) * 100
 

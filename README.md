@@ -142,7 +142,9 @@ targets are listed below.
 | make picture | renews layout/kakdif_core.png |
 | make crossings | block testbenches at the crossings of the ranges, writes doc/crossings.rst |
 | make light | largest share of the photocurrent that light on p1's well may draw from G, writes doc/light.rst (last run on the circuit before the sense redesign) |
-| make model, make datasheet | not built yet, stop with an error |
+| make model | compiles model/kakdif.va with OpenVAF into build/model/kakdif.osdi |
+| make sweeps | model sweeps of step size and background at tt, with transistor checks and the background range's ends at every corner, into build/sweeps/ (doc/model.rst) |
+| make datasheet | not built yet, stops with an error |
 
 The project needs the sign-off command `signoff`, installed on the machine,
 and ngspice, KLayout, Magic and netgen with the IHP SG13G2 kit under
@@ -162,10 +164,13 @@ one.
 | benches/blocks/ | block testbenches for the splitter, the sense path, a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
 | benches/core_step.sp | step testbench of the drawn core alone, for its own configuration |
 | benches/crossings.py | runner of the block testbenches at the crossings of the ranges |
+| model/kakdif.va | Verilog-A model of the loop and its detectors |
+| benches/model.py, benches/model/ | model testbench and its two block testbenches, which give the model's parameters at each corner |
+| benches/sweeps.py | the sweeps of `make sweeps` |
 | layout/ | the core's layout script, its own rule measurement and its picture |
 | benches/light.sp, benches/light_share.py | step testbench with light on p1's well, and the search of `make light` |
 | kakdif/measure.py | delays, counts, response time, peak and undershoot from a testbench's waveform |
-| tests/cases/ | pytest cases of the measurement code |
+| tests/cases/ | pytest cases of the measurement code and of the model testbench's analysis |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | signoff/ | the configurations of the channel and of the drawn core, the specification's locked limits and the pending list |
-| doc/ | design review table, failure notes, layout, leakage, crossings, light and block notes |
+| doc/ | design review table, failure notes, layout, leakage, crossings, light, model and block notes |
