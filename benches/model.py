@@ -102,10 +102,9 @@ def p1_shares(text):
 
 def window_mean(wave, column, window):
     time = wave["time"]
-    inside = (time >= window[0]) & (time <= window[1])
-    if np.count_nonzero(inside) < 2:
-        raise ModelError(f"fewer than two samples of {column} between {window[0]:g} and {window[1]:g} s")
-    return float(np.mean(wave[column][inside]))
+    if time[0] > window[0] or time[-1] < window[1]:
+        raise ModelError(f"{column} does not cover {window[0]:g} to {window[1]:g} s")
+    return measure.window_mean(time, wave[column], *window)
 
 
 def level_at(wave, column, at):
