@@ -498,3 +498,36 @@ but moved the margin at tt from 63.1 to 65.4 degrees, so it was not used.
 The tester's 1 Gohm voltmeter on ANA_OUT, as in the tester testbench, lets
 the operating point converge: 64.6 degrees at slow, while tt moves from
 63.10 to 63.08 degrees (loop testbench, schematic, single runs).
+
+39. Model blocks without an operating point
+===========================================
+
+The model's block testbenches first held A and G of the whole channel with
+voltage sources and swept them in DC. The operating point needed ngspice's
+transient fallback, the sweep of G took 50 s for 51 points with a glitch
+where the sense nodes flipped, and with the splitter's outputs held as well
+no point converged in ten minutes. The blocks now run transients from
+power-up on kakdif_core and kakdif_bias alone, with slow ramps in place of
+sweeps. A ramp of G alone still flipped the sense nodes and cost 1,200 time
+points, so A follows G at a fixed VSG in the mirror block.
+
+40. Model limits taken from the node crossings
+==============================================
+
+The first model took each limit of p1 (D1, SP, SN) as the share current at
+which its node crossed half of VG. Those limits add up to 110 pA at tt,
+where p1 draws up to 148 pA, because each throttled share keeps rising as
+its node climbs towards G. The model's negative step then took 0.99 ms
+against 0.78 ms on the transistors (27%). The limits are now fitted to p1's
+whole current with a weak pull towards the crossings, which gives 3% at tt.
+
+41. Model block at slow with A above VDD
+========================================
+
+The transconductor block held A 0.3 V above G to turn p1 off. At slow G
+rests at 0.79 V, so A sat at 1.09 V over a 1.08 V supply, the floor source's
+junctions conducted, and A's capacitance came out negative. A is now held at
+most 0.2 V under VDD, p1's residual current there is taken from its fit and
+added back, and the capacitance triangles run at 20 V/s in place of 2 V/s,
+so that they last 3 ms in place of 30 ms. C0 then comes out between 15.3 and
+16.0 fF at the three corners (model testbench, schematic).

@@ -14,7 +14,8 @@ The circuits are hand-written SPICE on sg13_lv MOS, cap_cmim and rppd. The
 core (the differentiator, the buffer, the detectors and the injector
 switches) is drawn by a klayout.db script from the kit's PCells, passes the
 kit's DRC and LVS, and is signed off on its extracted netlist in its own
-configuration. The Verilog-A model and the datasheet are not written yet.
+configuration. The Verilog-A model of the loop (doc/model.rst) takes its
+parameters from block runs at each corner. The datasheet is not written yet.
 
 ## 1. Block diagram
 
