@@ -41,6 +41,7 @@ ENDS = [(f"background {background} pA", corner, background, STEP_PA)
 
 # A drift of node A before the step larger than this marks an unsettled run
 SETTLED_MV = 1.0
+FAILED = "run failed"
 
 
 # ---------------------------------------------------------------------------
@@ -74,7 +75,10 @@ def transistor_step(run_folder, name, background_pa, step_pa):
             f"print(json.dumps(model.run_step(model.Path({str(folder)!r}), '{background_pa}p', '{step_pa}p')))")
     result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
-        raise model.ModelError(f"transistor step {name}: {result.stderr.strip().splitlines()[-1]}")
+        # A failed run is recorded as failed, not left out
+        reason = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        print(f"transistor step {name} failed: {reason}")
+        return None, folder
     return json.loads(result.stdout), folder
 
 
@@ -188,6 +192,13 @@ def main():
     for (case, corner, background, step), (figures, folder) in zip(runs, transistor):
         with_corner(folders[corner])
         ours = model_step(parameters[corner], background, step)
+        if figures is None:
+            for polarity in ("positive", "negative"):
+                mine = ours["response_ms"][0 if polarity == "positive" else 1]
+                check_rows.append((f"{case}, {step} pA {polarity} step", corner, f"{mine:.4g}", FAILED, FAILED))
+            if case.startswith("background"):
+                end_rows.append((corner, background, FAILED, FAILED, FAILED))
+            continue
         for index, polarity in enumerate(("positive", "negative")):
             mine, theirs = ours["response_ms"][index], figures["response_ms"][index]
             check_rows.append((f"{case}, {step} pA {polarity} step", corner, f"{mine:.4g}", f"{theirs:.4g}",
