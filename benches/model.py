@@ -44,13 +44,14 @@ TRIANGLE_RATE = 20.0
 A_RAMP = (15.5e-3, 205e-3)
 OFF_WINDOW = (15.5e-3, 18e-3)
 
-# p1 fit range, A
+# p1 fit
 FIT_LOW = 2e-12
 FIT_HIGH_SHARE = 0.7
 FIT_LIMIT_PCT = 15.0
-
-SHARP = 4.0
 ANCHOR_WEIGHT = 1.0
+
+# exponent of the smooth minimum, the model's sharpness
+SHARP = 4.0
 
 
 class ModelError(Exception):
@@ -291,7 +292,7 @@ def write_deck(path, title, body, header=True, netlist=True, params=None):
         lines.append(f".include {os.environ['SIGNOFF_HEADER']}")
     if netlist:
         lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
-    lines += [f".param {name} = {value!r}" for name, value in (params or {}).items()]
+    lines += [f".param {name} = {float(value)!r}" for name, value in (params or {}).items()]
     path.write_text("\n".join(lines) + "\n" + body)
 
 
@@ -321,9 +322,14 @@ def set_stimulus(body, background, step):
     return body
 
 
+MODEL_PARAMETERS = ("c0", "cff", "cloop", "i0", "vg0", "slope", "ifloor", "ibias", "p1_is", "p1_slope",
+                    "share_d1", "share_sp", "share_sn", "ilim", "sink_sp", "sink_sn", "trip_sp", "trip_sn")
+
+
 def model_wrapper(parameters):
     values = "\n".join(f"+ {name}={float(parameters[name])!r}" for name in MODEL_PARAMETERS)
-    return f"""* Model in place of the channel, with the test pins loaded as the blocks load them
+    return f"""* Model in place of the channel
+* IREF and ANA_OUT get resistive loads, because the model has no pins for them.
 .subckt kakdif_channel VDD VSS IN IREF EVT TEST_EN TEST_STEP ANA_SEL ANA_OUT
 nmodel VDD VSS IN EVT g kakdif_loop
 rref   IREF    VSS  50meg
@@ -332,10 +338,6 @@ rana   ANA_OUT VSS  1g
 .model kakdif_loop kakdif
 {values}
 """
-
-
-MODEL_PARAMETERS = ("c0", "cff", "cloop", "i0", "vg0", "slope", "ifloor", "ibias", "p1_is", "p1_slope",
-                    "share_d1", "share_sp", "share_sn", "ilim", "sink_sp", "sink_sn", "trip_sp", "trip_sn")
 
 
 def step_decks(background, step, parameters=None):
@@ -436,8 +438,15 @@ PRINTED = (("c0_pf", "c0", 1e12, "A's capacitance without Cff, photodiode exclud
            ("limit_fit_pct", "limit_fit_pct", 1, "largest error of p1's current with its fitted limits"))
 
 
+def netlist_source():
+    # The configuration simulates the schematic unless a cell has a layout key
+    config = tomllib.loads(CONFIG.read_text())
+    cells = [config.get("library", {})] + config.get("cell", [])
+    return "transistors (extracted)" if any("layout" in cell for cell in cells) else "transistors (schematic)"
+
+
 def run(folder):
-    source = "transistors (schematic)" if not os.environ.get("SIGNOFF_LAYOUT") else "transistors (extracted)"
+    source = netlist_source()
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     parameters, counts = block_parameters(folder, netlist_text)
     for name in ("p1_fit_pct", "limit_fit_pct"):

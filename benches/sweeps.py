@@ -228,7 +228,7 @@ def main():
     plot(OUT / "background.png", backgrounds[:, 0],
          [(backgrounds[:, 1], "response (ms)"), (backgrounds[:, 2], "peak at A (mV)"),
           (backgrounds[:, 3], "smallest step (pA)")],
-         "background (pA), 200 pA positive step", "Verilog-A model, tt")
+         "background (pA), response and peak for a +200 pA step", "Verilog-A model, tt")
 
     print("model against transistors (schematic), response_ms:")
     for row in check_rows:

@@ -4,7 +4,7 @@
 
 `include "disciplines.vams"
 
-// Minimum of two positive currents, smooth over a few percent
+// Smooth minimum of two positive currents
 `define SMOOTH_MIN(a, b, k) ((a) * (b) / pow(pow(a, k) + pow(b, k), 1.0 / (k)))
 
 module kakdif(VDD, VSS, A, EVT, G);
@@ -73,6 +73,7 @@ module kakdif(VDD, VSS, A, EVT, G);
         // Transconductor p1 and its drain shares
         // -------------------------------------------------------------------
 
+        // 1e-30 A keeps pow() off a zero share while G is at 0 V
         drive = p1_is * limexp(V(G, A) / p1_slope) * headroom_p1;
         id1 = `SMOOTH_MIN(share_d1 * drive + 1e-30, ilim, sharpness);
         isp = `SMOOTH_MIN(share_sp * drive + 1e-30, sink_sp, sharpness);
