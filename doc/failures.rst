@@ -531,3 +531,15 @@ most 0.2 V under VDD, p1's residual current there is taken from its fit and
 added back, and the capacitance triangles run at 20 V/s in place of 2 V/s,
 so that they last 3 ms in place of 30 ms. C0 then comes out between 15.3 and
 16.0 fF at the three corners (model testbench, schematic).
+
+42. Ends of the background range at 5 nA (open)
+===============================================
+
+``make sweeps`` ran the step testbench with 200 pA steps at 80 pA and at
+5 nA of background at every corner (schematic). Both ends at 80 pA flag both
+steps. At 5 nA neither step is flagged at tt or fast (peak at A 21.6 and
+24.4 mV), because 200 pA is 4% of the mirror current there, and the model
+gives 311 pA as the smallest step flagged at 5 nA at tt. At slow the run
+stopped with "timestep too small" at 57 ms of its power-up at 5 nA, as the
+loop testbench did before it moved to its light level after power-up. No
+fix has been tried.

@@ -23,8 +23,8 @@ split into its drain shares (share_d1, share_sp, share_sn). Each share is
 held under its own limit (ilim in D1, sink_sp on SP, sink_sn on SN) by a
 smooth minimum. The positive detector asserts when the SP share falls under
 trip_sp, and the negative detector when the SN share rises over trip_sn.
-Either one pulls EVT down through an open drain of 10 kohm, smoothly over a
-few percent of the trip current. Every source fades over 50 mV of headroom
+Either one pulls EVT down through an open drain of 10 kohm, and it turns on
+over about a tenth of its trip current. Every source fades over 50 mV of headroom
 (vknee), so the model powers up from 0 V as the testbenches do.
 
 The ports are listed below.
@@ -98,7 +98,8 @@ p1's exponential is fitted below 70% of the current at its first share
 limit. The three limits are fitted to p1's whole current, with a weak pull
 towards the share currents at the node crossings, because the whole current
 fixes their sum far better than their split. The limits at the node
-crossings alone gave a negative step 27% slower than the transistors at tt.
+crossings alone gave a negative step 27% slower than the transistors (model
+step testbench at tt, single run).
 
 3. Agreement
 ============

@@ -21,7 +21,7 @@ cw_in  a     0  10f
 * Held nodes
 * ---------------------------------------------------------------------------
 * G sits at its rest level and A starts above it with p1 off (Ibias read at
-* 4 to 5 ms). A stays 0.2 V under VDD, because above that the floor source's
+* 4 to 4.9 ms). A stays 0.2 V under VDD, because above that the floor source's
 * junctions conduct at slow. 30 mV triangles at 20 V/s on A and then on G
 * give the node capacitances, fast enough that the bias drift does not show.
 * A ramp of A down to 0.45 V under G then turns p1 on through every share
