@@ -77,7 +77,7 @@ core's layout key, on the circuits of commit fe81bcf.
 | 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | tester |
 | 7. Power at rest | 120 nW | 9.56 nW | | | | 9.56 nW | power |
 | Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | loop |
-| Model against transistors | 20% | not built | | | | | model |
+| Model against transistors | 20% | 3.06% | 1.44% | 3.05% | | | model (single runs of make sweeps, doc/model.rst) |
 | Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | dim |
 | Own: events after settling in the dark | 0 | 0 | 0 | 0 | | | dark |
 | Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | | | dark |
