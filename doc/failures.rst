@@ -536,11 +536,12 @@ so that they last 3 ms in place of 30 ms. C0 then comes out between 15.3 and
 ===============================================
 
 ``make sweeps`` ran the step testbench with 200 pA steps at 80 pA and at
-5 nA of background at every corner (schematic). Both ends at 80 pA flag both
-steps. At 5 nA neither step is flagged at tt or fast (peak at A 21.6 and
-24.4 mV), because 200 pA is 4% of the mirror current there, and the model
+5 nA of background at every corner (schematic). At 80 pA every corner flags
+both steps. At 5 nA neither step is flagged at tt or fast (peak at A 21.6 and
+24.4 mV), because 200 pA is under 4% of the mirror current there, and the model
 gives 311 pA as the smallest step flagged at 5 nA at tt. At slow the run
 stopped with "timestep too small" at 57 ms of its power-up at 5 nA, and
 ``signoff sim signoff/kakdif.toml step --corner slow --at background=5n``
-stops at the same time point. The loop testbench powers up at 1 nA and moves to 5 nA afterwards, because a
-power-up at 5 nA ran for minutes at slow there. No fix has been tried.
+stops at the same time point. The loop testbench powers up at 1 nA and
+moves to 5 nA afterwards, because a power-up at 5 nA ran for minutes at slow
+there. No fix has been tried.

@@ -229,7 +229,7 @@ slow    5 nA        failed   failed              failed
 fast    5 nA        0        none                0.590, 0.457
 ======  ==========  =======  ==================  ===============
 
-A 200 pA step on 5 nA is a 4% change of the mirror current, under what the
+A 200 pA step on 5 nA is a change of under 4% of the mirror current, under what the
 detectors take at tt and fast, and the model agrees (smallest step 311 pA at
 5 nA). At slow the transistor run stopped with "timestep too small" at
 57 ms of its power-up at 5 nA. These ends are open items.
