@@ -11,7 +11,7 @@ VENV    := build/venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typ corners mc tester light crossings nodesets test pytest signoff pending layout ext picture model datasheet clean
+.PHONY: typ corners mc tester light crossings nodesets sweeps test pytest signoff pending layout ext picture model datasheet clean
 
 # whole channel at typical
 typ:
@@ -63,7 +63,7 @@ crossings:
 	$(PYTHON) benches/crossings.py
 
 # tests and sign-off
-test: layout pytest signoff pending
+test: layout model pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/cases
@@ -96,14 +96,18 @@ ext: layout
 	signoff extract signoff/kakdif_core.toml kakdif_core
 	signoff sim signoff/kakdif_core.toml core_step --corner tt --samples 0
 
+# Verilog-A model, compiled for a generic CPU
+model:
+	@mkdir -p build/model
+	openvaf --target_cpu generic -o build/model/kakdif.osdi model/kakdif.va
+
+# model sweeps against step size and background, checked against transistors
+sweeps: model
+	$(PYTHON) benches/sweeps.py
+
 # datasheet from the last sign-off run and the model sweeps (RUN names the run)
 datasheet:
 	$(PYTHON) -m kakdif.datasheet $(if $(RUN),--run "$(RUN)")
-
-# not built yet
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
 
 clean:
 	rm -rf build

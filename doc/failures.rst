@@ -500,7 +500,8 @@ the operating point converge: 64.6 degrees at slow, while tt moves from
 63.10 to 63.08 degrees (loop testbench, schematic, single runs).
 
 39. Power-up in every transient testbench
-=========================================
+==================================
+
 
 Every transient testbench powered the channel up from 0 V and let it settle
 for 100 ms before its stimulus, which cost about 60% of the time points of
@@ -549,3 +550,50 @@ sign-off runs' options (charge tolerance 1e-16, second-order gear, trtol 1)
 it runs through and reads COPY within 0.5% of 1 nA there. crossings.py now
 takes its options from the channel's configuration, ahead of each
 testbench's own.
+=======
+41. Model blocks without an operating point
+===========================================
+
+The model's block testbenches first held A and G of the whole channel with
+voltage sources and swept them in DC. The operating point needed ngspice's
+transient fallback, the sweep of G took 50 s for 51 points with a glitch
+where the sense nodes flipped, and with the splitter's outputs held as well
+no point converged in ten minutes. The blocks now run transients from
+power-up on kakdif_core and kakdif_bias alone, with slow ramps in place of
+sweeps. A ramp of G alone still flipped the sense nodes and cost 1,200 time
+points, so A follows G at a fixed VSG in the mirror block.
+
+42. Model limits taken from the node crossings
+==============================================
+
+The first model took each limit of p1 (D1, SP, SN) as the share current at
+which its node crossed half of VG. Those limits add up to 110 pA at tt,
+where p1 draws up to 148 pA, because each throttled share keeps rising as
+its node climbs towards G. The model's negative step then took 0.99 ms
+against 0.78 ms on the transistors (27%). The limits are now fitted to p1's
+whole current with a weak pull towards the crossings, which gives 3% at tt.
+
+43. Model block at slow with A above VDD
+========================================
+
+The transconductor block held A 0.3 V above G to turn p1 off. At slow G
+rests at 0.79 V, so A sat at 1.09 V over a 1.08 V supply, the floor source's
+junctions conducted, and A's capacitance came out negative. A is now held at
+most 0.2 V under VDD, p1's residual current there is taken from its fit and
+added back, and the capacitance triangles run at 20 V/s in place of 2 V/s,
+so that they last 3 ms in place of 30 ms. C0 then comes out between 15.3 and
+16.0 fF at the three corners (model testbench, schematic).
+
+44. Ends of the background range at 5 nA (open)
+===============================================
+
+``make sweeps`` ran the step testbench with 200 pA steps at 80 pA and at
+5 nA of background at every corner (schematic). At 80 pA every corner flags
+both steps. At 5 nA neither step is flagged at tt or fast (peak at A 21.6 and
+24.4 mV), because 200 pA is under 4% of the mirror current there, and the model
+gives 311 pA as the smallest step flagged at 5 nA at tt. At slow the run
+stopped with "timestep too small" at 57 ms of its power-up at 5 nA, and
+``signoff sim signoff/kakdif.toml step --corner slow --at background=5n``
+stops at the same time point. The loop testbench powers up at 1 nA and
+moves to 5 nA afterwards, because a power-up at 5 nA ran for minutes at slow
+there. No fix has been tried.

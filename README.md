@@ -14,10 +14,11 @@ The circuits are hand-written SPICE on sg13_lv MOS, cap_cmim and rppd. The
 core (the differentiator, the buffer, the detectors and the injector
 switches) is drawn by a klayout.db script from the kit's PCells, passes the
 kit's DRC and LVS, and is signed off on its extracted netlist in its own
-configuration. The Verilog-A model is not written yet. The channel is run,
-tested and documented with the specification's make targets (typ, corners,
-mc, tester, model, sweeps, datasheet, layout, ext and test), which section 3
-lists, and its datasheet is generated from the last runs by make datasheet.
+configuration. The Verilog-A model of the loop (doc/model.rst) takes its
+parameters from block runs at each corner. The channel is run, tested and
+documented with the specification's make targets (typ, corners, mc, tester,
+model, sweeps, datasheet, layout, ext and test), which section 3 lists, and
+its datasheet is generated from the last runs by make datasheet.
 
 ## 1. Block diagram
 
@@ -80,7 +81,7 @@ fe81bcf. The model column is for the Verilog-A model.
 | 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | not built yet | tester |
 | 7. Power at rest | 120 nW | 9.56 nW | | | | 9.56 nW | not built yet | power |
 | Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | not built yet | loop |
-| Model against transistors | 20% | | | | | | not built yet | model |
+| Model against transistors | 20% | | | | | | 3.06% (tt), 1.44% (slow), 3.05% (fast) | model |
 | Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | not built yet | dim |
 | Own: events after settling in the dark | 0 | 0 | 0 | 0 | | | not built yet | dark |
 | Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | | | not built yet | dark |
@@ -140,8 +141,8 @@ build/venv, because a distribution's python3 refuses pip outside one), runs
 | make corners | every testbench at the slow and fast corners |
 | make mc SEED=7 | step, ramp, tester and dark testbenches with 20 mismatch samples at tt |
 | make tester CORNER=tt | the production procedure on the tester testbench at tt, slow or fast, printed step by step with a verdict, non-zero exit status when a step fails |
-| make model | compiles the Verilog-A model with OpenVAF (not built yet, stops with an error) |
-| make sweeps | model sweeps against step size and background into build/sweeps/ (not built yet) |
+| make model | compiles model/kakdif.va with OpenVAF into build/model/kakdif.osdi |
+| make sweeps | model sweeps of step size and background at tt, with transistor checks and the background range's ends at every corner, into build/sweeps/ (doc/model.rst) |
 | make datasheet | writes doc/datasheet.rst and its plots in doc/figures/ (RUN="..." names the sign-off run) |
 | make layout | draws the core into build/layout/ and prints its own LU.b and wide-line spacing figures |
 | make ext | extracts the core and runs the core's step testbench on it at tt |
@@ -175,12 +176,15 @@ The tree holds the files below.
 | benches/blocks/ | block testbenches for the splitter, the sense path, a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
 | benches/core_step.sp | step testbench of the drawn core alone, for its own configuration |
 | benches/crossings.py | runner of the block testbenches at the crossings of the ranges |
+| model/kakdif.va | Verilog-A model of the loop and its detectors |
+| benches/model.py, benches/model/ | model testbench and its two block testbenches, which give the model's parameters at each corner |
+| benches/sweeps.py | the sweeps of `make sweeps` |
 | benches/light.sp, benches/light_share.py | step testbench with light on p1's well, and the search of `make light` |
 | layout/ | the core's layout script, its own rule measurement and its picture |
 | kakdif/measure.py | delays, counts, response time, peak and undershoot from a testbench's waveform |
 | kakdif/procedure.py | the production procedure's steps, bounds and verdict from the tester testbench's waveform |
 | kakdif/datasheet.py | generator of doc/datasheet.rst and doc/figures/ |
-| tests/cases/ | pytest cases of the measurement, procedure and datasheet code, and the stand-in tree that the datasheet cases read |
+| tests/cases/ | pytest cases of the measurement, procedure, datasheet and model testbench code, and the stand-in tree that the datasheet cases read |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | signoff/ | the configurations of the channel and of the drawn core, the specification's locked limits and the pending list |
-| doc/ | datasheet (generated), design review table, failure notes, layout, leakage, crossings, light and block notes |
+| doc/ | datasheet (generated), design review table, failure notes, layout, leakage, crossings, light, model and block notes |
