@@ -83,15 +83,17 @@ def transistor_step(run_folder, name, background_pa, step_pa):
 
 
 def settling_drift(folder):
-    # Drift of node A over the 5 ms before the first step
+    # Drift of node A from the start of the run to the first step
     _, post = model.step_bench()
     match = re.search(r"--steps\s+(\S+)", post)
     if not match:
         raise model.ModelError("step bench's post command gives no --steps")
     first = float(match.group(1).split(",")[0])
-    wave = measure.load(str(folder / "wave.txt"), ["v(a)"], first - 6e-3, first)
+    if first < 2e-3:
+        raise model.ModelError(f"first step at {first:g} s leaves no 1 ms windows before it")
+    wave = measure.load(str(folder / "wave.txt"), ["v(a)"], 0.0, first)
     late = measure.window_mean(wave["time"], wave["v(a)"], first - 1e-3, first)
-    early = measure.window_mean(wave["time"], wave["v(a)"], first - 6e-3, first - 5e-3)
+    early = measure.window_mean(wave["time"], wave["v(a)"], 0.0, 1e-3)
     return (late - early) * 1e3
 
 
@@ -206,7 +208,7 @@ def main():
         if case.startswith("background"):
             drift = settling_drift(folder)
             state = "settled" if abs(drift) <= SETTLED_MV else "NOT settled"
-            print(f"{corner} {background} pA: node A drifts {drift:+.3f} mV in the 5 ms before the step ({state}); "
+            print(f"{corner} {background} pA: node A drifts {drift:+.3f} mV from the start to the step ({state}); "
                   f"transistors (schematic): flagged {figures['flagged'][0]:g}, evt_delay_ms "
                   f"{', '.join(f'{value:.4g}' for value in figures['evt_delay_ms'])}, response_ms "
                   f"{', '.join(f'{value:.4g}' for value in figures['response_ms'])}")

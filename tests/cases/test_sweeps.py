@@ -23,15 +23,16 @@ def first_step():
 
 
 def write_wave(folder, drift_mv):
+    # drift_mv between the centres of the first and the last millisecond
     start = first_step()
-    time = np.linspace(start - 20e-3, start, 401)
-    node = 0.5 + drift_mv * 1e-3 * (time - time[0]) / 5e-3
+    time = np.linspace(0.0, start, 401)
+    node = 0.5 + drift_mv * 1e-3 * (time - 0.5e-3) / (start - 1e-3)
     lines = ["time v(a)"] + [f"{t:.9e} {v:.9e}" for t, v in zip(time, node)]
     (folder / "wave.txt").write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("drift_mv", [0.0, 0.4, -2.0])
-def test_settling_drift_over_five_ms(tmp_path, drift_mv):
+def test_settling_drift_up_to_the_step(tmp_path, drift_mv):
     write_wave(tmp_path, drift_mv)
     assert sweeps.settling_drift(tmp_path) == pytest.approx(drift_mv, abs=1e-6)
 
