@@ -427,3 +427,89 @@ impedance there. settled.py fails a run whose log reports a singular matrix or
 a transient operating point. The slow corner of the splitter deck stopped at
 2.5 ms ("timestep too small" at IREF), and the step, loop, noise, startup and
 tester testbenches, mismatch and the crossings were not run in this review.
+
+7. Review of the third revision
+===============================
+
+The third revision starts every transient testbench from the channel's
+operating point, guided by the nodesets of settled power-ups, and adds the
+Verilog-A model with its block testbenches and the planted Cloop slip. These
+changes were reviewed by reading, hand calculation and short single-corner
+runs on the schematic, by a reviewer who had no part in them. ``signoff
+sim`` ran the tester testbench at fast and the dim testbench at tt and slow.
+Hand-made decks, built from those runs' generated decks, ran the operating
+point and a 400 ms power-up in the dark at fast, a 200 ms power-up at 80 pA
+at slow, the step deck at tt without its nodesets, and a three-resistor deck
+with nodesets on missing nodes. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - T1
+     - The production procedure's first step (EVT released within 400 ms
+       of a power-up in the dark) is printed as met, although the tester
+       testbench no longer powers up. It starts from a DC operating point,
+       where no event can be pending, so the step reads "released from the
+       start" at every corner and can fail only if the operating point
+       itself holds EVT. The power-up in the dark is now shown by the
+       startup testbench alone, which runs no mismatch sample.
+     - Moderate
+     - Let the first step read the release time from the dark case of the
+       startup testbench at the same corner, or print it as not run in the
+       tester testbench, never as met.
+     - procedure.py on the tester testbench at fast, schematic: step 1
+       "released from the start", PASS, bound 400 ms.
+   * - T2
+     - A stale nodeset is not detected. ngspice skips a nodeset on a node
+       that does not exist with a warning in the log and runs on, and no
+       step of the flow reads that warning or compares benches/nodesets.sp
+       with the cells, which are regenerated only by ``make nodesets``. A
+       renamed or removed node of a later cell change thus loses its guide
+       without notice. Stale levels on the remaining nodes still give a
+       true DC solution or a stopped run, so the risk is of a different DC
+       solution, which was not found in any run of this review.
+     - Minor
+     - Have nodesets.py write a hash of the netlist that it settled into
+       nodesets.sp, and let a project test compare it with the current
+       cells.
+     - Tester testbench at fast: the log carries "Nodeset on non-existent
+       node - tlow, ignored" and the run passes. Three-resistor deck: two
+       nodesets on missing nodes ignored, operating point solved.
+   * - T3
+     - doc/failures.rst keeps a stray line of "=======" between notes 40
+       and 41, left from a merge, and the title underline of note 39 is
+       shorter than its title. Both are reStructuredText errors. The model
+       document still says that the model powers up from 0 V as the
+       testbenches do, which they no longer do.
+     - Minor
+     - Remove the line, lengthen the underline, and reword the sentence.
+     - Reading.
+
+The held start holds up in every case that was run. The operating point of
+the tester testbench in the dark at fast equals the end of a 400 ms dark
+power-up within 0.03 mV at A (311.93 against 311.90 mV) and 0.01 mV at G
+(261.17 against 261.16 mV), with SP, SN, D1 and X within 0.04 mV and EVT
+released in both. The operating point of the dim testbench at slow (A at
+543.19 mV) equals the end of a 200 ms power-up at 80 pA (543.22 mV), and A
+drifts by under 0.03 mV before the first step at tt and slow. With its
+nodesets removed, the step deck at tt fails its operating point after gmin
+and source stepping and ngspice exits with 1, so ``optran 1 1 1 0 0 0`` does
+stop a run where no transient op follows. The loop testbench keeps ngspice's
+fallback but settled.py fails a log that reports a transient op. Every
+measure window keeps its length after the 5 ms start (0.5 ms baseline, 1 ms
+settled level, 200 ms release and 195 ms quiet time in the dark, 60 ms
+from TEST_EN to the A_BUF read). The model states both nodes of the loop
+with Cff, p1's three limited shares, the mirror from the measured slope of
+VG and the two detectors, and it takes every parameter except the four
+shaping constants from the block runs at its own corner. response_error_pct
+takes the larger of the two steps (3.06% at tt from 1.0326 against 1.0236 ms
+and 0.8031 against 0.7792 ms, recomputed by hand). The Cloop slip moves
+cloop_pf to 1.005 pF at tt, which is the slipped capacitor itself and not a
+side effect. Mismatch samples, the noise, power and loop testbenches, the
+model testbench and the whole sign-off run were not run in this review.
