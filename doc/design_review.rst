@@ -484,7 +484,8 @@ with nodesets on missing nodes. The findings are listed below.
    * - T3
      - doc/failures.rst keeps a stray line of "=======" between notes 40
        and 41, left from a merge, and the title underline of note 39 is
-       shorter than its title. Both are reStructuredText errors. The model
+       shorter than its title. Both are markup faults (read, not built, since
+       docutils is not installed here). The model
        document still says that the model powers up from 0 V as the
        testbenches do, which they no longer do.
      - Minor
@@ -508,8 +509,9 @@ from TEST_EN to the A_BUF read). The model states both nodes of the loop
 with Cff, p1's three limited shares, the mirror from the measured slope of
 VG and the two detectors, and it takes every parameter except the four
 shaping constants from the block runs at its own corner. response_error_pct
-takes the larger of the two steps (3.06% at tt from 1.0326 against 1.0236 ms
-and 0.8031 against 0.7792 ms, recomputed by hand). The Cloop slip moves
+takes the larger of the two steps, and the recorded 3.06% at tt follows
+from the negative step (0.8031 against 0.7792 ms gives 3.07% from the
+rounded values, the positive step 0.88%). The Cloop slip moves
 cloop_pf to 1.005 pF at tt, which is the slipped capacitor itself and not a
 side effect. Mismatch samples, the noise, power and loop testbenches, the
 model testbench and the whole sign-off run were not run in this review.
