@@ -494,8 +494,8 @@ with nodesets on missing nodes. The findings are listed below.
 
 The held start holds up in every case that was run. The operating point of
 the tester testbench in the dark at fast equals the end of a 400 ms dark
-power-up within 0.03 mV at A (311.93 against 311.90 mV) and 0.01 mV at G
-(261.17 against 261.16 mV), with SP, SN, D1 and X within 0.04 mV and EVT
+power-up within 0.04 mV at A (311.93 against 311.90 mV) and 0.01 mV at G
+(261.17 against 261.16 mV), with SP, SN, D1 and X within 0.01 mV and EVT
 released in both. The operating point of the dim testbench at slow (A at
 543.19 mV) equals the end of a 200 ms power-up at 80 pA (543.22 mV), and A
 drifts by under 0.03 mV before the first step at tt and slow. With its
