@@ -42,11 +42,15 @@ mc:
 # production procedure at one corner (CORNER=tt|slow|fast)
 # The procedure runs even when the simulation fails, so that its own
 # message names what the run did not leave.
+# The tester testbench starts from the operating point, so the power-up in
+# the dark comes from the startup testbench at the same corner.
 tester:
 	@status=0; \
 	signoff sim $(CONFIG) tester --corner $(CORNER) --samples 0 --out build/tester-$(CORNER) || status=1; \
+	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0 --out build/startup-$(CORNER) || status=1; \
 	$(PYTHON) -m kakdif.procedure --config $(CONFIG) --corner $(CORNER) \
-	  --dir build/tester-$(CORNER)/spec/tester/$(CORNER) || status=1; \
+	  --dir build/tester-$(CORNER)/spec/tester/$(CORNER) \
+	  --power-up build/startup-$(CORNER)/spec/startup/$(CORNER)/wave_dark.txt || status=1; \
 	exit $$status
 
 # largest light share on p1's well, each corner (LIGHT_FLAGS=--schematic)

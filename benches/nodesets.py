@@ -3,6 +3,7 @@
 # nodesets.py   Nodesets of the channel from settled power-ups
 # ---------------------------------------------------------------------------
 
+import hashlib
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,21 @@ HEADER = """\
 * the set of its supply. Nodesets only guide the operating point, which is
 * solved in full from them.
 """
+
+
+def circuit_hash():
+    # Hash of the cells and of the settling testbench that the nodesets describe
+    digest = hashlib.sha256()
+    for path in sorted((ROOT / "cells").glob("*.spice")) + [ROOT / "benches/settle.sp"]:
+        digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def recorded_hash(text):
+    for line in text.splitlines():
+        if line.startswith("* circuit sha256 "):
+            return line.split()[-1]
+    return None
 
 
 def settle(corner):
@@ -58,7 +74,7 @@ def main():
         lines += [f".nodeset {name}={value:.6f}" for name, value in sorted(levels.items())]
         blocks.append("\n".join(lines))
 
-    TARGET.write_text(HEADER + "\n" + "\n\n".join(blocks) + "\n.endif\n")
+    TARGET.write_text(HEADER + f"* circuit sha256 {circuit_hash()}\n\n" + "\n\n".join(blocks) + "\n.endif\n")
     print(f"nodesets.py: {len(CORNERS)} sets of {len(levels)} nodesets written to {TARGET.relative_to(ROOT)}")
     return 0
 

@@ -500,8 +500,7 @@ the operating point converge: 64.6 degrees at slow, while tt moves from
 63.10 to 63.08 degrees (loop testbench, schematic, single runs).
 
 39. Power-up in every transient testbench
-==================================
-
+=========================================
 
 Every transient testbench powered the channel up from 0 V and let it settle
 for 100 ms before its stimulus, which cost about 60% of the time points of
@@ -550,7 +549,7 @@ sign-off runs' options (charge tolerance 1e-16, second-order gear, trtol 1)
 it runs through and reads COPY within 0.5% of 1 nA there. crossings.py now
 takes its options from the channel's configuration, ahead of each
 testbench's own.
-=======
+
 41. Model blocks without an operating point
 ===========================================
 

@@ -25,7 +25,7 @@ smooth minimum. The positive detector asserts when the SP share falls under
 trip_sp, and the negative detector when the SN share rises over trip_sn.
 Either one pulls EVT down through an open drain of 10 kohm, and it turns on
 over about a tenth of its trip current. Every source fades over 50 mV of
-headroom (vknee), so the model powers up from 0 V as the testbenches do.
+headroom (vknee), so the model also powers up from 0 V.
 
 The ports are listed below.
 

@@ -600,7 +600,8 @@ def section_tester(context):
         f"A_BUF must lie between {procedure.A_BUF_V[0]:g} and {procedure.A_BUF_V[1]:g} V, I_off between "
         f"{procedure.I_OFF_PA[0]:g} and {procedure.I_OFF_PA[1]:g} pA and I_on 200 pA higher, which are windows "
         "round what the channel reaches at every corner and mismatch sample.")
-    lines += paragraph("The table below gives the procedure's readings on the tester testbench "
+    lines += paragraph("The table below gives the procedure's readings on the tester testbench, with the "
+                       "power-up taken from the startup testbench's dark run at the same corner "
                        f"(schematic, {context['run']}).")
     names = context["corner_names"]
     results = context["tester"]
@@ -665,6 +666,7 @@ def gather(root, build, run_name):
               os.path.join(core, "table.md"), os.path.join(core, "values.csv"), os.path.join(core_run, "report.json")]
     needed += [os.path.join(channel, bench, corner, measure.WAVE_FILE)
                for bench in ("step", "tester") for corner in ("tt", "slow", "fast")]
+    needed += [os.path.join(channel, "startup", corner, "wave_dark.txt") for corner in ("tt", "slow", "fast")]
     needed += [os.path.join(sweeps_dir, name) for name in SWEEP_COLUMNS]
     require(root, build, needed)
 
@@ -714,8 +716,9 @@ def gather(root, build, run_name):
     tester = {}
     for corner in corner_names[:3]:
         path = full(os.path.join(channel, "tester", corner, measure.WAVE_FILE))
+        power_up = full(os.path.join(channel, "startup", corner, "wave_dark.txt"))
         try:
-            tester[corner] = procedure.run_procedure(path, edges)
+            tester[corner] = procedure.run_procedure(path, power_up, edges)
         except measure.MeasureError as error:
             raise DatasheetError(str(error)) from None
 

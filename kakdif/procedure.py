@@ -16,6 +16,7 @@ CONFIG = "signoff/kakdif.toml"
 BENCH = "tester"
 EDGES = ("--en", "--read-a", "--sel", "--step-on", "--step-off", "--end")
 COLUMNS = ["v(vdd)", "v(evt)", "v(ana_out)", "i(vmeas)"]
+POWER_UP_COLUMNS = ["v(vdd)", "v(evt)"]
 
 # ---------------------------------------------------------------------------
 # Bounds
@@ -109,18 +110,20 @@ def window(value, bounds):
     return bounds[0] <= value <= bounds[1]
 
 
-def power_up(line, time, edges):
-    # The tester testbench starts from the channel's operating point in the
-    # dark, so this reads the settled line. The power-up itself is the
-    # startup testbench's dark case.
-    start = float(time[0])
+def power_up(path, line, edges):
+    # The tester testbench starts from the operating point in the dark, so
+    # the power-up is read from the startup testbench's dark run at the same
+    # corner, and the tester's record must still be released at TEST_EN.
+    record = measure.load(path, POWER_UP_COLUMNS, 0.0, RELEASE_S)
+    start = float(record["time"][0])
+    power = measure.EventLine(record)
+    if power.asserted_at(RELEASE_S):
+        return f"asserted {RELEASE_S * 1e3:g} ms after power-up", False
     if line.asserted_at(edges["en"]):
         return "asserted at TEST_EN", False
-    if not line.asserted_at(start) and line.asserts_in(start, edges["en"]).size == 0:
-        return "released from the start", True
-    released = line.releases_in(start, edges["en"])
+    released = power.releases_in(start, RELEASE_S)
     release = float(released[-1]) - start if released.size else 0.0
-    return f"{release * 1e3:.2f} ms", release <= RELEASE_S
+    return f"{release * 1e3:.2f} ms", True
 
 
 def acquire(line, edges):
@@ -147,7 +150,7 @@ def step_event(line, edge, name):
     return f"asserted {delay * 1e3:.2f} ms, released {release * 1e3:.2f} ms", delay <= ASSERT_S
 
 
-def run_procedure(wave_path, edges):
+def run_procedure(wave_path, power_up_path, edges):
     wave = measure.load(wave_path, COLUMNS, 0.0, edges["end"])
     time = wave["time"]
     line = measure.EventLine(wave)
@@ -159,7 +162,7 @@ def run_procedure(wave_path, edges):
     error = abs(current_on - current_off - measure.STEP_CURRENT_PA) / measure.STEP_CURRENT_PA * 100
 
     steps = []
-    steps.append(("EVT released before TEST_EN", *power_up(line, time, edges),
+    steps.append(("EVT released after power-up", *power_up(power_up_path, line, edges),
                   f"at most {RELEASE_S * 1e3:g} ms"))
     steps.append(("EVT released after TEST_EN", *acquire(line, edges), f"at most {RELEASE_S * 1e3:g} ms"))
     steps.append(("A_BUF at ANA_OUT", f"{a_buf:.4f} V", window(a_buf, A_BUF_V),
@@ -200,6 +203,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder holding wave.txt (default: $SIGNOFF_DIR, else the current folder)")
     parser.add_argument("--config", default=CONFIG, help=f"configuration with the {BENCH} bench (default {CONFIG})")
     parser.add_argument("--corner", default="", help="corner name for the heading")
+    parser.add_argument("--power-up", required=True,
+                        help="dark power-up record of the startup testbench at the same corner (wave_dark.txt)")
     options = parser.parse_args(argv)
     folder = options.dir or os.environ.get("SIGNOFF_DIR") or "."
     wave_path = os.path.join(folder, measure.WAVE_FILE)
@@ -207,14 +212,14 @@ def main(argv=None):
     # Print no step unless every reading was taken
     try:
         edges = edge_times(options.config)
-        steps = run_procedure(wave_path, edges)
+        steps = run_procedure(wave_path, options.power_up, edges)
     except (ProcedureError, MeasureError, OSError) as error:
         print(f"procedure.py: error: {error}", file=sys.stderr)
         print("verdict: ERROR, the procedure could not be read", file=sys.stderr)
         return 2
 
     corner = f" at {options.corner}" if options.corner else ""
-    print(f"kakdif production procedure, {BENCH} testbench{corner}, {wave_path}")
+    print(f"kakdif production procedure, {BENCH} testbench{corner}, {wave_path}, power-up {options.power_up}")
     lines, failed = report(steps)
     print("\n".join(lines))
     return 1 if failed else 0

@@ -15,7 +15,7 @@ STANDIN = Path(__file__).resolve().parent / "standin"
 sys.path.insert(0, str(ROOT))
 
 from kakdif import datasheet  # noqa: E402
-from test_procedure import VDD, write_tester_wave  # noqa: E402
+from test_procedure import VDD, write_power_up, write_tester_wave  # noqa: E402
 
 CHANNEL = Path("runs/signoff/kakdif/spec")
 
@@ -48,6 +48,7 @@ def tree(tmp_path):
         folder = root / CHANNEL / "tester" / corner
         folder.mkdir(parents=True)
         write_tester_wave(folder)
+        write_power_up(folder, path=root / CHANNEL / "startup" / corner / "wave_dark.txt")
     return root
 
 

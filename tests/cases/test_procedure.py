@@ -67,10 +67,27 @@ def write_tester_wave(folder, spans=SPANS, a_buf=0.7, i_off=1.9e-9, i_on=2.08e-9
     return folder / "wave.txt"
 
 
-def run(folder, config_path=None, module="kakdif.procedure", extra=()):
+def write_power_up(folder, release=0.02, end=0.5, path=None):
+    # Dark power-up record of the startup testbench, EVT asserted until release
+    path = path or folder / "power_up" / "wave_dark.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    time = np.unique(np.concatenate((np.arange(0.0, end, 100e-6), [end, release - 1e-6, release + 1e-6])))
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD), "v(evt)": evt_line(time, [(1e-4, release)]),
+               "v(a)": np.full(time.size, 0.3)}
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<15}" for name in columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write("".join(f" {value: .10e}" for value in row) + " \n")
+    return path
+
+
+def run(folder, config_path=None, module="kakdif.procedure", extra=(), power_up=None):
     command = [sys.executable, "-m", module, *extra, "--dir", str(folder)]
     if module == "kakdif.procedure":
         command += ["--config", str(config_path or config(folder))]
+        command += ["--power-up", str(power_up or (folder / "power_up" / "wave_dark.txt"))]
+        if power_up is None and not (folder / "power_up" / "wave_dark.txt").exists():
+            write_power_up(folder)
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -229,3 +246,34 @@ def test_post_with_edges_out_of_order(tmp_path):
     post = (f"python3 kakdif/measure.py tester --en {EN} --read-a {READ_A} --sel {SEL} "
             f"--step-on {STEP_OFF} --step-off {STEP_ON} --end {END}")
     refused(run(tmp_path, config(tmp_path, post)), "--step-on")
+
+
+# ---------------------------------------------------------------------------
+# Power-up record
+# ---------------------------------------------------------------------------
+
+def test_power_up_read_from_its_record(tmp_path):
+    write_tester_wave(tmp_path)
+    write_power_up(tmp_path, release=0.0725)
+    table, _ = steps(run(tmp_path))
+    assert table[1] == ("72.50 ms", "PASS")
+
+
+def test_power_up_still_asserted(tmp_path):
+    write_tester_wave(tmp_path)
+    write_power_up(tmp_path, release=0.45)
+    result = run(tmp_path)
+    assert result.returncode == 1, result.stderr
+    table, _ = steps(result)
+    assert table[1] == ("asserted 400 ms after power-up", "FAIL")
+
+
+def test_short_power_up_record(tmp_path):
+    write_tester_wave(tmp_path)
+    write_power_up(tmp_path, end=0.3)
+    refused(run(tmp_path), "wave_dark.txt: ends at 0.3 s")
+
+
+def test_missing_power_up_record(tmp_path):
+    write_tester_wave(tmp_path)
+    refused(run(tmp_path, power_up=tmp_path / "none.txt"), "none.txt: no such file")
