@@ -515,3 +515,15 @@ rounded values, the positive step 0.88%). The Cloop slip moves
 cloop_pf to 1.005 pF at tt, which is the slipped capacitor itself and not a
 side effect. Mismatch samples, the noise, power and loop testbenches, the
 model testbench and the whole sign-off run were not run in this review.
+
+The findings were acted on as follows. For T1, the procedure now reads its
+first step from the dark run of the startup testbench at the same corner
+(``make tester`` runs both testbenches), and still fails the step when the
+tester's record holds EVT at TEST_EN; the pytest cases of the procedure
+cover a release at 72.5 ms, an EVT still asserted at 400 ms and a short or
+missing power-up record. For T2, nodesets.py writes a SHA-256 hash of the
+cells and of the settling testbench into nodesets.sp, and a pytest case
+fails when it differs from the tree's (``make nodesets`` renews both). For
+T3, the stray line and the underline were mended and the model document
+reworded. The fix of T1 and T2 ran in pytest (136 cases passed), and the
+procedure's first step on the signoff runs is recorded in the datasheet.
