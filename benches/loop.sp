@@ -42,7 +42,7 @@ rvm    ana_out 0  1g
 xcore  vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
 +      vbp_buf inj_bg inj_st te teb st stb g gn kakdif_core
 xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj
-+      kakdif_bias
++      te kakdif_bias
 xevent vdd 0 evp evn evt kakdif_event
 xtest  vdd 0 ten tstp asel ana_out a_buf copy inj_bg inj_st
 +      te teb st stb vbp_inj kakdif_test

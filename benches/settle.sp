@@ -11,6 +11,12 @@ vpd    vpd   0  pwl(0 0 100u {vdd})
 vrs    vrs   0  pwl(0 0 100u {vdd})
 vpu    vpu   0  pwl(0 0 100u {vdd})
 
+* supply load
+* Early in the power-up at slow the channel draws only tens of pA from vdd,
+* and the run stopped there with "timestep too small" on vdd's branch. A
+* 1 Gohm load keeps that branch near 1 nA.
+rld    vdd   0  1g
+
 * photodiode, 1 nA
 iph    vpd   a  pwl(0 0 100u 1n)
 xpd    a     vpd  dpantenna w=8u l=8u

@@ -9,12 +9,17 @@
 
 * supplies, ramped from 0
 * Every capacitor starts empty, Cloop included. The photodiode, the reference
-* and the readout pull-up have their own supplies, so that vdd carries the
-* channel's current alone.
+* and the readout pull-up have their own supplies.
 vdd    vdd   0  pwl(0 0 100u {vdd})
 vpd    vpd   0  pwl(0 0 100u {vdd})
 vrs    vrs   0  pwl(0 0 100u {vdd})
 vpu    vpu   0  pwl(0 0 100u {vdd})
+
+* supply load
+* Early in the power-up at slow the channel draws only tens of pA from vdd,
+* and the run stopped there with "timestep too small" on vdd's branch. A
+* 1 Gohm load keeps that branch near 1 nA.
+rld    vdd   0  1g
 
 * photodiode
 iph    vpd   a  pwl(0 0 100u {light})

@@ -103,7 +103,7 @@ xcr    R    VSS  cap_cmim w=8u l=8u
 * ---------------------------------------------------------------------------
 
 .subckt kakdif_bias VDD VSS IREF VBP_IB VBP_FL VBN_LIM VBN_THN VBN_THP VBP_BUF
-+ VBP_INJ
++ VBP_INJ TE
 
 * Reference diode
 * Four parallel 4-stacks keep the diode above 0.1 V at the fast corner,
@@ -113,13 +113,25 @@ xref2    IREF     IREF     VSS      VSS  kakdif_bias_n4
 xref3    IREF     IREF     VSS      VSS  kakdif_bias_n4
 xref4    IREF     IREF     VSS      VSS  kakdif_bias_n4
 
+* Test-only replicas
+* With TE low an nMOS opens each feed and a pMOS pulls its gate line to VDD,
+* so the line never floats and every pMOS on it is off. Switching the
+* replica diodes' sources alone let both lines fall towards VSS, and the
+* slow corner's power-up stalled. The enable sits above its stack, because
+* at its foot it left a floating node at zero supply, and the operating
+* point at ss, 0 C did not converge there.
+
 * Buffer source replica, 2 nA
-xsbuf    VBP_BUF  IREF     VSS      VSS  kakdif_bias_n5
+* The enables are of minimum length, because an off lv nMOS of 0.15/0.13
+* with VDD across it leaks 0.29 nA at ff, 70 C and one of 0.15/0.5 leaks 3.3.
+xenbuf   VBP_BUF  TE       ebuf     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsbuf    ebuf     IREF     VSS      VSS  kakdif_bias_n5
 xswbuf   sbuf     VSS      VDD      VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrbuf    VBP_BUF  VBP_BUF  sbuf     VDD  sg13_lv_pmos w=0.5u l=2u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Injector master, 1 nA
-xsinj1   VBP_INJ  IREF     sinj     VSS  kakdif_bias_n5
+xeninj   VBP_INJ  TE       einj     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsinj1   einj     IREF     sinj     VSS  kakdif_bias_n5
 xsinj2   sinj     IREF     VSS      VSS  kakdif_bias_n5
 xswinj   sminj    VSS      VDD      VDD  sg13_lv_pmos w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrinj1   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
@@ -127,6 +139,12 @@ xrinj2   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 xrinj3   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 xrinj4   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
 xrinj5   VBP_INJ  VBP_INJ  sminj    VDD  kakdif_bias_pinj
+
+* Line pull-ups, 10 um long
+* Their off current in test mode, 3 pA at ff, 70 C, adds to the replica
+* diodes and shifts the injector master by 0.3%.
+xpubuf   VBP_BUF  TE       VDD      VDD  sg13_lv_pmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpuinj   VBP_INJ  TE       VDD      VDD  sg13_lv_pmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Floor replica, 250 pA for each floor unit
 xsfl1    VBP_FL   IREF     sfl1     VSS  kakdif_bias_n5

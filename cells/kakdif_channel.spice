@@ -11,7 +11,7 @@
 xcore  VDD VSS IN a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
 +      vbp_buf inj_bg inj_st te teb st stb g g kakdif_core
 xbias  VDD VSS IREF vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj
-+      kakdif_bias
++      te kakdif_bias
 xevent VDD VSS evp evn EVT kakdif_event
 xtest  VDD VSS TEST_EN TEST_STEP ANA_SEL ANA_OUT a_buf copy inj_bg inj_st
 +      te teb st stb vbp_inj kakdif_test

@@ -14,7 +14,10 @@ master (VBP_INJ). Each pMOS output has a diode-connected replica of exactly its
 receiving device, and the nMOS outputs (VBN_LIM, VBN_THN, VBN_THP) are fed
 from pMOS stacks on VBP_IB into replicas of their 8- and 16-stack receivers.
 The reference diode sits about 0.11 V above VSS at the fast corner, which
-keeps it in saturation there.
+keeps it in saturation there. The buffer and injector replicas serve test
+mode only. While TE is low, a minimum-length nMOS opens each of their feeds
+and a long pMOS pulls VBP_BUF and VBP_INJ to VDD, which turns off every
+pMOS on these lines.
 
 The test block (kakdif_test) holds the static control gates, the injector
 outputs and the mux. INJ_BG is five and INJ_ST one copy of a 4-stack of
@@ -44,7 +47,8 @@ VBN_THN       bias       gate of a threshold sink, 20 pA
 VBN_THP       bias       gate of a threshold sink, 5 pA
 VBP_BUF       bias       gate of the buffer source, 2 nA
 VBP_INJ       both       gate of the injector master, 1 nA master current
-TE, TEB       test       TEST_EN and its complement
+TE            both       TEST_EN, which also enables the test-only replicas
+TEB           test       complement of TEST_EN
 ST, STB       test       TEST_STEP AND TEST_EN, and its complement
 INJ_BG        test       1 nA background, off while TEST_EN is low
 INJ_ST        test       200 pA step, off while TEST_EN is low

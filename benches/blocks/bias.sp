@@ -45,7 +45,9 @@ vload    vload    0        {vdd}
 vrefsup  vrefsup  0        {vdd}
 iref     vrefsup  iref     10n
 
-xdut vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
+vte      te       0        {vdd}
+xdut vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj te
++ kakdif_bias
 
 * ---------------------------------------------------------------------------
 * Loads at their drain levels
@@ -136,6 +138,21 @@ let buf_high_na = i(vdbuf)*1e9
 echo "ib_high_pa = $&ib_high_pa"
 echo "fl_high_pa = $&fl_high_pa"
 echo "buf_high_na = $&buf_high_na"
+
+* Test mode off
+alter vdib  dc = 0.4
+alter vdfl  dc = 0.3
+alter vdbuf dc = 0.7
+alter vte   dc = 0
+op
+let buf_off_na   = i(vdbuf)*1e9
+let split_off_na = -i(vsupply)*1e9
+let v_buf_off    = v(vbp_buf)
+let v_inj_off    = v(vbp_inj)
+echo "buf_off_na = $&buf_off_na"
+echo "split_off_na = $&split_off_na"
+echo "v_buf_off = $&v_buf_off"
+echo "v_inj_off = $&v_inj_off"
 .endc
 
 .end

@@ -15,7 +15,7 @@ vpd      vpd      0  pwl(0 0 100u {vdd})
 vrs      vrs      0  pwl(0 0 100u {vdd})
 iref     vrs      iref  pwl(0 0 100u 10n)
 
-xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
+xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj 0 kakdif_bias
 
 * ---------------------------------------------------------------------------
 * Core in the dark

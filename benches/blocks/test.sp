@@ -46,7 +46,8 @@ vten     test_en   0  pwl(0 0 1m {enable})
 vstep    test_step 0  pwl(0 0 1m {step})
 vsel     ana_sel   0  pwl(0 0 1m {select})
 
-xbias vddb 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
+xbias vddb 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj te
++ kakdif_bias
 xtest vddt 0 test_en test_step ana_sel ana_out a_buf copy inj_bg inj_st te teb st stb
 + vbp_inj kakdif_test
 
@@ -182,12 +183,19 @@ tran 100u 30m 0 1m uic
 meas tran test_off     find i(vtest)   at=29m
 meas tran inj_bg_off   find i(vbg)     at=29m
 meas tran inj_st_off   find i(vst)     at=29m
+meas tran bias_off     find i(vbias)   at=29m
+meas tran v_inj_off    find v(vbp_inj) at=29m
+meas tran v_buf_off    find v(vbp_buf) at=29m
 let test_off_pa   = -test_off*1e12
 let inj_bg_off_pa = inj_bg_off*1e12
 let inj_st_off_pa = inj_st_off*1e12
+let bias_off_na   = -bias_off*1e9
 echo "test_off_pa = $&test_off_pa"
 echo "inj_bg_off_pa = $&inj_bg_off_pa"
 echo "inj_st_off_pa = $&inj_st_off_pa"
+echo "bias_off_na = $&bias_off_na"
+echo "v_inj_off = $&v_inj_off"
+echo "v_buf_off = $&v_buf_off"
 .endc
 
 .end
