@@ -12,6 +12,12 @@ vpd    vpd   0  dc {vdd} pwl(0 0 100u {vdd})
 vrs    vrs   0  dc {vdd} pwl(0 0 100u {vdd})
 vpu    vpu   0  dc {vdd} pwl(0 0 100u {vdd})
 
+* supply load
+* Early in the settling run's power-up at slow the channel draws only tens
+* of pA from vdd, and such a run can stop there with "timestep too small"
+* on vdd's branch. A 1 Gohm load keeps that branch near 1 nA.
+rld    vdd   0  1g
+
 * photodiode
 * The settling run powers up at 1 nA and moves to the light level between
 * 60 and 120 ms, because a power-up at 5 nA leaves node A at the rail until

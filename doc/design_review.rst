@@ -297,10 +297,11 @@ the drawn core as extracted.
    * - R15
      - A higher floor costs about 1 nW over a 7 nW power target.
      - Moderate
-     - The test-only replicas were switched by TEB, which stopped or slowed
-       the slow corner's step run, so the change was taken out (failure note
-       27). The power row's limit of 120 nW is met; the 7 nW target is not.
-     - power testbench, tt: 9.56 nW (schematic and extracted).
+     - TE opens the feeds of the test-only replicas and pulls their gate
+       lines to VDD while test mode is off (failure note 41). The power
+       row's limit of 120 nW and the 7 nW target are met.
+     - power testbench, tt: 6.10 nW (schematic, single run); 9.56 nW
+       before the change (schematic and extracted).
    * - R16
      - Holding G alone makes the held operating point ill-conditioned.
      - Moderate

@@ -549,3 +549,61 @@ sign-off runs' options (charge tolerance 1e-16, second-order gear, trtol 1)
 it runs through and reads COPY within 0.5% of 1 nA there. crossings.py now
 takes its options from the channel's configuration, ahead of each
 testbench's own.
+
+41. Test-only replicas switched off by TE
+=========================================
+
+The splitter now takes TE. While it is low, a minimum-length nMOS opens the
+feed of the buffer's replica and of the injector master, and a 0.15/10 pMOS
+pulls VBP_BUF and VBP_INJ to VDD, so every pMOS on these lines is off and no
+line floats. In the splitter testbench at tt (schematic, by hand) the
+splitter draws 3.93 nA with TE high and 1.07 nA with TE low, and the buffer
+source 2.08 nA and 0.7 pA.
+
+Two tries failed first. With the enables at the foot of the feed stacks,
+the node between a stack and its off enable was left without a path at zero
+supply, and the settling testbench's operating point at t = 0 did not
+converge at slow ("Transient op failed, timestep too small"). The enables
+now sit above their stacks. The power-ups of the settling and startup
+testbenches at slow then stopped with "timestep too small" on vdd's branch
+at 0.88 ms and 1.03 ms, while A rose into its clamp. The channel then draws
+only tens of pA from vdd (23 pA at the stop), against about 3 nA while the
+replicas ran, and a rerun of the settling power-up with a 1 Gohm load on
+vdd ran through. Every testbench that powers the channel or the splitter up
+from zero (settling, startup, loop and the sense block) carries this load.
+It is an ideal resistor on the ideal supply, outside the IP. The sense
+testbench at slow gives a sink error of 0.39%, 614.6 mV of spare headroom
+and a rest share of 41.8% with it.
+
+The figures before and after are listed below (single runs, schematic,
+``signoff sim ... --samples 0`` and the test block testbench by hand).
+
+=======================================  ======  ===============  ===============
+Figure                                   Corner  Before           After
+=======================================  ======  ===============  ===============
+Power at rest, nW                        tt      9.563            6.099
+Step testbench, delays, ms               tt      0.338, 0.618     0.338, 0.618
+Step testbench, delays, ms               slow    0.412, 1.135     0.412, 1.135
+Step testbench, delays, ms               fast    0.355, 0.441     0.357, 0.442
+Step testbench, undershoot, %            tt      4.938            4.934
+Step testbench, undershoot, %            slow    3.939            3.957
+Step testbench, undershoot, %            fast    4.938            4.894
+Tester, step_error_pct                   tt      0.263            0.175
+Tester, step_error_pct                   slow    0.043            0.361
+Tester, step_error_pct                   fast    4.533            3.924
+Tester, acquire_ms                       tt      8.53             8.76
+Tester, acquire_ms                       slow    8.44             8.74
+Tester, acquire_ms                       fast    8.48             8.60
+Start-up, settle_ms (dark, 1 nA)         tt      46.8, 52.3       46.8, 52.3
+Start-up, settle_ms (dark, 1 nA)         slow    72.3, 77.8       72.4, 77.9
+Test block, INJ_BG, pA                   tt      1007.2           1005.2
+Test block, INJ_ST error, %              tt      1.12             0.92
+Test block, INJ_BG with TEST_EN low, pA  tt      1.60             2.83
+=======================================  ======  ===============  ===============
+
+Both steps are flagged at every corner in the step and tester testbenches.
+INJ_BG with TEST_EN low rises because the injector units' gates now sit at
+VDD and tunnel into their drains. The core's dump switch takes that current
+to VSS while TE is low, so it does not reach A. At ff, 70 C a single off
+enable with VDD across it leaks 0.29 nA (one device, by hand), so part of
+the saving is lost at the fast corner, where power is not judged.

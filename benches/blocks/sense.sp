@@ -15,6 +15,12 @@ vpd      vpd      0  pwl(0 0 100u {vdd})
 vrs      vrs      0  pwl(0 0 100u {vdd})
 iref     vrs      iref  pwl(0 0 100u 10n)
 
+* supply load
+* Early in the power-up at slow the core and the splitter draw only tens of
+* pA from vdd, and such a run can stop there with "timestep too small" on
+* vdd's branch. A 1 Gohm load keeps that branch near 1 nA.
+rld      vdd      0  1g
+
 xbias vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj 0 kakdif_bias
 
 * ---------------------------------------------------------------------------
