@@ -123,7 +123,7 @@ xref4    IREF     IREF     VSS      VSS  kakdif_bias_n4
 
 * Buffer source replica, 2 nA
 * The enables are of minimum length, because an off lv nMOS of 0.15/0.13
-* with VDD across it leaks 0.29 nA at ff, 70 C and one of 0.15/0.5 leaks 3.3.
+* with VDD across it leaks 0.29 nA at ff, 70 C and one of 0.15/0.5 3.3 nA.
 xenbuf   VBP_BUF  TE       ebuf     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsbuf    ebuf     IREF     VSS      VSS  kakdif_bias_n5
 xswbuf   sbuf     VSS      VDD      VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
