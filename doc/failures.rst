@@ -573,7 +573,9 @@ vdd ran through. Every testbench that powers the channel or the splitter up
 from zero (settling, startup, loop and the sense block) carries this load.
 It is an ideal resistor on the ideal supply, outside the IP. The sense
 testbench at slow gives a sink error of 0.39%, 614.6 mV of spare headroom
-and a rest share of 41.8% with it.
+and a rest share of 41.8% with it, and the loop testbench a phase margin of
+63.09 degrees at tt and 64.58 at slow (single runs, schematic), as in note
+38.
 
 The figures before and after are listed below (single runs, schematic,
 ``signoff sim ... --samples 0`` and the test block testbench by hand).
