@@ -12,6 +12,12 @@ vpd    vpd   0  dc {vdd} pwl(0 0 100u {vdd})
 vrs    vrs   0  dc {vdd} pwl(0 0 100u {vdd})
 vpu    vpu   0  dc {vdd} pwl(0 0 100u {vdd})
 
+* supply load
+* Early in the settling run's power-up at slow the channel draws only tens
+* of pA from vdd, and such a run can stop there with "timestep too small"
+* on vdd's branch. A 1 Gohm load keeps that branch near 1 nA.
+rld    vdd   0  1g
+
 * photodiode
 * The settling run powers up at 1 nA and moves to the light level between
 * 60 and 120 ms, because a power-up at 5 nA leaves node A at the rail until
@@ -42,7 +48,7 @@ rvm    ana_out 0  1g
 xcore  vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
 +      vbp_buf inj_bg inj_st te teb st stb g gn kakdif_core
 xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj
-+      kakdif_bias
++      te kakdif_bias
 xevent vdd 0 evp evn evt kakdif_event
 xtest  vdd 0 ten tstp asel ana_out a_buf copy inj_bg inj_st
 +      te teb st stb vbp_inj kakdif_test
