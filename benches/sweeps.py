@@ -37,7 +37,7 @@ BISECTIONS = 8
 # transistor runs: (case, corner, background, step)
 CHECKS = [("size 50 pA", "tt", 1000, 50), ("size 1 nA", "tt", 1000, 1000)]
 ENDS = [(f"background {background} pA", corner, background, STEP_PA)
-        for corner in CORNERS for background in (80, 5000)]
+        for corner in CORNERS for background in (80, 1000, 1500, 5000)]
 
 # A drift of node A before the step larger than this marks an unsettled run
 SETTLED_MV = 1.0

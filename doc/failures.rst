@@ -597,6 +597,18 @@ stopped with "timestep too small" at 57 ms of its power-up at 5 nA, and
 stops at the same time point. The loop testbench powers up at 1 nA and
 moves to 5 nA afterwards, because a power-up at 5 nA ran for minutes at slow
 there. No fix has been tried.
+
+With the testbenches started from the operating point (note 39), the slow
+run at 5 nA runs through and flags neither step either. Single runs of
+``signoff sim signoff/kakdif.toml step --at background=...`` (schematic)
+place the upper end of the range between 1 and 1.2 nA. At 2 nA tt and slow
+flag no step and fast one. At 1.5 nA tt flags both, slow none and fast one.
+At 1.2 nA slow flags one and fast both. The model puts the smallest flagged
+step at 163 pA at 2 nA, so its detectors are more sensitive than the
+transistors' at high background, although its response time agrees. The
+datasheet states the range over which every corner flags both 200 pA steps
+in the records of ``make sweeps`` (80 pA to 1 nA), and the pending list
+keeps the plan's 5 nA end.
 =======
 45. Test-only replicas switched off by TE
 =========================================

@@ -431,13 +431,37 @@ def section_pins():
     return lines + rst_table(["Pin", "Direction", "Function"], PINS)
 
 
-def section_conditions(corners):
+def background_range(ends):
+    # Backgrounds at which every corner flags both 200 pA steps
+    corners = {row["corner"] for row in ends}
+    kept = []
+    for background in sorted({row["background_pa"] for row in ends}):
+        rows = [row for row in ends if row["background_pa"] == background]
+        if {row["corner"] for row in rows} != corners:
+            raise DatasheetError(f"ends.csv: background {background:g} pA is not run at every corner")
+        kept.append((background, all(row["flagged"] == 2 for row in rows)))
+    met = [background for background, flagged in kept if flagged]
+    if not met:
+        raise DatasheetError("ends.csv: no background at which every corner flags both steps")
+    low = met[0]
+    high = low
+    for background, flagged in kept[kept.index((low, True)):]:
+        if not flagged:
+            break
+        high = background
+    return low, high
+
+
+def section_conditions(corners, ends):
+    low, high = background_range(ends)
     lines = heading("4. Operating conditions", "=")
-    lines += paragraph("The channel is specified over the conditions below. No row takes trim.")
+    lines += paragraph("The channel is specified over the conditions below. No row takes trim. The background "
+                       "range is the one over which the step testbench flags both 200 pA steps at every corner "
+                       "(schematic, make sweeps), narrower than the plan's 80 pA to 5 nA.")
     lines += rst_table(["Parameter", "Range"], [
         ("Supply VDD", "1.08 to 1.32 V"),
         ("Temperature", "0 to 70 C"),
-        ("Photocurrent background", "1 nA (80 pA for the stretch row)"),
+        ("Photocurrent background, 200 pA steps", f"{number(low)} to {number(high)} pA"),
         ("Reference current IREF", "10 nA"),
         ("EVT load", "1 Mohm pull-up, 1 pF"),
         ("ANA_OUT load", "10 pF, 1 Gohm voltmeter or 0.45 V through 10 kohm"),
@@ -541,7 +565,8 @@ def section_model(context, index):
     lines += rst_table(["Case", "Corner", "Model, ms", "Transistors, ms", "Difference, %"],
                        [(row["case"], row["corner"], number(row["model_ms"]), number(row["transistor_ms"]),
                          number(row["difference_pct"])) for row in sweeps["check.csv"]])
-    lines += paragraph("The model at the ends of the background range gives the figures below (make sweeps).")
+    lines += paragraph("The transistors give the figures below for 200 pA steps at the ends of the background "
+                       "range and beyond them (step testbench, schematic, make sweeps).")
     lines += rst_table(["Corner", "Background, pA", "Flagged", "EVT delay, ms", "Response, ms"],
                        [(row["corner"], number(row["background_pa"]), number(row["flagged"]),
                          number(row["evt_delay_ms"]), number(row["response_ms"])) for row in sweeps["ends.csv"]])
@@ -754,7 +779,7 @@ def write(root, build, run_name, output, figures):
     lines += section_description()
     lines += section_diagram()
     lines += section_pins()
-    lines += section_conditions(context["corners"])
+    lines += section_conditions(context["corners"], context["sweeps"]["ends.csv"])
     lines += section_characteristics(context)
     lines += section_tester(context)
     lines += section_layout(context)

@@ -235,3 +235,18 @@ def test_crossing_verdict_unreadable(tree):
     result = generate(tree)
     assert result.returncode != 0
     assert "unreadable verdict" in result.stderr
+
+
+def test_background_range_from_the_ends(tree):
+    result = generate(tree)
+    assert result.returncode == 0, result.stderr
+    text = (tree / "doc" / "datasheet.rst").read_text()
+    assert table_row(text, "Photocurrent background, 200 pA steps")[-1] == "80 to 1000 pA"
+
+
+def test_background_range_needs_every_corner():
+    rows = [{"corner": "tt", "background_pa": 80.0, "flagged": 2.0},
+            {"corner": "slow", "background_pa": 80.0, "flagged": 2.0},
+            {"corner": "tt", "background_pa": 1000.0, "flagged": 2.0}]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.background_range(rows)
