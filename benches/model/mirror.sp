@@ -6,7 +6,7 @@
 vdd    vdd   0  pwl(0 0 100u {vdd})
 iref   vdd   iref  pwl(0 0 100u 10n)
 
-xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj kakdif_bias
+xbias  vdd 0 iref vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp vbp_buf vbp_inj 0 kakdif_bias
 xcore  vdd 0 a a_buf copy evp evn vbp_ib vbp_fl vbn_lim vbn_thn vbn_thp
 +      vbp_buf inj_bg inj_st 0 vdd 0 vdd g g kakdif_core
 
