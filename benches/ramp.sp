@@ -38,9 +38,10 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 .include benches/nodesets.sp
 
 .control
-* A failed operating point must stop the run, because the transient op
-* that ngspice falls back on leaves the slow nodes unsettled.
-optran 1 1 1 0 0 0
+* Where the operating point fails from the nodesets, ngspice falls back on
+* a transient op. It runs 100 ms, as long as the power-up that these runs
+* replace, because its default of 10 us leaves the slow nodes unsettled.
+optran 1 1 1 10u 100m 0
 set wr_singlescale
 set wr_vecnames
 tran 10u 455m 0 200u

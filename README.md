@@ -139,8 +139,8 @@ build/venv, because a distribution's python3 refuses pip outside one), runs
 |---|---|
 | make typ | every testbench at the typical corner, runs kept in build/typ/ |
 | make corners | every testbench at the slow and fast corners |
-| make mc SEED=7 | step, ramp, tester and dark testbenches with 20 mismatch samples at tt |
-| make tester CORNER=tt | the production procedure on the tester testbench at tt, slow or fast, printed step by step with a verdict, non-zero exit status when a step fails |
+| make mc SEED=7 | step, ramp, tester and dark testbenches with 20 mismatch samples at tt (JOBS sets the cores) |
+| make tester CORNER=tt | the production procedure at tt, slow or fast on the tester testbench, with the dark power-up from the startup testbench, printed step by step with a verdict, non-zero exit status when a step fails |
 | make model | compiles model/kakdif.va with OpenVAF into build/model/kakdif.osdi |
 | make sweeps | model sweeps of step size and background at tt, with transistor checks and the background range's ends at every corner, into build/sweeps/ (doc/model.rst) |
 | make datasheet | writes doc/datasheet.rst and its plots in doc/figures/ (RUN="..." names the sign-off run) |
@@ -149,7 +149,8 @@ build/venv, because a distribution's python3 refuses pip outside one), runs
 | make test | the pytest cases and the sign-off of every configuration |
 | make picture | renews layout/kakdif_core.png |
 | make crossings | block testbenches at the crossings of the ranges, writes doc/crossings.rst |
-| make light | largest share of the photocurrent that light on p1's well may draw from G, writes doc/light.rst (last run on the circuit before the sense redesign) |
+| make light | largest share of the photocurrent that light on p1's well may draw from G, writes doc/light.rst |
+| make nodesets | settles the channel at tt, slow and fast and writes the testbenches' nodesets, benches/nodesets.sp, after a change of the cells |
 
 `make datasheet` reads the runs that `make test` and `make sweeps` leave in
 build/, so in a clean clone it needs both first. It also reads the
@@ -172,7 +173,7 @@ The tree holds the files below.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
-| benches/ | step, dim, ramp, dark, tester, noise, power, loop and startup testbenches, and settled.py, which runs the noise and loop testbenches from a settled operating point |
+| benches/ | step, dim, ramp, dark, tester, noise, power, loop, startup and settling testbenches, the nodesets that start them from the operating point and their generator nodesets.py, and settled.py, which runs the loop testbench |
 | benches/blocks/ | block testbenches for the splitter, the sense path, a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
 | benches/core_step.sp | step testbench of the drawn core alone, for its own configuration |
 | benches/crossings.py | runner of the block testbenches at the crossings of the ranges |
