@@ -528,3 +528,8 @@ fails when it differs from the tree's (``make nodesets`` renews both). For
 T3, the stray line and the underline were mended and the model document
 reworded. The fix of T1 and T2 ran in pytest (136 cases passed), and the
 procedure's first step on the signoff runs is recorded in the datasheet.
+The sign-off run that followed (CI, commit be23d69) found one case that no
+run of this review reached: the operating point of tt mismatch sample 6
+failed from the nodesets, and with the transient op turned off its runs
+gave no value. The testbenches now fall back on a 100 ms transient op there
+(failure note 46).

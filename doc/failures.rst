@@ -513,8 +513,9 @@ tt alone, written as shares of VDD or as offsets from the nearer rail, let
 ``op`` fall back on ngspice's transient op at slow and reach only source
 stepping at fast. That fallback leaves the slow nodes unsettled (node A
 started at 0.33 V against 0.43 V at fast, and the step testbench flagged one
-step), so every such testbench turns it off with ``optran 1 1 1 0 0 0`` and
-a failed operating point stops the run. ANA_OUT gets the tester's 1 Gohm
+step), so every such testbench first turned it off with ``optran 1 1 1 0
+0 0`` and a failed operating point stopped the run. Note 46 gives the
+fallback that replaced this. ANA_OUT gets the tester's 1 Gohm
 voltmeter in every testbench, because its idle level otherwise rests on fA
 of leakage and the operating point at slow did not converge.
 
@@ -669,3 +670,20 @@ VDD and tunnel into their drains. The core's dump switch takes that current
 to VSS while TE is low, so it does not reach A. At ff, 70 C a single off
 enable with VDD across it leaks 0.29 nA (one device, by hand), so part of
 the saving is lost at the fast corner, where power is not judged.
+
+46. Operating point of mismatch sample 6 from the nodesets
+==========================================================
+
+In the CI run of commit be23d69 (schematic) the operating point of tt
+mismatch sample 6 of the sign-off draw failed from the nodesets after gmin
+and source stepping, so its step, ramp and tester runs gave no value, and
+the planted SP feed fault stopped the same way at tt. Every other sample and
+corner converged (CI run, 5,645 s of user time for make test). ngspice's
+transient op with its default of 10 us had left the slow nodes unsettled
+(note 39), and one with the supplies ramped over 1 ms left EVT asserted at
+the first step. A transient op of 100 ms at the full supplies, as long as
+the power-up that the held start replaced, gives sample 6 the figures of
+the power-up run of commit 2d48a4d (both steps flagged, undershoot 7.62%
+against 7.67%, step testbench by hand). The testbenches now fall back on it
+with ``optran 1 1 1 10u 100m 0`` where the nodesets fail. A run that took
+this path says so in its log ("Transient op started").
