@@ -58,66 +58,81 @@ The top ports are listed below.
 ## 2. Results
 
 The table below gives each row of the specification with its limit and its
-figures at each netlist level. The schematic columns come from the sign-off
-run of commit fe81bcf (`signoff run signoff/kakdif.toml`, run by .ci/run),
-which simulates the channel with the core's schematic and estimated wire
-loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case
-passives) and fast (ff, 1.32 V, 70 C, best-case passives), and the mismatch
-column gives the worst of 20 samples at tt drawn by signoff with its fixed
-seed. The extracted column gives the same testbench on the channel with the
-drawn core as extracted, at tt, from single runs (`signoff sim ... --corner
-tt --samples 0`) made with the core's layout key on the circuits of commit
-fe81bcf. The model column is for the Verilog-A model.
+figures at each netlist level. The schematic columns come from the CI run of
+commit 4b4ed0f (`bash .ci/run` in a clean clone, `signoff run
+signoff/kakdif.toml`), which simulates the channel with the core's schematic
+and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08
+V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case
+passives), and the mismatch column gives the worst of 20 samples at tt drawn
+by signoff with its fixed seed. The extracted column gives single runs at tt
+on the channel with the drawn core as extracted (`signoff sim ... --corner
+tt --samples 0` with the core's layout key), made at commit fe81bcf, before
+the splitter's TE port and the held start. The model column gives the
+model testbench of the same CI run.
 
 | Row | Limit | Schematic, tt | Schematic, slow | Schematic, fast | Schematic, worst of 20 | Extracted core, tt | Model | Testbench |
 |---|---|---|---|---|---|---|---|---|
-| Both steps flagged (main function) | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | not built yet | step |
-| 1. EVT delay after a step | 5 ms | 0.34, 0.62 ms | 0.41, 1.13 ms | 0.36, 0.44 ms | missed in 4 samples (not met) | 0.37, 0.90 ms | not built yet | step |
-| 2. Events during the 200 ms ramp | 0 | 0 | 0 | 0 | 0 | 0 | not built yet | ramp |
-| 3. Response time at A | 0.2 to 5 ms | 0.78 to 1.02 ms | 0.79 to 1.00 ms | 0.76 to 1.04 ms | | 0.77 to 1.04 ms | not built yet | step |
-| 4. Undershoot after the peak | 10% | 4.9% | 4.1% | 5.0% | 7.7% | 5.1% | not built yet | step |
-| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | 1.89 pA (70 C) | | | | not built yet | noise |
-| 6. Injected step error | 30% | 0.27% | 0.04% | 4.5% | 6.5% | 0.38% | not built yet | tester |
-| 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | not built yet | tester |
-| 7. Power at rest | 120 nW | 9.56 nW | | | | 9.56 nW | not built yet | power |
-| Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | not built yet | loop |
-| Model against transistors | 20% | | | | | | 3.06% (tt), 1.44% (slow), 3.05% (fast) | model |
-| Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | not built yet | dim |
-| Own: events after settling in the dark | 0 | 0 | 0 | 0 | | | not built yet | dark |
-| Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | | | not built yet | dark |
-| Own: start-up, 1 nA and dark | 400 ms | 52.3, 46.8 ms | 77.8, 72.3 ms | 25.5, 20.7 ms | | | not built yet | startup |
-| Own: threshold sink against target | 30% | 1.0% | 0.4% | 6.8% | | 1.0% | not built yet | sense |
-| Own: spare headroom in the dark | 50 mV | 405 mV | 615 mV | 166 mV | | 405 mV | not built yet | sense |
-| Own: sense node rest, sinks at 0.7 | 50% | 46.8% | 41.8% | 43.2% | | 46.9% | not built yet | sense |
+| Both steps flagged (main function) | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | 2 (tt, slow, fast) | step |
+| 1. EVT delay after a step | 5 ms | 0.34, 0.62 ms | 0.41, 1.13 ms | 0.36, 0.44 ms | missed in 4 samples (not met) | 0.37, 0.90 ms | 0.13 to 0.21 ms | step |
+| 2. Events during the 200 ms ramp | 0 | 0 | 0 | 0 | 0 | 0 | | ramp |
+| 3. Response time at A | 0.2 to 5 ms | 0.78 to 1.03 ms | 0.79 to 1.00 ms | 0.76 to 1.04 ms | 0.73 to 1.06 ms (make mc) | 0.77 to 1.04 ms | 0.78 to 1.04 ms | step |
+| 4. Undershoot after the peak | 10% | 4.9% | 4.0% | 4.9% | 7.6% | 5.1% | | step |
+| 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | 1.89 pA (70 C) | | | | | noise |
+| 6. Injected step error | 30% | 0.18% | 0.36% | 3.9% | 6.0% | 0.38% | | tester |
+| 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | | tester |
+| 7. Power at rest | 120 nW | 6.10 nW | | | | 9.56 nW (before TE) | | power |
+| Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | | loop |
+| Model against transistors | 20% | 3.05% | 1.40% | 2.25% | | | (model testbench) | model |
+| Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | | dim |
+| Own: events after settling in the dark | 0 | 0 | 0 | 0 | 0 (make mc) | | | dark |
+| Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | 11.0 ms (make mc) | | | dark |
+| Own: start-up, 1 nA and dark | 400 ms | 52.3, 46.8 ms | 77.9, 72.4 ms | 25.5, 20.7 ms | | | | startup |
+| Own: threshold sink against target | 30% | 1.0% | 0.4% | 6.8% | | 1.0% | | sense |
+| Own: spare headroom in the dark | 50 mV | 405 mV | 615 mV | 166 mV | | 405 mV | | sense |
+| Own: sense node rest, sinks at 0.7 | 50% | 46.8% | 41.8% | 43.2% | | 46.9% | | sense |
+| Own: Cloop seen by the model | 4 to 6.5 pF | 5.01 pF | 5.50 pF | 4.51 pF | | | | model |
 
 The four mismatch samples that miss a step are the same in the step and
-tester testbenches (samples 1, 5 and 20 miss the negative step, sample 8 the
-positive one). The phase margin at 80 pA is 51.9 (tt), 52.7 (slow) and
-51.3 degrees (fast), and at 5 nA 76.1, 76.2 and 76.0 degrees, printed and not
-judged. The loop testbench's figures are those of the CI run of commit
-2d48a4d, in which ANA_OUT carries the tester's voltmeter so that the
-operating point converges at slow (failure note 38). The other rows of that
-run agree with commit fe81bcf's.
+tester testbenches (samples 1, 5, 8 and 20 of the sign-off draw). Sample 6
+took its operating point from ngspice's 100 ms transient op, because the
+nodesets did not lead to one (failure note 46). The phase margin at 80 pA is
+51.9 (tt), 52.7 (slow) and 51.3 degrees (fast), and at 5 nA 76.1, 76.2 and
+76.0 degrees, printed and not judged.
 
-The production procedure (`make tester`, tester testbench, tt, schematic,
-run at commit 303a144) met all eight of its steps. EVT was released 44.1 ms
-after power-up and 8.5 ms after TEST_EN, A_BUF read 0.744 V, I_off 1940.4 pA
-and I_on 2140.9 pA (step error 0.27%), and each injected step asserted EVT
-within 0.63 ms and released it within 1.56 ms.
+`make mc SEED=7` (step, ramp, tester and dark, 20 samples at tt, schematic,
+run at commit 65b8d7d, before the splitter's TE port) drew a worse set: 8
+samples miss one or both steps in the step testbench (samples 1, 2, 3, 4, 5,
+8, 9 and 20 of that draw, sample 4 both) and 7 in the tester testbench. Its
+worst samples give a response time of 0.73 to 1.06 ms, undershoot 7.85%,
+peak at A 46.7 to 53.6 mV, tester step error 5.88%, acquire time 9.2 ms,
+A_BUF 0.714 to 0.775 V, I_off 1.85 to 1.99 nA, ramp excursion 12.6 mV with
+no event, and in the dark no event and a release of 6.7 to 11.0 ms.
+
+The background range over which every corner flags both 200 pA steps is
+80 pA to 1 nA (`make sweeps`, transistor runs at 80 pA, 1 nA, 1.5 nA and 5
+nA at every corner, schematic). At 1.5 nA slow flags neither step and fast
+one, and at 5 nA no corner flags either, so the plan's 5 nA end stays in
+signoff/pending. Light on p1's well may draw 1.1% (tt), 0.6% (slow) and
+0.8% (fast) of the photocurrent from G before a step is lost (`make light`,
+schematic).
+
+The production procedure (`make tester`, which runs the tester testbench
+and the startup testbench's dark power-up at one corner) met all eight of
+its steps at tt, slow and fast in the CI run above, as the datasheet lists.
 
 The drawn core is signed off on its own in signoff/kakdif_core.toml with
 zero DRC errors in the kit's decks, an LVS match, and core_response_time of
 0.82 to 1.21 ms on the extracted netlist at tt, slow and fast (core step
-testbench, CI run of commit 2d48a4d). It measures 114.2 um by 73.6 um
-(0.0084 mm2). The channel runs on the extracted core take four to six times
-longer than on the schematic, so CI keeps the channel on the schematic.
+testbench). It measures 114.2 um by 73.6 um (0.0084 mm2). The channel runs
+on the extracted core take four to six times longer than on the schematic,
+so CI keeps the channel on the schematic.
 
 Rows that are not met are listed with their figures and reasons in
-signoff/pending, which CI prints. The CI run of commit 2d48a4d (`bash
-.ci/run` in a clean clone with an empty HOME) ended with SIGNOFF OPEN for the
-channel, SIGNOFF PASS for the drawn core and exit status 0. It took about
-143 CPU minutes (8,560 s of user and 36 s of system time for make test,
-24.4 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
+signoff/pending, which CI prints. The CI run of commit 4b4ed0f ended with
+SIGNOFF OPEN for the channel (22 of 24 spec items met, the two mismatch
+event rows open), SIGNOFF PASS for the drawn core and exit status 0. It took
+about 95 CPU minutes (5,676 s of user and 32 s of system time for make test,
+18.8 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
 allows.
 
 ## 3. Use
