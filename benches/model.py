@@ -109,18 +109,13 @@ def window_mean(wave, column, window):
 
 
 def level_at(wave, column, at):
-    return float(np.interp(at, wave["time"], wave[column]))
+    return measure.value_at(wave["time"], wave[column], at)
 
 
 def first_crossing(x, y, level, rising):
     # x at which y first passes level in the given direction
-    above = y >= level
-    hits = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
-    if hits.size == 0:
-        return None
-    k = hits[0]
-    fraction = (level - y[k]) / (y[k + 1] - y[k])
-    return float(x[k] + fraction * (x[k + 1] - x[k]))
+    hits = measure.crossings(x, y - level, rising)
+    return float(hits[0]) if hits.size else None
 
 
 def mirror_parameters(wave):
