@@ -44,7 +44,9 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 optran 1 1 1 10u 100m 0
 set wr_singlescale
 set wr_vecnames
-tran 10u 400m 0 200u
+* Away from the light edge the run is quiet, so the maximum step is 500 us.
+* The time step still shrinks at the edge and at every EVT transition.
+tran 10u 400m 0 500u
 wrdata wave.txt v(vdd) v(evt) v(a)
 .endc
 

@@ -44,7 +44,10 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 optran 1 1 1 10u 100m 0
 set wr_singlescale
 set wr_vecnames
-tran 10u 455m 0 200u
+* The ramp has no edge, so the maximum step is 500 us. The time step still
+* shrinks wherever a node moves fast, and the excursion at A moved by less
+* than 0.01 mV against 200 us.
+tran 10u 455m 0 500u
 wrdata wave.txt v(vdd) v(evt) v(a)
 .endc
 
