@@ -58,9 +58,7 @@ xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 optran 1 1 1 10u 100m 0
 set wr_singlescale
 set wr_vecnames
-* The reads fall in settled stretches and every control edge sets a
-* breakpoint, so the maximum step away from the edges is 500 us.
-tran 10u 140m 0 500u
+tran 10u 140m 0 200u
 wrdata wave.txt v(vdd) v(evt) v(ana_out) i(vmeas)
 .endc
 
