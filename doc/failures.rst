@@ -687,3 +687,60 @@ the power-up run of commit 2d48a4d (both steps flagged, undershoot 7.62%
 against 7.67%, step testbench by hand). The testbenches now fall back on it
 with ``optran 1 1 1 10u 100m 0`` where the nodesets fail. A run that took
 this path says so in its log ("Transient op started").
+
+47. CI time after the held start (open)
+=======================================
+
+The CI run of commit 4b4ed0f took 5,676 s of user time. The run folders
+of that run put about 2,020 s in the 23 tester runs, 740 s in the ramp
+runs, 650 s in the step runs, 580 s in the sense block testbench, 360 s
+in start-up, 310 s in the loop testbench, 230 s in the model testbench
+and 390 s in the two planted faults. ngspice's own counts on the tester
+testbench at tt (3,190 accepted and 1,058 rejected time points, 18,629
+iterations) put 90% of the time in evaluating the devices, so the number
+of iterations measures the cost. Eight step runs side by side took 14.8 to
+17.9 s of user time each against 16.0 s alone, so the number of parallel
+jobs does not change the CPU time.
+
+Integration settings were measured on the step testbench at tt against a
+run at relative tolerance 1e-5, whose undershoot after the negative step
+is 4.61%.
+
+=====================================  ==========  ===============  =================
+Settings, relative tolerance 1e-4      Undershoot  Step iterations  Tester iterations
+=====================================  ==========  ===============  =================
+gear, charge tolerance 1e-16           4.93%       4,367            18,629
+gear, charge tolerance 1e-15           4.97%       3,687            16,864
+gear, charge tolerance 1e-14           5.29%       3,220            14,623
+gear, charge tolerance 1e-16, trtol 7  5.53%       3,103            14,921
+trapezoidal, charge tolerance 1e-15    4.71%       3,164            12,900
+=====================================  ==========  ===============  =================
+
+The trapezoidal method at a charge tolerance of 1e-15 is now used by every
+sign-off run of the channel. In a whole sign-off run it moved every figure
+by less than 2% except three kinds. The undershoots moved towards the
+reference (4.93% to 4.71% at tt, by at most 0.7 point in mismatch), the
+tester's step errors by less than 0.1 point, and the model's block fits by
+up to 8% (SP sink 37.2 to 34.1 pA at tt, model_agreement 3.05% to 4.37%).
+
+A maximum step of 500 us in place of 200 us cut the ramp testbench at tt
+from 4,726 to 2,038 iterations (excursion 12.094 against 12.087 mV) and
+the dark testbench from 5,598 to 3,400 (release 7.836 against 7.837 ms),
+and both ramp and dark now use it. The same step stopped the start-up
+testbench at slow 5.5 ms into the power-up and the tester testbench at slow
+at the falling TEST_STEP edge, each with "timestep too small" on the
+photodiode's area diode, whose series resistance and junction capacitance
+make a node of about 0.1 ns. Those two keep 200 us.
+
+Three costs remain untouched. Mismatch sample 6 of the sign-off draw falls
+back on the 100 ms transient op (note 46), which adds about 160 s to each
+of its step, ramp and tester runs, and the planted SP feed fault takes the
+same path. A transient op with a first step of 20 us to 200 us, or of 50
+and 100 us with a 1 ms supply ramp, stopped on the photodiode's area diode,
+and one of 10 to 40 ms left EVT asserted at the first step. The sense block
+testbench spends 16,500 of its 21,265 iterations at fast after the light
+goes off at 80 ms, where the core's positive detector fires. In test mode
+at fast the tester's quiet stretches take 30 to 45 iterations for each
+time point against 3 in the step testbench. Removing A_BUF's mux gate
+halved the iterations of the first 20 ms, so the path from A_BUF to
+ANA_OUT is involved, but the cause has not been traced.

@@ -59,7 +59,7 @@ The top ports are listed below.
 
 The table below gives each row of the specification with its limit and its
 figures at each netlist level. The schematic columns come from the CI run of
-commit 4b4ed0f (`bash .ci/run` in a clean clone, `signoff run
+commit 2494e3f (`bash .ci/run` in a clean clone, `signoff run
 signoff/kakdif.toml`), which simulates the channel with the core's schematic
 and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08
 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case
@@ -75,14 +75,14 @@ model testbench of the same CI run.
 | Both steps flagged (main function) | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | 2 (tt, slow, fast) | step |
 | 1. EVT delay after a step | 5 ms | 0.34, 0.62 ms | 0.41, 1.13 ms | 0.36, 0.44 ms | missed in 4 samples (not met) | 0.37, 0.90 ms | 0.13 to 0.21 ms | step |
 | 2. Events during the 200 ms ramp | 0 | 0 | 0 | 0 | 0 | 0 | | ramp |
-| 3. Response time at A | 0.2 to 5 ms | 0.78 to 1.03 ms | 0.79 to 1.00 ms | 0.76 to 1.04 ms | 0.73 to 1.06 ms (make mc) | 0.77 to 1.04 ms | 0.78 to 1.04 ms | step |
-| 4. Undershoot after the peak | 10% | 4.9% | 4.0% | 4.9% | 7.6% | 5.1% | | step |
+| 3. Response time at A | 0.2 to 5 ms | 0.78 to 1.02 ms | 0.79 to 1.00 ms | 0.76 to 1.04 ms | 0.73 to 1.06 ms (make mc) | 0.77 to 1.04 ms | 0.78 to 1.04 ms | step |
+| 4. Undershoot after the peak | 10% | 4.7% | 3.8% | 4.6% | 7.5% | 5.1% | | step |
 | 5. Input noise, 1 Hz to 1 kHz | 10 pA rms | | 1.89 pA (70 C) | | | | | noise |
-| 6. Injected step error | 30% | 0.18% | 0.36% | 3.9% | 6.0% | 0.38% | | tester |
+| 6. Injected step error | 30% | 0.10% | 0.42% | 4.0% | 6.0% | 0.38% | | tester |
 | 6. Injected steps flagged | 2 | 2 | 2 | 2 | 1 in 4 samples (not met) | 2 | | tester |
 | 7. Power at rest | 120 nW | 6.10 nW | | | | 9.56 nW (before TE) | | power |
 | Phase margin at 1 nA | 60 degrees | 63.1 | 64.6 | 65.2 | | 62.5 | | loop |
-| Model against transistors | 20% | 3.05% | 1.40% | 2.25% | | | (model testbench) | model |
+| Model against transistors | 20% | 4.37% | 2.48% | 2.09% | | | (model testbench) | model |
 | Stretch: 50 pA steps on 80 pA flagged | 2 | 0 (not met) | | | | | | dim |
 | Own: events after settling in the dark | 0 | 0 | 0 | 0 | 0 (make mc) | | | dark |
 | Own: EVT release after the dark edge | 200 ms | 7.8 ms | 8.2 ms | 7.1 ms | 11.0 ms (make mc) | | | dark |
@@ -128,12 +128,13 @@ on the extracted core take four to six times longer than on the schematic,
 so CI keeps the channel on the schematic.
 
 Rows that are not met are listed with their figures and reasons in
-signoff/pending, which CI prints. The CI run of commit 4b4ed0f ended with
+signoff/pending, which CI prints. The CI run of commit 2494e3f ended with
 SIGNOFF OPEN for the channel (22 of 24 spec items met, the two mismatch
 event rows open), SIGNOFF PASS for the drawn core and exit status 0. It took
-about 95 CPU minutes (5,676 s of user and 32 s of system time for make test,
-18.8 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
-allows.
+about 79 CPU minutes (4,697 s of user and 33 s of system time for make test,
+16.4 minutes on 8 cores), over the 60 CPU minutes that a 2-core machine
+allows. The run of commit 4b4ed0f took 95 CPU minutes with second-order gear
+integration and a 200 us maximum step in every testbench (failure note 47).
 
 ## 3. Use
 
