@@ -105,15 +105,15 @@ step testbench at tt, single run).
 ============
 
 The table below gives the model testbench at each corner (``make sweeps``
-run, schematic). Response times are those of the +200 pA and the -200 pA
+at commit 2494e3f, schematic). Response times are those of the +200 pA and the -200 pA
 step on 1 nA.
 
 ======  ==========================  =================  ====================
 Corner  Transistors, response (ms)  Model (ms)         response_error_pct
 ======  ==========================  =================  ====================
-tt      1.0236, 0.7792              1.0326, 0.8031     3.06
-slow    1.0039, 0.7929              1.0121, 0.8043     1.44
-fast    1.0413, 0.7589              1.0443, 0.7821     3.05
+tt      1.0237, 0.7800              1.0330, 0.8141     4.37
+slow    1.0049, 0.7930              1.0106, 0.8127     2.48
+fast    1.0416, 0.7614              1.0411, 0.7773     2.09
 ======  ==========================  =================  ====================
 
 The parameters that the same runs measured are listed below.
@@ -121,30 +121,31 @@ The parameters that the same runs measured are listed below.
 ====================  ======  ======  ======
 Figure                    tt    slow    fast
 ====================  ======  ======  ======
-c0 (fF)                 15.6    16.0    15.3
-cff (pF)               1.012   1.109   0.911
-cloop (pF)             5.003   5.504   4.509
-ibias (pA)              59.1    58.9    63.3
-ifloor (pA)            484.8   488.1   445.9
-vg0 (mV)               593.0   787.1   372.5
-slope (mV)              92.2    82.4   103.6
-p1_slope (mV)           33.1    28.8    40.0
-p1 VSG at Ibias (mV)    73.5   169.0   -55.1
-ilim (pA)               70.7    71.3   141.0
-sink_sp (pA)            37.2    31.2    39.2
-sink_sn (pA)            37.2    38.7    47.1
-trip_sp (pA)            12.8    13.7    13.9
-trip_sn (pA)            27.1    30.2    29.4
-limit fit error (%)      5.0     5.6    12.1
+c0 (fF)                 17.5    17.0    16.7
+cff (pF)               1.010   1.108   0.911
+cloop (pF)             5.005   5.505   4.508
+ibias (pA)              59.0    59.0    63.3
+ifloor (pA)            484.6   488.0   445.1
+vg0 (mV)               592.9   787.1   372.3
+slope (mV)              91.8    82.3   103.1
+p1_slope (mV)           33.0    28.9    39.8
+p1 VSG at Ibias (mV)    73.4   169.1   -55.1
+ilim (pA)               72.4    71.5   139.9
+sink_sp (pA)            34.1    29.6    39.0
+sink_sn (pA)            38.0    38.8    51.5
+trip_sp (pA)            12.7    13.7    13.9
+trip_sn (pA)            27.1    30.0    29.5
+limit fit error (%)      6.4     5.3    10.8
 ====================  ======  ======  ======
 
-The model asserts EVT 0.12 to 0.21 ms after a step where the transistors take
+The model asserts EVT 0.12 to 0.20 ms after a step where the transistors take
 0.34 to 1.13 ms, because the model's detectors have no delay of their own.
-n2's output conductance is left out. The mirror's single slope, taken between
-0.8 and 1.2 nA, puts VG 6 mV low at 80 pA and 18 mV low at 5 nA at tt, and
-33 and 21 mV low at fast (mirror block of the same runs). The model
-testbench took 103 s of CPU time at tt (``time signoff sim ... model``),
-of which the transistor step took about 50 s.
+n2's output conductance is left out. In the model's first runs (commit
+97a0403, before the splitter's TE port) the mirror's single slope, taken
+between 0.8 and 1.2 nA, put VG 6 mV low at 80 pA and 18 mV low at 5 nA at
+tt, and 33 and 21 mV low at fast (mirror block), and the model testbench
+took 103 s of CPU time at tt (``time signoff sim ... model``), of which the
+transistor step took about 50 s.
 
 4. Sweeps
 =========
@@ -170,32 +171,32 @@ steps, and smallest_step_pa is the smallest step whose rise and fall both
 assert EVT (bisection in log scale between 2 pA and 2 nA). ends.csv gives
 the larger delay and response of the two steps.
 
-The sweeps of the model at tt are listed below (``make sweeps`` run,
-schematic parameters).
+The sweeps of the model at tt are listed below (``make sweeps`` at commit
+2494e3f, schematic parameters).
 
 =======  ============  =======  =======
 Step     Response      Peak     Flagged
 (pA)     (ms)          (mV)
 =======  ============  =======  =======
-20       0.873         5.2      0
+20       0.881         5.1      0
 50       0.895         12.9     0
-100      0.936         25.7     1
-150      0.982         38.7     2
-200      1.033         51.7     2
-500      1.361         129      2
-1000     1.893         247      2
+100      0.937         25.7     1
+150      0.983         38.6     2
+200      1.033         51.5     2
+500      1.359         129      2
+1000     1.891         246      2
 =======  ============  =======  =======
 
 ==========  ============  =======  ==============
 Background  Response      Peak     Smallest step
 (pA)        (ms)          (mV)     (pA)
 ==========  ============  =======  ==============
-80          1.913         115.5    52.4
-200         1.683         98.7     59.9
-500         1.329         73.1     78.5
-1000        1.033         51.7     108
-2000        0.773         33.2     163
-5000        0.530         16.5     311
+80          1.909         115      52.4
+200         1.678         98.5     59.9
+500         1.327         72.9     78.5
+1000        1.033         51.5     106
+2000        0.774         33.1     158
+5000        0.532         16.4     311
 ==========  ============  =======  ==============
 
 The checks against the transistors of the same run are listed below, as
@@ -204,35 +205,48 @@ response times of the positive and the negative step.
 =====================  ======  ==============  ================  ==============
 Case                   Corner  Model (ms)      Transistors (ms)  Difference (%)
 =====================  ======  ==============  ================  ==============
-50 pA on 1 nA          tt      0.895, 0.830    0.872, 0.859      2.7, 3.5
-1 nA on 1 nA           tt      1.893, 1.619    1.997, 1.659      5.2, 2.4
-200 pA on 80 pA        tt      1.913, 1.609    1.737, 1.618      10.1, 0.5
-200 pA on 5 nA         tt      0.530, 0.458    0.579, 0.445      8.4, 3.0
-200 pA on 80 pA        slow    1.866, 1.616    1.694, 1.591      10.2, 1.6
-200 pA on 5 nA         slow    0.531, 0.467    run failed        
-200 pA on 80 pA        fast    1.965, 1.286    1.759, 1.117      11.7, 15.2
-200 pA on 5 nA         fast    0.536, 0.467    0.590, 0.457      9.1, 2.1
+50 pA on 1 nA          tt      0.895, 0.838    0.871, 0.859      2.8, 2.4
+1 nA on 1 nA           tt      1.891, 1.620    2.001, 1.666      5.5, 2.8
+200 pA on 80 pA        tt      1.909, 1.605    1.740, 1.615      9.7, 0.6
+200 pA on 1 nA         tt      1.033, 0.814    1.024, 0.780      0.9, 4.4
+200 pA on 1.5 nA       tt      0.872, 0.704    0.887, 0.673      1.6, 4.6
+200 pA on 5 nA         tt      0.532, 0.468    0.584, 0.447      8.8, 4.8
+200 pA on 80 pA        slow    1.860, 1.630    1.690, 1.589      10.1, 2.6
+200 pA on 1 nA         slow    1.011, 0.813    1.005, 0.793      0.6, 2.5
+200 pA on 1.5 nA       slow    0.860, 0.704    0.872, 0.683      1.4, 3.1
+200 pA on 5 nA         slow    0.535, 0.483    0.577, 0.453      7.3, 6.6
+200 pA on 80 pA        fast    1.959, 1.269    1.758, 1.121      11.4, 13.3
+200 pA on 1 nA         fast    1.041, 0.777    1.042, 0.761      0.1, 2.1
+200 pA on 1.5 nA       fast    0.881, 0.687    0.901, 0.696      2.2, 1.2
+200 pA on 5 nA         fast    0.534, 0.467    0.592, 0.460      9.7, 1.5
 =====================  ======  ==============  ================  ==============
 
 The ends of the background range on the transistors are listed below
-(ends.csv). Node A moved by under 0.01 mV in the 5 ms before the first step
-in every run that finished, so each was settled.
+(ends.csv), with 1 nA and 1.5 nA between them, each cell giving the larger
+of the two steps. Node A moved by at most 0.14 mV from the start of each run
+to its first step, so each was settled.
 
 ======  ==========  =======  ==================  ===============
 Corner  Background  Flagged  EVT delay (ms)      Response (ms)
 ======  ==========  =======  ==================  ===============
-tt      80 pA       2        0.521, 0.268        1.737, 1.618
-slow    80 pA       2        0.912, 0.305        1.694, 1.591
-fast    80 pA       2        0.368, 0.266        1.759, 1.117
-tt      5 nA        0        none                0.579, 0.445
-slow    5 nA        failed   failed              failed
-fast    5 nA        0        none                0.590, 0.457
+tt      80 pA       2        0.522               1.740
+slow    80 pA       2        0.912               1.690
+fast    80 pA       2        0.368               1.758
+tt      1 nA        2        0.618               1.024
+slow    1 nA        2        1.135               1.005
+fast    1 nA        2        0.442               1.042
+tt      1.5 nA      2        0.698               0.887
+slow    1.5 nA      0        25 (a step missed)  0.872
+fast    1.5 nA      1        25 (a step missed)  0.901
+tt      5 nA        0        25 (a step missed)  0.584
+slow    5 nA        0        25 (a step missed)  0.577
+fast    5 nA        0        25 (a step missed)  0.592
 ======  ==========  =======  ==================  ===============
 
-A 200 pA step on 5 nA is a change of under 4% of the mirror current, under what the
-detectors take at tt and fast, and the model agrees (smallest step 311 pA at
-5 nA). At slow the transistor run stopped with "timestep too small" at
-57 ms of its power-up at 5 nA. These ends are open items.
+A 200 pA step on 5 nA is a change of under 4% of the mirror current, under
+what the detectors take at every corner, and the model agrees (smallest step
+311 pA at 5 nA). At 1.5 nA slow flags neither step and fast one. These ends
+are open items (background_range in signoff/pending).
 
 5. Planted fault
 ================
@@ -244,6 +258,7 @@ meets with at least 11% margin, between 4.0 and 6.5 pF.
 With the patch applied, ``signoff run signoff/kakdif.toml --only faults -j 1``
 ran the row at every corner and it failed with cloop_pf of 1.005 pF at tt,
 1.104 pF at slow and 0.903 pF at fast. Both the model and the transistors
-then flagged neither step at tt. The clean values are 5.003, 5.504 and
-4.509 pF (section 3). The fault check's own clean run of every row was
-stopped, for CPU time, so the check's verdict was not reached.
+then flagged neither step at tt (runs at commit 97a0403). The clean values
+of commit 2494e3f are 5.005, 5.505 and 4.508 pF (section 3). That run's
+own clean run of every row was stopped, for CPU time, so its verdict was not
+reached. In the CI run of commit 2494e3f the fault check caught the patch.
