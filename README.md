@@ -124,8 +124,15 @@ The drawn core is signed off on its own in signoff/kakdif_core.toml with
 zero DRC errors in the kit's decks, an LVS match, and core_response_time of
 0.82 to 1.21 ms on the extracted netlist at tt, slow and fast (core step
 testbench). It measures 114.2 um by 73.6 um (0.0084 mm2). The channel runs
-on the extracted core take four to six times longer than on the schematic,
-so CI keeps the channel on the schematic.
+on the extracted core take up to six times longer than on the schematic,
+so CI keeps the channel on the schematic. At commit f8854d4, with
+the core's layout key added to signoff/kakdif.toml, single runs at tt
+(`signoff sim ... --corner tt --samples 0`) gave no event in the ramp
+(excursion 12.1 mV), a tester step error of 0.20% with both steps flagged
+(EVT delays 0.93 and 0.38 ms), 6.09 nW, and a dark release of 8.0 ms with
+no event. The tester run took 265 s against about 60 s on the schematic,
+and the step testbench's operating point failed, because the channel's
+nodesets name the schematic's internal nodes of the core.
 
 Rows that are not met are listed with their figures and reasons in
 signoff/pending, which CI prints. The CI run of commit 2494e3f ended with
