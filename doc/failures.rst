@@ -730,7 +730,9 @@ and both ramp and dark now use it. The same step stopped the start-up
 testbench at slow 5.5 ms into the power-up and the tester testbench at slow
 at the falling TEST_STEP edge, each with "timestep too small" on the
 photodiode's area diode, whose series resistance and junction capacitance
-make a node of about 0.1 ns. Those two keep 200 us.
+make a node of about 0.1 ns. Those two keep 200 us, and so does the loop
+testbench's settling run, which stopped the same way at slow with a 1 ms
+maximum step.
 
 Three costs remain untouched. Mismatch sample 6 of the sign-off draw falls
 back on the 100 ms transient op (note 46), which adds about 160 s to each
