@@ -746,3 +746,19 @@ at fast the tester's quiet stretches take 30 to 45 iterations for each
 time point against 3 in the step testbench. Removing A_BUF's mux gate
 halved the iterations of the first 20 ms, so the path from A_BUF to
 ANA_OUT is involved, but the cause has not been traced.
+
+48. Splitter testbench without an operating point at ss, 1.32 V, 0 C (open)
+============================================================================
+
+``make crossings`` at commit 2eb7347, the first since the splitter's TE
+port, ran every block testbench at every crossing except one. The splitter's
+block testbench (benches/blocks/bias.sp, test mode on) got no operating
+point at ss, 1.32 V, 0 C. Gmin stepping, source stepping and ngspice's
+transient op each stopped, the last with "timestep too small" at the
+receivers' drain sources of the threshold replicas (vdthp, and vdthn in a
+second run). The same deck stopped the same way with the sign-off options
+of commit 4b4ed0f (gear, charge tolerance 1e-16) and with a 100 ms transient
+op added, so the trapezoidal options are not the cause. It ran at that
+crossing at commit 1c6178a, before the TE port. The test block's testbench,
+which holds the same splitter, runs there. The cause has not been traced,
+and the case is listed in signoff/pending.
