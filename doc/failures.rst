@@ -752,13 +752,19 @@ ANA_OUT is involved, but the cause has not been traced.
 
 ``make crossings`` at commit 2eb7347, the first since the splitter's TE
 port, ran every block testbench at every crossing except one. The splitter's
-block testbench (benches/blocks/bias.sp, test mode on) got no operating
-point at ss, 1.32 V, 0 C. Gmin stepping, source stepping and ngspice's
-transient op each stopped, the last with "timestep too small" at the
-receivers' drain sources of the threshold replicas (vdthp, and vdthn in a
-second run). The same deck stopped the same way with the sign-off options
-of commit 4b4ed0f (gear, charge tolerance 1e-16) and with a 100 ms transient
-op added, so the trapezoidal options are not the cause. It ran at that
-crossing at commit 1c6178a, before the TE port. The test block's testbench,
-which holds the same splitter, runs there. The cause has not been traced,
-and the case is listed in signoff/pending.
+block testbench (benches/blocks/bias.sp) solves four operating points. At
+ss, 1.32 V, 0 C the first two, with test mode on at the nominal and at the
+low ends of the receivers' drain ranges, got none. Gmin stepping, source
+stepping and ngspice's transient op each stopped, the last with "timestep
+too small". The run at the high ends and the one with test mode off
+converged. Run by hand with test mode off from the start, the first
+operating point converges and repeats the figures of commit 1c6178a (Ibias
+39.46 pA), and the low-end one still fails. The same deck failed the same
+way with the sign-off options of commit 4b4ed0f (gear, charge tolerance
+1e-16) and with a 100 ms transient op added, so the trapezoidal options
+are not the cause. It ran at that crossing at commit 1c6178a, before the TE
+port. The test block's testbench, which holds the same splitter, runs
+there. The deck's threshold receivers are still 16-stacks of 0.3/10, not
+the 0.15/0.13 sink stacks of the redesign, so its thn and thp figures do
+not represent the sinks, which the sense testbench measures. The cause has
+not been traced, and the case is listed in signoff/pending.
