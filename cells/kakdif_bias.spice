@@ -60,6 +60,95 @@ xm15 n14 g n15 b sg13_lv_nmos w=0.15u l=0.13u as=0.03p  ad=0.03p  ps=0.70u pd=0.
 xm16 n15 g s   b sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends kakdif_bias_s16
 
+* Eight short nMOS of W 0.6 um in series, as the SN sink's unit
+.subckt kakdif_bias_w8n d g s b
+xm1 d  g n1 b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm2 n1 g n2 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm3 n2 g n3 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm4 n3 g n4 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm5 n4 g n5 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm6 n5 g n6 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm7 n6 g n7 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm8 n7 g s  b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends kakdif_bias_w8n
+
+* Eight short nMOS of W 0.3 um in series, as the SP sink's unit
+.subckt kakdif_bias_w8p d g s b
+xm1 d  g n1 b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm2 n1 g n2 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm3 n2 g n3 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm4 n3 g n4 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm5 n4 g n5 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm6 n5 g n6 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm7 n6 g n7 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm8 n7 g s  b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends kakdif_bias_w8p
+
+* 128 x 0.6/0.13, built like the SN sink
+.subckt kakdif_bias_sinkn d g s b
+xa d  g m1 b kakdif_bias_w8n
+xb m1 g m2 b kakdif_bias_w8n
+xc m2 g m3 b kakdif_bias_w8n
+xd m3 g m4 b kakdif_bias_w8n
+xe m4 g m5 b kakdif_bias_w8n
+xf m5 g m6 b kakdif_bias_w8n
+xg m6 g m7 b kakdif_bias_w8n
+xh m7 g m8 b kakdif_bias_w8n
+xi m8 g m9 b kakdif_bias_w8n
+xj m9 g m10 b kakdif_bias_w8n
+xk m10 g m11 b kakdif_bias_w8n
+xl m11 g m12 b kakdif_bias_w8n
+xm m12 g m13 b kakdif_bias_w8n
+xn m13 g m14 b kakdif_bias_w8n
+xo m14 g m15 b kakdif_bias_w8n
+xp m15 g s b kakdif_bias_w8n
+.ends kakdif_bias_sinkn
+
+* 128 x 0.3/0.13, built like the SP sink
+.subckt kakdif_bias_sinkp d g s b
+xa d  g m1 b kakdif_bias_w8p
+xb m1 g m2 b kakdif_bias_w8p
+xc m2 g m3 b kakdif_bias_w8p
+xd m3 g m4 b kakdif_bias_w8p
+xe m4 g m5 b kakdif_bias_w8p
+xf m5 g m6 b kakdif_bias_w8p
+xg m6 g m7 b kakdif_bias_w8p
+xh m7 g m8 b kakdif_bias_w8p
+xi m8 g m9 b kakdif_bias_w8p
+xj m9 g m10 b kakdif_bias_w8p
+xk m10 g m11 b kakdif_bias_w8p
+xl m11 g m12 b kakdif_bias_w8p
+xm m12 g m13 b kakdif_bias_w8p
+xn m13 g m14 b kakdif_bias_w8p
+xo m14 g m15 b kakdif_bias_w8p
+xp m15 g s b kakdif_bias_w8p
+.ends kakdif_bias_sinkp
+
+* ---------------------------------------------------------------------------
+* Threshold feeds
+* ---------------------------------------------------------------------------
+* A stack of k units on VBP_IB carries 40 pA times 4/k.
+
+* SN feed, 20 pA, two stacks of 16 units
+.subckt kakdif_bias_feedn R VBP VDD
+xa1  a1   VBP  VDD  VDD  kakdif_bias_p4
+xa2  a2   VBP  a1   VDD  kakdif_bias_p4
+xa3  a3   VBP  a2   VDD  kakdif_bias_p4
+xa4  R    VBP  a3   VDD  kakdif_bias_p4
+xb1  b1   VBP  VDD  VDD  kakdif_bias_p4
+xb2  b2   VBP  b1   VDD  kakdif_bias_p4
+xb3  b3   VBP  b2   VDD  kakdif_bias_p4
+xb4  R    VBP  b3   VDD  kakdif_bias_p4
+.ends kakdif_bias_feedn
+
+* SP feed, 16 pA, one stack of 10 units
+.subckt kakdif_bias_feedp R VBP VDD
+xa1  a1   VBP  VDD  VDD  kakdif_bias_p4
+xa2  a2   VBP  a1   VDD  kakdif_bias_p4
+xa3  a3   VBP  a2   VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa4  R    VBP  a3   VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends kakdif_bias_feedp
+
 * ---------------------------------------------------------------------------
 * Regulated threshold replicas
 * ---------------------------------------------------------------------------
@@ -70,12 +159,11 @@ xm16 n15 g s   b sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.
 * The follower needs a pull-down of its own, a diode of the same stack. The
 * capacitor on R keeps the two-pole loop well damped.
 
-* SP sink replica, 64 x 0.15/0.13
+* SP sink replica, 128 x 0.3/0.13
+* The follower and its pull-down keep the first cut's stacks of the same
+* W/NL, because they set VBN alone and no ratio.
 .subckt kakdif_bias_thp R VBN VDD VSS
-xrep1  R    VBN  rp1  VSS  kakdif_bias_s16
-xrep2  rp1  VBN  rp2  VSS  kakdif_bias_s16
-xrep3  rp2  VBN  rp3  VSS  kakdif_bias_s16
-xrep4  rp3  VBN  VSS  VSS  kakdif_bias_s16
+xrep   R    VBN  VSS  VSS  kakdif_bias_sinkp
 xfol1  VDD  R    fp1  VSS  kakdif_bias_s16
 xfol2  fp1  R    fp2  VSS  kakdif_bias_s16
 xfol3  fp2  R    fp3  VSS  kakdif_bias_s16
@@ -87,10 +175,9 @@ xpdn4  dp3  VBN  VSS  VSS  kakdif_bias_s16
 xcr    R    VSS  cap_cmim w=8u l=8u
 .ends kakdif_bias_thp
 
-* SN sink replica, 32 x 0.15/0.13
+* SN sink replica, 128 x 0.6/0.13
 .subckt kakdif_bias_thn R VBN VDD VSS
-xrep1  R    VBN  rp1  VSS  kakdif_bias_s16
-xrep2  rp1  VBN  VSS  VSS  kakdif_bias_s16
+xrep   R    VBN  VSS  VSS  kakdif_bias_sinkn
 xfol1  VDD  R    fp1  VSS  kakdif_bias_s16
 xfol2  fp1  R    VBN  VSS  kakdif_bias_s16
 xpdn1  VBN  VBN  dp1  VSS  kakdif_bias_s16
@@ -181,22 +268,13 @@ xplim2a  plim2    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim2b  VBN_LIM  VBP_IB   plim2    VDD  kakdif_bias_p4
 xplim3a  plim3    VBP_IB   VDD      VDD  kakdif_bias_p4
 xplim3b  VBN_LIM  VBP_IB   plim3    VDD  kakdif_bias_p4
-xrlim1   VBN_LIM  VBN_LIM  rlim     VSS  kakdif_bias_n4
-xrlim2   rlim     VBN_LIM  VSS      VSS  kakdif_bias_n4
+* The diode is the limit's own 32 x 0.15/0.13 stack, so both leak alike.
+xrlim1   VBN_LIM  VBN_LIM  rlim     VSS  kakdif_bias_s16
+xrlim2   rlim     VBN_LIM  VSS      VSS  kakdif_bias_s16
 
 * Threshold feeds from VBP_IB
-* A stack of k units carries 40 pA times 4/k: two stacks of 9 units give
-* 35.6 pA for SN and one of 10 units gives 16 pA for SP.
-xpthn1   pthn1    VBP_IB   VDD      VDD  kakdif_bias_p4
-xpthn2   pthn2    VBP_IB   pthn1    VDD  kakdif_bias_p4
-xpthn3   rthn     VBP_IB   pthn2    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpthn4   pthn4    VBP_IB   VDD      VDD  kakdif_bias_p4
-xpthn5   pthn5    VBP_IB   pthn4    VDD  kakdif_bias_p4
-xpthn6   rthn     VBP_IB   pthn5    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpthp1   pthp1    VBP_IB   VDD      VDD  kakdif_bias_p4
-xpthp2   pthp2    VBP_IB   pthp1    VDD  kakdif_bias_p4
-xpthp3   pthp3    VBP_IB   pthp2    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpthp4   rthp     VBP_IB   pthp3    VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfdn     rthn     VBP_IB   VDD      kakdif_bias_feedn
+xfdp     rthp     VBP_IB   VDD      kakdif_bias_feedp
 
 * Threshold replicas
 xthn     rthn     VBN_THN  VDD      VSS  kakdif_bias_thn

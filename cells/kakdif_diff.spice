@@ -37,6 +37,30 @@ xa d g m b kakdif_diff_s8
 xb m g s b kakdif_diff_s8
 .ends kakdif_diff_s16
 
+* Eight short nMOS of W 0.6 um in series, the SN sink's unit
+.subckt kakdif_diff_w8n d g s b
+xm1 d  g n1 b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm2 n1 g n2 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm3 n2 g n3 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm4 n3 g n4 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm5 n4 g n5 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm6 n5 g n6 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm7 n6 g n7 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
+xm8 n7 g s  b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends kakdif_diff_w8n
+
+* Eight short nMOS of W 0.3 um in series, the SP sink's unit
+.subckt kakdif_diff_w8p d g s b
+xm1 d  g n1 b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm2 n1 g n2 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm3 n2 g n3 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm4 n3 g n4 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm5 n4 g n5 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm6 n5 g n6 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm7 n6 g n7 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
+xm8 n7 g s  b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends kakdif_diff_w8p
+
 * Four long pMOS in series
 .subckt kakdif_diff_p4 d g s b
 xm1 n1 g s  b sg13_lv_pmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -44,6 +68,83 @@ xm2 n2 g n1 b sg13_lv_pmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u pd=1.00u
 xm3 n3 g n2 b sg13_lv_pmos w=0.3u l=10u as=0.06p ad=0.06p ps=1.00u pd=1.00u
 xm4 d  g n3 b sg13_lv_pmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends kakdif_diff_p4
+
+* ---------------------------------------------------------------------------
+* Sense path cells
+* ---------------------------------------------------------------------------
+* The threshold block testbench builds the sense path from these cells, so
+* they hold every device of the thresholds' ratios.
+
+* p1 unit, 12 pA at rest
+* W 1.5 um, L 3 um spreads by about 0.03 in ln I, against 0.09 for the first
+* cut's 0.5/1, which alone used most of the threshold's mismatch budget.
+.subckt kakdif_diff_unit d g s
+xm d g s s sg13_lv_pmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends kakdif_diff_unit
+
+* p1, five units on gate A and source G
+* Two feed D1, two SP and one SN.
+.subckt kakdif_diff_p1 D1 SP SN A G
+xua D1 A G kakdif_diff_unit
+xub D1 A G kakdif_diff_unit
+xuc SP A G kakdif_diff_unit
+xud SP A G kakdif_diff_unit
+xue SN A G kakdif_diff_unit
+.ends kakdif_diff_p1
+
+* Ibias into G, 60 pA
+* 1.5 times the first cut's 40 pA, so that G still climbs to its higher rest
+* level within about 80 ms at slow after power-up.
+.subckt kakdif_diff_ibias G VBP VDD
+xa G   VBP VDD VDD kakdif_diff_p4
+xb G   VBP ibm VDD kakdif_diff_p4
+xc ibm VBP VDD VDD kakdif_diff_p4
+.ends kakdif_diff_ibias
+
+* SN sink, 20 pA, 128 x 0.6/0.13
+* The same W/NL as the first cut's 32-stack, so its off current stays near
+* 4 pA at ff, 70 C, but sixteen times the area, because the sink against
+* its replica set most of the threshold's spread.
+.subckt kakdif_diff_sinkn d g s b
+xa d  g m1 b kakdif_diff_w8n
+xb m1 g m2 b kakdif_diff_w8n
+xc m2 g m3 b kakdif_diff_w8n
+xd m3 g m4 b kakdif_diff_w8n
+xe m4 g m5 b kakdif_diff_w8n
+xf m5 g m6 b kakdif_diff_w8n
+xg m6 g m7 b kakdif_diff_w8n
+xh m7 g m8 b kakdif_diff_w8n
+xi m8 g m9 b kakdif_diff_w8n
+xj m9 g m10 b kakdif_diff_w8n
+xk m10 g m11 b kakdif_diff_w8n
+xl m11 g m12 b kakdif_diff_w8n
+xm m12 g m13 b kakdif_diff_w8n
+xn m13 g m14 b kakdif_diff_w8n
+xo m14 g m15 b kakdif_diff_w8n
+xp m15 g s b kakdif_diff_w8n
+.ends kakdif_diff_sinkn
+
+* SP sink, 16 pA, 128 x 0.3/0.13
+* The first cut's W/NL and off current of about 2 pA at ff, 70 C, at eight
+* times its area.
+.subckt kakdif_diff_sinkp d g s b
+xa d  g m1 b kakdif_diff_w8p
+xb m1 g m2 b kakdif_diff_w8p
+xc m2 g m3 b kakdif_diff_w8p
+xd m3 g m4 b kakdif_diff_w8p
+xe m4 g m5 b kakdif_diff_w8p
+xf m5 g m6 b kakdif_diff_w8p
+xg m6 g m7 b kakdif_diff_w8p
+xh m7 g m8 b kakdif_diff_w8p
+xi m8 g m9 b kakdif_diff_w8p
+xj m9 g m10 b kakdif_diff_w8p
+xk m10 g m11 b kakdif_diff_w8p
+xl m11 g m12 b kakdif_diff_w8p
+xm m12 g m13 b kakdif_diff_w8p
+xn m13 g m14 b kakdif_diff_w8p
+xo m14 g m15 b kakdif_diff_w8p
+xp m15 g s b kakdif_diff_w8p
+.ends kakdif_diff_sinkp
 
 * ---------------------------------------------------------------------------
 * Differentiator
@@ -69,43 +170,27 @@ xcpb  cpm   X       VSS   VSS  kakdif_diff_n8
 * under 1 pA. GN is tied to G in the core and opened by the loop testbench.
 xn1   VDD   GN      X     VSS  kakdif_diff_s8
 
-* p1 transconductor, split drain
-* Five equal units share gate A, source and well G. Two drive D1, two feed
-* SP and one feeds SN, so the SP sink can sit well above its off current.
-xp1a  D1    A  G  G  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp1b  D1    A  G  G  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp1c  SP    A  G  G  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp1d  SP    A  G  G  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp1e  SN    A  G  G  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* Ibias into G, 60 pA
-* 1.5 times the first cut's 40 pA, so that G still climbs to its higher rest
-* level within about 80 ms at slow after power-up.
-xiba  G     VBP_IB  VDD   VDD  kakdif_diff_p4
-xibb  G     VBP_IB  ibm   VDD  kakdif_diff_p4
-xibc  ibm   VBP_IB  VDD   VDD  kakdif_diff_p4
+* p1 transconductor, split drain, and Ibias
+xp1   D1    SP      SN    A    G    kakdif_diff_p1
+xib   G     VBP_IB  VDD   kakdif_diff_ibias
 
 * floor current into A, 2 x 250 pA
 * Keeps n2 conducting in the dark, so that VG stays near 0.26 V at fast.
 xfla  A     VBP_FL  VDD   VDD  kakdif_diff_p4
 xflb  A     VBP_FL  VDD   VDD  kakdif_diff_p4
 
-* series limit in D1, 60 pA
-xlm   D1    VBN_LIM VSS   VSS  kakdif_diff_n8
+* series limit in D1, 60 pA, 32 x 0.15/0.13
+* A short stack, because the first cut's 8 x 0.3/10 carried 83 pA with its
+* gate at VSS at ff, 70 C, above its own target.
+xlma  D1    VBN_LIM lmm   VSS  kakdif_diff_s16
+xlmb  lmm   VBN_LIM VSS   VSS  kakdif_diff_s16
 
-* negative threshold sink on SN, 36 pA, 32 x 0.15/0.13
-* 2.4 times the SN unit's rest current, so that SN rests under half the
-* detector's trip even with the sink 30% low.
-xtna  SN    VBN_THN tnm   VSS  kakdif_diff_s16
-xtnb  tnm   VBN_THN VSS   VSS  kakdif_diff_s16
-
-* positive threshold sink on SP, 16 pA, 64 x 0.15/0.13
-* Short stacks leak five times less than long ones, so at ff, 70 C this sink
-* carries about eight times its off current of 2.1 pA.
-xtpa  SP    VBN_THP tpm1  VSS  kakdif_diff_s16
-xtpb  tpm1  VBN_THP tpm2  VSS  kakdif_diff_s16
-xtpc  tpm2  VBN_THP tpm3  VSS  kakdif_diff_s16
-xtpd  tpm3  VBN_THP VSS   VSS  kakdif_diff_s16
+* threshold sinks
+* SN's sink is 1.7 times its unit's rest current, the lowest that its rest
+* level allows with the sink 30% low. SP's is 0.67 times its two units, so
+* that a 150 pA step still discharges SP to its trip at slow.
+xtn   SN    VBN_THN VSS   VSS  kakdif_diff_sinkn
+xtp   SP    VBN_THP VSS   VSS  kakdif_diff_sinkp
 
 * loop and feedforward capacitors
 * Cff is 1.0 pF, under the 1.3 pF that the measured slopes give for a
