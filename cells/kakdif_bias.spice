@@ -32,6 +32,13 @@ xm3 n3 g n2 b sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm4 d  g n3 b sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends kakdif_bias_p4
 
+* Three pMOS units in series
+.subckt kakdif_bias_p3 d g s b
+xm1 n1 g s  b sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm2 n2 g n1 b sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm3 d  g n2 b sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends kakdif_bias_p3
+
 * Injector unit, 200 pA, also drawn in kakdif_test
 .subckt kakdif_bias_pinj d g s b
 xm1 n1 g s  b sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -72,16 +79,16 @@ xm7 n6 g n7 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
 xm8 n7 g s  b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends kakdif_bias_w8n
 
-* Eight short nMOS of W 0.3 um in series, as the SP sink's unit
+* Eight short nMOS of W 0.45 um in series, as the SP sink's unit
 .subckt kakdif_bias_w8p d g s b
-xm1 d  g n1 b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm2 n1 g n2 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm3 n2 g n3 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm4 n3 g n4 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm5 n4 g n5 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm6 n5 g n6 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm7 n6 g n7 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm8 n7 g s  b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm1 d  g n1 b sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xm2 n1 g n2 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm3 n2 g n3 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm4 n3 g n4 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm5 n4 g n5 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm6 n5 g n6 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm7 n6 g n7 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm8 n7 g s  b sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 .ends kakdif_bias_w8p
 
 * 128 x 0.6/0.13, built like the SN sink
@@ -104,7 +111,7 @@ xo m14 g m15 b kakdif_bias_w8n
 xp m15 g s b kakdif_bias_w8n
 .ends kakdif_bias_sinkn
 
-* 128 x 0.3/0.13, built like the SP sink
+* 128 x 0.45/0.13, built like the SP sink
 .subckt kakdif_bias_sinkp d g s b
 xa d  g m1 b kakdif_bias_w8p
 xb m1 g m2 b kakdif_bias_w8p
@@ -129,16 +136,18 @@ xp m15 g s b kakdif_bias_w8p
 * ---------------------------------------------------------------------------
 * A stack of k units on VBP_IB carries 40 pA times 4/k.
 
-* SN feed, 20 pA, two stacks of 16 units
+* SN feed, 21 pA, two stacks of 15 units
+* 1.07 times 20 pA, because the sink at its trip sits far lower than its
+* replica's drain and carries about 12% less.
 .subckt kakdif_bias_feedn R VBP VDD
 xa1  a1   VBP  VDD  VDD  kakdif_bias_p4
 xa2  a2   VBP  a1   VDD  kakdif_bias_p4
 xa3  a3   VBP  a2   VDD  kakdif_bias_p4
-xa4  R    VBP  a3   VDD  kakdif_bias_p4
+xa4  R    VBP  a3   VDD  kakdif_bias_p3
 xb1  b1   VBP  VDD  VDD  kakdif_bias_p4
 xb2  b2   VBP  b1   VDD  kakdif_bias_p4
 xb3  b3   VBP  b2   VDD  kakdif_bias_p4
-xb4  R    VBP  b3   VDD  kakdif_bias_p4
+xb4  R    VBP  b3   VDD  kakdif_bias_p3
 .ends kakdif_bias_feedn
 
 * SP feed, 16 pA, one stack of 10 units
@@ -159,7 +168,7 @@ xa4  R    VBP  a3   VDD  sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u 
 * The follower needs a pull-down of its own, a diode of the same stack. The
 * capacitor on R keeps the two-pole loop well damped.
 
-* SP sink replica, 128 x 0.3/0.13
+* SP sink replica, 128 x 0.45/0.13
 * The follower and its pull-down keep the first cut's stacks of the same
 * W/NL, because they set VBN alone and no ratio.
 .subckt kakdif_bias_thp R VBN VDD VSS

@@ -49,16 +49,16 @@ xm7 n6 g n7 b sg13_lv_nmos w=0.6u l=0.13u as=0.12p  ad=0.12p  ps=1.60u pd=1.60u
 xm8 n7 g s  b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends kakdif_diff_w8n
 
-* Eight short nMOS of W 0.3 um in series, the SP sink's unit
+* Eight short nMOS of W 0.45 um in series, the SP sink's unit
 .subckt kakdif_diff_w8p d g s b
-xm1 d  g n1 b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm2 n1 g n2 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm3 n2 g n3 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm4 n3 g n4 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm5 n4 g n5 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm6 n5 g n6 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm7 n6 g n7 b sg13_lv_nmos w=0.3u l=0.13u as=0.06p  ad=0.06p  ps=1.00u pd=1.00u
-xm8 n7 g s  b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm1 d  g n1 b sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xm2 n1 g n2 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm3 n2 g n3 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm4 n3 g n4 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm5 n4 g n5 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm6 n5 g n6 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm7 n6 g n7 b sg13_lv_nmos w=0.45u l=0.13u as=0.09p  ad=0.09p  ps=1.30u pd=1.30u
+xm8 n7 g s  b sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 .ends kakdif_diff_w8p
 
 * Four long pMOS in series
@@ -101,7 +101,7 @@ xb G   VBP ibm VDD kakdif_diff_p4
 xc ibm VBP VDD VDD kakdif_diff_p4
 .ends kakdif_diff_ibias
 
-* SN sink, 20 pA, 128 x 0.6/0.13
+* SN sink, 19 pA at its trip, 128 x 0.6/0.13
 * The same W/NL as the first cut's 32-stack, so its off current stays near
 * 4 pA at ff, 70 C, but sixteen times the area, because the sink against
 * its replica set most of the threshold's spread.
@@ -124,9 +124,9 @@ xo m14 g m15 b kakdif_diff_w8n
 xp m15 g s b kakdif_diff_w8n
 .ends kakdif_diff_sinkn
 
-* SP sink, 16 pA, 128 x 0.3/0.13
-* The first cut's W/NL and off current of about 2 pA at ff, 70 C, at eight
-* times its area.
+* SP sink, 16 pA, 128 x 0.45/0.13
+* 1.5 times the first cut's W/NL, so its off current at ff, 70 C is about
+* 3 pA, a fifth of the sink, at twelve times its area for the spread.
 .subckt kakdif_diff_sinkp d g s b
 xa d  g m1 b kakdif_diff_w8p
 xb m1 g m2 b kakdif_diff_w8p
