@@ -22,7 +22,10 @@ iph    vpd   a  pwl(0 0 100u 1n)
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * reference and readout
-iref   vrs   iref 10n
+* The reference ramps with its supply, because a 10 nA source into the
+* splitter at zero supply left no operating point at t = 0 at slow and fast
+* once the sinks became 128-device stacks.
+iref   vrs   iref pwl(0 0 100u 10n)
 rpu    vpu   evt  1meg
 cevt   evt   0    1p
 
@@ -35,6 +38,11 @@ cana   ana_out 0  10p
 rvm    ana_out 0  1g
 
 xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
+
+* Second-order gear, because with trapezoidal integration the power-up
+* stopped with "timestep too small" on the photodiode's area diode at the
+* SP detector's release, where its switched loads snap over (tt, 51 ms).
+.option method=gear maxord=2
 
 .control
 set filetype=ascii

@@ -26,7 +26,10 @@ iph    vpd   a  pwl(0 0 100u {light})
 xpd    a     vpd  dpantenna w=8u l=8u
 
 * reference and readout
-iref   vrs   iref 10n
+* The reference ramps with its supply, because a 10 nA source into the
+* splitter at zero supply left no operating point at t = 0 at slow and fast
+* once the sinks became 128-device stacks.
+iref   vrs   iref pwl(0 0 100u 10n)
 rpu    vpu   evt  1meg
 cevt   evt   0    1p
 

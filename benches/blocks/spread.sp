@@ -61,11 +61,13 @@ vtp      sp       tpd  0
 xtp      tpd      vbn_thp  0    0    kakdif_diff_sinkp
 vfp      sp       0    {trip}
 
+.option abstol=1e-14
+
 .control
-dc iib 10p 40p 10p
-let last         = length(v(g)) - 1
-let sn_log_ratio = ln(i(vtn)[last] / i(vun)[last])
-let sp_log_ratio = ln(i(vtp)[last] / i(vup)[last])
+optran 1 1 1 10u 20m 0
+op
+let sn_log_ratio = ln(i(vtn) / i(vun))
+let sp_log_ratio = ln(i(vtp) / i(vup))
 echo "sn_log_ratio = $&sn_log_ratio"
 echo "sp_log_ratio = $&sp_log_ratio"
 .endc

@@ -5,6 +5,11 @@
 
 .include benches/blocks/threshold.inc
 
+* An absolute tolerance of 10 fA, a thousandth of the smallest current of a
+* ratio, keeps the sweeps off ngspice's transient op, into which 1 fA sent
+* one point in ten at slow.
+.option abstol=1e-14
+
 .control
 * SN swept up with its switched loads on, SP held at 5 UT
 dc vfn 0 0.4 5m
@@ -14,7 +19,7 @@ meas dc sn_sink_trip find i(vtn) at=sn_trip
 meas dc sn_unit find i(vun) at=sn_trip
 meas dc sn_gate_max max i(vgn)
 set ut = $&v(ut)[0]
-let top = 0.95 * v(g)[0]
+let top = v(g)[0]
 set top = $&top
 set vg = $&v(g)[0]
 set va = $&v(a)[0]
@@ -33,7 +38,7 @@ meas dc sn_sink_release find i(vtn) at=sn_release
 set sn_release = $&sn_release
 set sn_sink_release = $&sn_sink_release
 
-* SP swept up towards G with its switched loads off, SN at rest
+* SP swept up to G with its switched loads off, SN at rest
 * Each unit's current is read at its trip, where it is saturated, because
 * at rest SP sits within a few UT of VG and its units carry only the sink.
 alter vfn dc = $sn_rest
