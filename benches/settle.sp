@@ -39,11 +39,6 @@ rvm    ana_out 0  1g
 
 xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 
-* Second-order gear, because with trapezoidal integration the power-up
-* stopped with "timestep too small" on the photodiode's area diode at the
-* SP detector's release, where its switched loads snap over (tt, 51 ms).
-.option method=gear maxord=2
-
 .control
 set filetype=ascii
 tran 10u 100m 99.8m 200u
