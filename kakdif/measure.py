@@ -131,6 +131,17 @@ class EventLine:
     def releases_in(self, start, end):
         return self.releases[(self.releases > start) & (self.releases < end)]
 
+    def pulses_in(self, start, end):
+        # A pulse already under way at the start counts as the first
+        return self.asserts_in(start, end).size + int(self.asserted_at(start))
+
+
+def largest_pulse_count(counts, hits):
+    flagged = [count for count, hit in zip(counts, hits) if hit]
+    if not flagged:
+        return 0, [("note", "no step flagged, so pulses_max covers no step")]
+    return max(flagged), []
+
 
 def edge_event(line, start, end, name):
     # Returns (flagged, delay, release, notes on the delay, notes on the release)
@@ -204,6 +215,16 @@ def parse_times(text):
     return times
 
 
+def parse_sizes(text):
+    try:
+        sizes = [int(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of whole pA: {text!r}") from None
+    if not sizes or min(sizes) <= 0:
+        raise argparse.ArgumentTypeError(f"step sizes must be positive: {text!r}")
+    return sizes
+
+
 def parse_names(text):
     names = [item.strip() for item in text.split(",") if item.strip()]
     if not names:
@@ -226,6 +247,7 @@ def measure_step(options, wave_path):
 
     flagged = 0
     figures = []
+    counts, hits = [], []
     for index, (start, end) in enumerate(zip(steps, bounds)):
         name = f"step {index + 1} at {start:g} s"
         if end - start <= SETTLED_S:
@@ -233,11 +255,50 @@ def measure_step(options, wave_path):
         hit, delay, release, delay_notes, release_notes = edge_event(line, start, end, name)
         width, undershoot, peak, response_notes = response(wave["time"], wave["v(a)"], start, end, name)
         flagged += hit
+        counts.append(line.pulses_in(start, end))
+        hits.append(hit)
         figures += [("evt_delay_ms", delay * 1e3), *[("note", text) for text in delay_notes]]
         figures += [("response_ms", width * 1e3), ("undershoot_pct", undershoot),
                     ("peak_mv", peak * 1e3), *[("note", text) for text in response_notes]]
         figures += [("release_ms", release * 1e3), *[("note", text) for text in release_notes]]
-    return [("flagged", flagged)] + figures
+        figures.append(("pulses", counts[-1]))
+
+    largest, notes = largest_pulse_count(counts, hits)
+    return [("flagged", flagged)] + figures + notes + [("pulses_max", largest)]
+
+
+def measure_margin(options, wave_path):
+    steps, sizes = options.steps, options.sizes
+    if len(sizes) != len(steps):
+        raise MeasureError(f"{len(steps)} step times but {len(sizes)} step sizes")
+    check_order([(f"step {index + 1}", step) for index, step in enumerate(steps)] + [("--end", options.end)])
+    wave = load(wave_path, ["v(vdd)", "v(evt)"], steps[0], options.end)
+    line = EventLine(wave)
+    bounds = steps[1:] + [options.end]
+
+    # Events of each step, grouped by size in the order first given
+    order = list(dict.fromkeys(sizes))
+    flagged = {size: 0 for size in order}
+    delays = {size: [] for size in order}
+    pulses = {size: [] for size in order}
+    counts, hits = [], []
+    for index, (start, end, size) in enumerate(zip(steps, bounds, sizes)):
+        name = f"step {index + 1} of {size} pA at {start:g} s"
+        hit, delay, _, delay_notes, release_notes = edge_event(line, start, end, name)
+        flagged[size] += hit
+        counts.append(line.pulses_in(start, end))
+        hits.append(hit)
+        delays[size] += [(f"evt_delay_{size}_ms", delay * 1e3),
+                         *[("note", text) for text in delay_notes + release_notes]]
+        pulses[size].append((f"pulses_{size}", counts[-1]))
+
+    figures = [(f"flagged_{size}", flagged[size]) for size in order]
+    for size in order:
+        figures += delays[size]
+    for size in order:
+        figures += pulses[size]
+    largest, notes = largest_pulse_count(counts, hits)
+    return figures + notes + [("pulses_max", largest)]
 
 
 def measure_ramp(options, wave_path):
@@ -380,6 +441,12 @@ def build_parser():
         bench.add_argument("--steps", type=parse_times, required=True, help="step times in s, comma separated")
         bench.add_argument("--end", type=float, required=True, help="end of the last window in s")
         bench.set_defaults(measure=measure_step)
+
+    bench = benches.add_parser("margin", parents=[folder], help="events after smaller current steps")
+    bench.add_argument("--steps", type=parse_times, required=True, help="step times in s, comma separated")
+    bench.add_argument("--sizes", type=parse_sizes, required=True, help="step sizes in pA, one per step")
+    bench.add_argument("--end", type=float, required=True, help="end of the last window in s")
+    bench.set_defaults(measure=measure_margin)
 
     bench = benches.add_parser("ramp", parents=[folder], help="events during a slow change")
     bench.add_argument("--start", type=float, required=True)

@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "kakdif" / "measure.py"
 VDD = 1.2
-LINE = re.compile(r"^([a-z_]+) = (\S+)$")
+LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
 # ---------------------------------------------------------------------------
@@ -120,7 +120,7 @@ def test_step_double_exponential(tmp_path):
     values = figures(run(tmp_path, *step_args()))
 
     assert [key for key, _ in values] == ["flagged"] + ["evt_delay_ms", "response_ms", "undershoot_pct",
-                                                       "peak_mv", "release_ms"] * 2
+                                                       "peak_mv", "release_ms", "pulses"] * 2 + ["pulses_max"]
     assert named(values, "flagged") == [2]
     assert named(values, "evt_delay_ms") == pytest.approx([0.8, 1.5], abs=1e-6)
     assert named(values, "release_ms") == pytest.approx([4.6, 7.0], abs=1e-6)
@@ -197,6 +197,169 @@ def test_first_of_two_assertions(tmp_path):
     assert named(values, "flagged") == [2]
     assert named(values, "evt_delay_ms") == pytest.approx([0.8, 1.0], abs=1e-6)
     assert named(values, "release_ms") == pytest.approx([1.5, 3.0], abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# EVT pulse count
+# ---------------------------------------------------------------------------
+
+def burst(start, count, low=40e-6, period=100e-6):
+    return [(start + index * period, start + index * period + low) for index in range(count)]
+
+
+def two_steps(time):
+    return BASE + double_exponential(time, 5e-3, 0.6) + double_exponential(time, 30e-3, -0.6)
+
+
+def test_one_clean_pulse_each(tmp_path):
+    step_wave(tmp_path, two_steps, [(5.8e-3, 9.6e-3), (31.5e-3, 37e-3)])
+    values = figures(run(tmp_path, *step_args()))
+    assert named(values, "pulses") == [1, 1]
+    assert named(values, "pulses_max") == [1]
+
+
+@pytest.mark.parametrize("counts", [(1, 4), (4, 1)])
+def test_chatter_in_both_orders(tmp_path, counts):
+    spans = burst(5.8e-3, counts[0]) + burst(31.5e-3, counts[1])
+    step_wave(tmp_path, two_steps, spans)
+    values = figures(run(tmp_path, *step_args()))
+    assert named(values, "flagged") == [2]
+    assert named(values, "evt_delay_ms") == pytest.approx([0.8, 1.5], abs=1e-6)
+    assert named(values, "pulses") == list(counts)
+    assert named(values, "pulses_max") == [4]
+
+
+def test_shallow_dips_are_not_pulses(tmp_path):
+    # Three dips in one burst, to 0.4, 0.6 and 0.45 of VDD: two cross half of VDD
+    corners = [(0.0, VDD), (5.8e-3, VDD)]
+    for index, depth in enumerate((0.4, 0.6, 0.45)):
+        start = 5.8e-3 + index * 100e-6
+        corners += [(start, VDD), (start + 20e-6, depth * VDD), (start + 40e-6, depth * VDD),
+                    (start + 60e-6, VDD)]
+    corners.append((1.0, VDD))
+    time = grid(30e-3, extra=[time for time, _ in corners[:-1]])
+    write_wave(tmp_path, {"time": time, "v(vdd)": np.full(time.size, VDD), "v(evt)": pwl(time, corners),
+                          "v(a)": BASE + double_exponential(time, 5e-3, 0.6)})
+    values = figures(run(tmp_path, *step_args("5e-3", "30e-3")))
+    assert named(values, "flagged") == [1]
+    assert named(values, "pulses") == [2]
+    assert named(values, "pulses_max") == [2]
+
+
+def test_unflagged_step_left_out_of_largest(tmp_path):
+    # EVT is low at the first step and pulses twice more after it, so that step
+    # counts 3 pulses but is not flagged
+    spans = [(4e-3, 5.5e-3), *burst(7e-3, 2), (31.5e-3, 37e-3)]
+    step_wave(tmp_path, two_steps, spans)
+    result = run(tmp_path, *step_args())
+    values = figures(result)
+    assert named(values, "flagged") == [1]
+    assert named(values, "pulses") == [3, 1]
+    assert named(values, "pulses_max") == [1]
+
+
+def test_no_flagged_step(tmp_path):
+    step_wave(tmp_path, two_steps, [])
+    result = run(tmp_path, *step_args())
+    values = figures(result)
+    assert named(values, "flagged") == [0]
+    assert named(values, "pulses") == [0, 0]
+    assert named(values, "pulses_max") == [0]
+    assert "no step flagged" in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Margin testbench
+# ---------------------------------------------------------------------------
+
+MARGIN_STEPS = (5e-3, 30e-3, 55e-3, 80e-3)
+MARGIN_END = 105e-3
+
+
+def margin_wave(folder, low_spans):
+    time = grid(MARGIN_END, extra=span_edges(low_spans))
+    write_wave(folder, {"time": time, "v(vdd)": np.full(time.size, VDD), "v(evt)": evt_line(time, low_spans),
+                        "v(a)": np.full(time.size, BASE)})
+    return folder / "wave.txt"
+
+
+def margin_args(sizes="150,150,100,100"):
+    return ["margin", "--steps", ",".join(f"{step:g}" for step in MARGIN_STEPS), "--sizes", sizes,
+            "--end", f"{MARGIN_END:g}"]
+
+
+def test_margin_known_events(tmp_path):
+    # Both large steps flagged with one pulse, the first small step with a
+    # burst of three, the last step missed
+    margin_wave(tmp_path, [(5.6e-3, 8e-3), (31.2e-3, 34e-3), *burst(57.5e-3, 3)])
+    result = run(tmp_path, *margin_args())
+    values = figures(result)
+
+    assert [key for key, _ in values] == ["flagged_150", "flagged_100", "evt_delay_150_ms", "evt_delay_150_ms",
+                                          "evt_delay_100_ms", "evt_delay_100_ms", "pulses_150", "pulses_150",
+                                          "pulses_100", "pulses_100", "pulses_max"]
+    assert named(values, "flagged_150") == [2]
+    assert named(values, "flagged_100") == [1]
+    assert named(values, "evt_delay_150_ms") == pytest.approx([0.6, 1.2], abs=1e-6)
+    assert named(values, "evt_delay_100_ms") == pytest.approx([2.5, 25.0], abs=1e-6)
+    assert named(values, "pulses_150") == [1, 1]
+    assert named(values, "pulses_100") == [3, 0]
+    assert named(values, "pulses_max") == [3]
+    assert "step 4 of 100 pA" in result.stdout
+
+
+@pytest.mark.parametrize("sizes", ["150,150,100,100", "100,100,150,150"])
+def test_margin_sizes_in_both_orders(tmp_path, sizes):
+    # The first pair is flagged, with four pulses after its second step, and
+    # the second pair's second step is missed
+    margin_wave(tmp_path, [(6e-3, 9e-3), *burst(31e-3, 4), (56e-3, 60e-3)])
+    first, second = sizes.split(",")[::2]
+    values = figures(run(tmp_path, *margin_args(sizes)))
+    assert [key for key, _ in values][:2] == [f"flagged_{first}", f"flagged_{second}"]
+    assert named(values, f"flagged_{first}") == [2]
+    assert named(values, f"flagged_{second}") == [1]
+    assert named(values, f"evt_delay_{first}_ms") == pytest.approx([1.0, 1.0], abs=1e-6)
+    assert named(values, f"evt_delay_{second}_ms") == pytest.approx([1.0, 25.0], abs=1e-6)
+    assert named(values, f"pulses_{first}") == [1, 4]
+    assert named(values, f"pulses_{second}") == [1, 0]
+    assert named(values, "pulses_max") == [4]
+
+
+@pytest.mark.parametrize("chattering", [0, 3])
+def test_margin_largest_count_either_end(tmp_path, chattering):
+    starts = [5.5e-3, 30.5e-3, 55.5e-3, 80.5e-3]
+    spans = []
+    for index, start in enumerate(starts):
+        spans += burst(start, 5) if index == chattering else [(start, start + 2e-3)]
+    margin_wave(tmp_path, spans)
+    values = figures(run(tmp_path, *margin_args()))
+    assert named(values, "flagged_150") == [2]
+    assert named(values, "flagged_100") == [2]
+    assert named(values, "pulses_150") + named(values, "pulses_100") == [5 if index == chattering else 1
+                                                                         for index in range(4)]
+    assert named(values, "pulses_max") == [5]
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled", "column"])
+def test_margin_bad_file(tmp_path, damage):
+    path = margin_wave(tmp_path, [(5.6e-3, 8e-3), (31.2e-3, 34e-3), *burst(57.5e-3, 3)])
+    lines = path.read_text().splitlines(keepends=True)
+    if damage == "truncated":
+        lines = lines[: len(lines) * 9 // 10]
+    elif damage == "garbled":
+        fields = lines[len(lines) // 2].split()
+        fields[2] = "1.2e-0x"
+        lines[len(lines) // 2] = " ".join(fields) + "\n"
+    else:
+        lines[0] = lines[0].replace("v(evt)", "v(evx)")
+    path.write_text("".join(lines))
+    assert_refused(run(tmp_path, *margin_args()))
+
+
+@pytest.mark.parametrize("sizes", ["150,150,100", "150,150,100,-100", "150,150,100,1e2"])
+def test_margin_bad_sizes(tmp_path, sizes):
+    margin_wave(tmp_path, [(5.6e-3, 8e-3)])
+    assert_refused(run(tmp_path, *margin_args(sizes)))
 
 
 # ---------------------------------------------------------------------------
