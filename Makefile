@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CONFIG  := signoff/kakdif.toml
-BENCHES := step dim ramp dark tester noise power loop startup
+BENCHES := step margin dim ramp dark tester noise power loop startup
 SEED    ?= 7
 JOBS    ?= $(shell nproc)
 CORNER  ?= tt
@@ -34,7 +34,7 @@ corners:
 # mismatch at typical
 mc:
 	@mkdir -p build/mc
-	@for bench in step ramp tester dark; do \
+	@for bench in step margin ramp tester dark; do \
 	  signoff sim $(CONFIG) $$bench -j $(JOBS) --corner tt --samples 20 --seed $(SEED) --out build/mc/$$bench \
 	    | tee build/mc/$$bench.txt || exit 1; \
 	done

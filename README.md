@@ -162,7 +162,7 @@ build/venv, because a distribution's python3 refuses pip outside one), runs
 |---|---|
 | make typ | every testbench at the typical corner, runs kept in build/typ/ |
 | make corners | every testbench at the slow and fast corners |
-| make mc SEED=7 | step, ramp, tester and dark testbenches with 20 mismatch samples at tt (JOBS sets the cores) |
+| make mc SEED=7 | step, margin, ramp, tester and dark testbenches with 20 mismatch samples at tt (JOBS sets the cores) |
 | make tester CORNER=tt | the production procedure at tt, slow or fast on the tester testbench, with the dark power-up from the startup testbench, printed step by step with a verdict, non-zero exit status when a step fails |
 | make model | compiles model/kakdif.va with OpenVAF into build/model/kakdif.osdi |
 | make sweeps | model sweeps of step size and background at tt, with transistor checks and the background range's ends at every corner, into build/sweeps/ (doc/model.rst) |
@@ -196,7 +196,7 @@ The tree holds the files below.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
-| benches/ | step, dim, ramp, dark, tester, noise, power, loop, startup and settling testbenches, the nodesets that start them from the operating point and their generator nodesets.py, and settled.py, which runs the loop testbench |
+| benches/ | step, margin, dim, ramp, dark, tester, noise, power, loop, startup and settling testbenches, the nodesets that start them from the operating point and their generator nodesets.py, and settled.py, which runs the loop testbench |
 | benches/blocks/ | block testbenches for the splitter, the sense path, a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
 | benches/core_step.sp | step testbench of the drawn core alone, for its own configuration |
 | benches/crossings.py | runner of the block testbenches at the crossings of the ranges |
