@@ -44,32 +44,38 @@ xsw   DET  H   ls  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.10p  ad=0.10p  ps=1.28u
 * Read device and output inverter, OUT high while S is above the trip
 * The read nMOS matches the reference's devices, so the trip sits at
 * n UT ln k above VSS at every corner, k being eight times the loads that
-* are on. Its gate of 0.075 um2 draws under 1 pA at SP's rest level. The
+* are on. Its gate of 0.075 um2 draws under 1.5 pA at SP's rest level. The
 * inverter's nMOS is minimum size because its gate tunnelling, about 10 pA
 * for 0.3/1 at 1.32 V, would otherwise outweigh the loads at ss, 0 C.
+* The capacitor slows the hysteresis snap to microseconds. A snap of
+* 0.1 us stopped the transient with "timestep too small" on the
+* photodiode in one tt sample of twenty.
 .subckt kakdif_core_read VDD VSS S DET OUT
 xmd   DET  S   VSS VSS sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xin   OUT  DET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xip   OUT  DET VDD VDD sg13_lv_pmos w=0.3u  l=1u    as=0.10p  ad=0.10p  ps=1.28u pd=1.28u
+xcd   DET  VSS cap_cmim w=4u l=4u
 .ends kakdif_core_read
 
-* SN detector, trip 5 UT, release 2.7 UT
-* The core ties H to OUT, so seven of the eight loads drop out while SN is
-* above the trip (the threshold testbench holds H instead). SN then
-* has to fall to where its sink is back in triode, about 0.88 times the
-* threshold current, so one event gives one pulse. The release stays more
-* than four sigma of the threshold above SN's rest current.
+* SN detector, trip 5.4 UT, release 4.8 UT
+* The core ties H to OUT, so four of its ten loads drop out while SN is
+* above the trip (the threshold testbench holds H instead). The release
+* stays about five sigma of the read device's offset above SN's rest
+* level. Eight of ten loads switched put it there at 2.9 UT, two sigma in
+* the channel at tt, where a die could keep EVT asserted.
 .subckt kakdif_core_detn VDD VSS S OUT H
 xref  VDD  VSS  pr   kakdif_core_ref
 xrd   VDD  VSS  S    det  OUT  kakdif_core_read
 xl1   det  pr   VDD  kakdif_core_load
-xs2   det  pr   H    VDD  kakdif_core_swload
-xs3   det  pr   H    VDD  kakdif_core_swload
-xs4   det  pr   H    VDD  kakdif_core_swload
-xs5   det  pr   H    VDD  kakdif_core_swload
-xs6   det  pr   H    VDD  kakdif_core_swload
+xl2   det  pr   VDD  kakdif_core_load
+xl3   det  pr   VDD  kakdif_core_load
+xl4   det  pr   VDD  kakdif_core_load
+xl5   det  pr   VDD  kakdif_core_load
+xl6   det  pr   VDD  kakdif_core_load
 xs7   det  pr   H    VDD  kakdif_core_swload
 xs8   det  pr   H    VDD  kakdif_core_swload
+xs9   det  pr   H    VDD  kakdif_core_swload
+xs10  det  pr   H    VDD  kakdif_core_swload
 .ends kakdif_core_detn
 
 * SP detector, trip 4.8 UT, release 5.2 UT

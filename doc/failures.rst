@@ -446,14 +446,17 @@ revision, S2). The figures with eg removed are of a loop loaded by the
 copies' p1 units, but the core's own SN already rests at 53% of the trip at
 tt with its sink on target.
 
-36. D1 limit below its off current at fast (open)
-=================================================
+36. D1 limit below its off current at fast
+==========================================
 
 The 8-stack of W 0.3 um, L 10 um that limits D1 carries 82.9 pA with its gate
 at VSS at ff, 1.32 V, 70 C, more than its 60 pA target. Its diode-connected
 replica sits at 20.0 mV, and the sink passes 142.5 pA with D1 at 0.3 V. A
 stack of minimum devices on a regulated replica, as for the threshold sinks,
-is the fix (review of the second revision, S4).
+is the fix (review of the second revision, S4). The limit is now a 32-stack
+of 0.15/0.13 with a diode of the same stack in the splitter, which carries
+4.2 pA with its gate at VSS and 0.5 V across it at ff, 1.32 V, 70 C, a
+fourteenth of its target (kit operating point of the stack alone).
 
 37. Steps missed in mismatch samples (open)
 ===========================================
@@ -768,3 +771,92 @@ there. The deck's threshold receivers are still 16-stacks of 0.3/10, not
 the 0.15/0.13 sink stacks of the redesign, so its thn and thp figures do
 not represent the sinks, which the sense testbench measures. The cause has
 not been traced, and the case is listed in signoff/pending.
+
+49. Thresholds placed on the 100 pA signal
+==========================================
+
+Notes 35 and 37 describe the same fault from two sides. p1's SN unit rises
+to 1.80, 2.36 and 3.04 times its rest current, and the SP units fall to
+0.555, 0.404 and 0.293 times, for steps of 100, 150 and 200 pA at 1 nA
+(tt, schematic). The SN sink sat at 3.0 times its unit, the peak of the
+200 pA signal, because the detectors tripped 2 UT above the rail, where a
+sink stack is in triode, and the rest rule then pushed the sink up. The
+sink against its replica spread by 0.22 in ln I and the p1 unit by 0.087,
+so a 20-sample draw lost one or two samples of four.
+
+The sense path was redesigned for a 150 pA step in every sample. SN's
+sink is 1.7 times its unit (feed of two 15-unit stacks) and SP's 0.67
+times its two units. Both detectors read their node with a W 0.15 um, L
+0.5 um nMOS against eight such devices at VGS = 0 mirrored into six or
+eight loads, so each trip sits near 5 UT above VSS, where a sink stack is
+saturated. Sinks and replicas are 128-device stacks (W 0.6 um for SN,
+0.45 um for SP, L 0.13 um) and p1's units are W 1.5 um, L 3 um. Each
+detector has its own reference with a 10 x 10 um MIM capacitor on it, and
+loads switched by its own output give it hysteresis. The threshold
+testbench (benches/blocks/threshold.sp, ``signoff sim ... threshold`` at
+commit f625fb3, schematic) gives the figures below, and the spread
+testbench gives a sigma of ln(sink / unit) of 0.068 (SN) and 0.066 (SP)
+over 100 samples at tt (seed 1).
+
+======================================  ======  ======  ======
+Figure                                  tt      slow    fast
+======================================  ======  ======  ======
+SN sink at its trip over its unit       1.67    1.73    1.78
+SP sink at its trip over its units      0.635   0.651   0.656
+SN trip above VSS (UT)                  5.16    5.21    5.88
+SP trip above VSS (UT)                  4.83    4.89    5.39
+SN release (UT)                         2.90    2.98    2.95
+SN hysteresis, share of its sink        0.083   0.064   0.090
+Gate current against its sink (%)       5.3     3.7     3.8
+======================================  ======  ======  ======
+
+50. Background range of the plan for 200 pA steps
+=================================================
+
+The plan asked for 200 pA steps flagged from 80 pA to 5 nA of background
+(note 44). p1's signal follows the step's share of the mirror current, the
+photocurrent plus the 0.5 nA floor, so 200 pA on 5 nA is a contrast of
+3.6%, which no threshold above the rest current's spread can flag, while
+the stretch row's 50 pA on 80 pA is 8.6%. The range is therefore stated as
+a contrast, the smallest step flagged as a share of the background, and
+the plan's 5 nA end for 200 pA steps is withdrawn.
+
+51. Operating points of the threshold testbenches
+=================================================
+
+With the sign-off's absolute tolerance of 1 fA, the threshold testbench's
+sweeps fell back on ngspice's transient op at 23 points, and a run took
+8.5 minutes at tt. The regulated replicas' follower loops and the SP
+detector's switched loads (whose middle node floated while off) were the
+hard parts. The switch now sits on the load's drain side, so that node is
+held at VDD, the detector's drain is held at mid-supply so that no sweep
+crosses a high-gain node, and both block testbenches run at 10 fA, a
+thousandth of the smallest current of a ratio. The threshold testbench now
+takes about a minute at each corner. The spread testbench, a single
+operating point, still fell back in 6 of 100 samples. Its fall-back
+transient op runs 20 ms, which settles each ratio, and its replicas are
+diode-connected, which removed most of the failures and leaves every
+device of the ratios in place.
+
+52. No operating point at zero supply
+=====================================
+
+After the sinks became 128-device stacks, the settling testbench's
+operating point at t = 0 (every supply at 0 V, the 10 nA reference
+already on) failed at slow and fast, and its transient op stopped with
+"timestep too small", where the first cut's cells had converged at once.
+The old core with the new splitter and the new core with the old
+splitter failed alike. The reference now ramps with its supply in the
+settling and startup testbenches, which gives a trivial operating point.
+
+53. Trapezoidal integration at the detectors' snap
+==================================================
+
+With the detectors' hysteresis, the step testbench at fast, the tester
+testbench at tt (91.7 ms) and the startup testbench at tt (51.2 ms)
+stopped with "timestep too small" on the photodiode's area diode, just as
+a detector snapped over and EVT fell in about 0.1 us. Second-order gear at
+a charge tolerance of 1e-15 stopped too, and gear at 1e-16, the core's own
+options, ran through, so the sign-off options went back to those. The
+step testbench then took 25 s at tt (trapezoidal, before the change) and
+the channel's other testbenches ran through at every corner tried.
