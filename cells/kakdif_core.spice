@@ -47,14 +47,10 @@ xsw   DET  H   ls  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.10p  ad=0.10p  ps=1.28u
 * are on. Its gate of 0.075 um2 draws under 1.5 pA at SP's rest level. The
 * inverter's nMOS is minimum size because its gate tunnelling, about 10 pA
 * for 0.3/1 at 1.32 V, would otherwise outweigh the loads at ss, 0 C.
-* The capacitor slows the hysteresis snap to microseconds. A snap of
-* 0.1 us stopped the transient with "timestep too small" on the
-* photodiode in one tt sample of twenty.
 .subckt kakdif_core_read VDD VSS S DET OUT
 xmd   DET  S   VSS VSS sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xin   OUT  DET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xip   OUT  DET VDD VDD sg13_lv_pmos w=0.3u  l=1u    as=0.10p  ad=0.10p  ps=1.28u pd=1.28u
-xcd   DET  VSS cap_cmim w=4u l=4u
 .ends kakdif_core_read
 
 * SN detector, trip 5.4 UT, release 4.8 UT

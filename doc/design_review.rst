@@ -533,3 +533,140 @@ run of this review reached: the operating point of tt mismatch sample 6
 failed from the nodesets, and with the transient op turned off its runs
 gave no value. The testbenches now fall back on a 100 ms transient op there
 (failure note 46).
+
+8. Review of the fourth revision
+================================
+
+The fourth revision moves the thresholds for a 150 pA step in every
+mismatch sample and gives each detector hysteresis and its own reference
+(failure note 49). The plan's findings R17 to R22 and the way the design
+answers them are listed first. The figures come from ``signoff sim`` on the
+schematic at commit 3e57b4c unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R17
+     - The thresholds sat on the 100 pA signal (SN sink at 3.0 times its
+       unit, the peak of the 200 pA signal), and a sigma of 0.13 lost one
+       or two samples of 20.
+     - Serious
+     - SN sink at 1.7 times its unit, SP at 0.67, sinks and replicas of
+       128 devices, p1 units of 1.5/3, and 150 pA as the target step.
+     - Spread testbench, 100 samples at tt: sigma 0.068 (SN), 0.066 (SP),
+       rows threshold_spread_sn and _sp met. Margin testbench: both
+       150 pA steps flagged at every corner (row margin_150_flagged),
+       RESULT_MARGIN.
+   * - R18
+     - A lower SP threshold leaves SP too little charge to reach its trip.
+     - Serious
+     - SP stays at 0.67 times its units, its read gate is 0.075 um²
+       (was 1 um²), and the trip sits near 5 UT, well under SP's rest.
+     - Threshold testbench: SP ratio 0.635, 0.651 and 0.656 (tt, slow,
+       fast). Margin testbench at slow: RESULT_MARGIN_SLOW. The charge
+       budget itself was not computed as a figure.
+   * - R19
+     - The rest rule fails on the kit's stack at a 4 UT trip, the 30% row
+       undoes the new thresholds, and hysteresis can hold EVT.
+     - Serious
+     - Trips from eight read devices at VGS = 0 into six to ten loads, at
+       4.8 to 6.3 UT; the ratio row at 10%; the SN detector releases at
+       4.8 UT, not 2.9 UT (finding U1 below).
+     - Threshold testbench rows threshold_trip (4.83, 4.89, 5.39 UT) and
+       threshold_ratio (at most 4.7%, 2.3% and 5.4% at tt, slow and
+       fast). Dark, startup and tester rows: RESULT_DARK.
+   * - R20
+     - Thirty minutes of CI with every channel testbench on the extracted
+       core.
+     - Serious
+     - The margin testbench runs at the three corners, the sigma rows on
+       a block testbench of one operating point.
+     - CI run time: RESULT_CI. The channel still simulates the core's
+       schematic (pending row extracted_channel).
+   * - R21
+     - Raising the trip with more loads costs power.
+     - Moderate
+     - The read device is W 0.15 um, L 0.5 um, a third of the old one's
+       current at VGS = 0, but each detector's reference is eight such
+       devices, so the power rose (finding U4).
+     - Power testbench at tt: RESULT_POWER.
+   * - R22
+     - Nodesets alone do not stop the fall back on ngspice's transient op.
+     - Moderate
+     - Not built in this revision. The nodesets were regenerated for the
+       new cells.
+     - Pending row nodeset_fallback_row.
+
+The changed sense path was then reviewed against the plan by a reviewer who
+had no part in it, by reading, hand calculation, mismatch runs of a copy of
+the threshold testbench (8 clean samples at tt, 10 at fast), and single
+runs of the power, dark and threshold testbenches. The drawn core, the
+startup and tester testbenches and the spread testbench were not run in
+that review. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - U1
+     - The SN detector released at 2.9 UT with eight of its loads
+       switched. Its read device's offset has a sigma of about 15 mV, and
+       in the channel at tt SN rests at 39.3 mV against a release of
+       75.0 mV, 2.1 sigma, so about 2% of dice could keep EVN asserted.
+     - Serious
+     - Four of ten loads switched: trip 5.4 UT, release 4.8 UT at tt.
+     - Threshold testbench: SN release 4.84, 4.89 and 5.40 UT (tt, slow,
+       fast), about 5 sigma above rest at tt. Step and tester mismatch
+       rows: RESULT_MC.
+   * - U2
+     - The sense testbench no longer ran (it instantiated the removed
+       detector cell), so sense_sink, sense_headroom and sense_rest had no
+       value.
+     - Serious
+     - Sense testbench rebuilt on the core's own sense nodes.
+     - RESULT_SENSE
+   * - U3
+     - With the SN sink 30% low, SN rested at 68.1 mV at tt against half
+       the 2.9 UT-release design's trip, 66.8 mV, and 6.9 mV under its
+       release.
+     - Serious
+     - The higher trip and release of U1 (half the trip is now 70 mV at
+       tt).
+     - Sense testbench row sense_rest: RESULT_SENSE.
+   * - U4
+     - The detectors draw 2.4 nA at tt and 214 nA at fast, so the channel
+       takes 8.11 nW at tt against the 7 nW target (the specification's
+       limit is 120 nW at tt) and 325 nW at fast.
+     - Moderate
+     - Not fixed in this revision. A stack of short devices as the read
+       and reference devices would lower the current at VGS = 0 for the
+       same trip.
+     - Power testbench at tt: RESULT_POWER. Listed in signoff/pending.
+   * - U5
+     - The threshold testbench read the gate current with the detector's
+       drain at mid-supply, but at rest SN's detector drain sits at VDD,
+       where the gate puts 1.33 pA into SN at fast (6.2% of its sink).
+     - Minor
+     - The testbench also reads each gate current at rest with its drain
+       at its rest level.
+     - Threshold testbench at fast: gate_pct 7.97 (SP at rest with its
+       drain at VSS), under the row's 10%.
+   * - U6
+     - The spread testbench holds the sense nodes at 5 UT and leaves the
+       detector's offset out of the ratio that its row defines. One of 8
+       samples tripped at 3.98 UT.
+     - Minor
+     - Not changed. The testbench's comment gives the reason (a sink at
+       3 UT still carries about 97% of its current at 5 UT).
+     - Spread testbench rows, sigma 0.068 and 0.066.

@@ -43,8 +43,10 @@ xrepn    vbn_thn  vbn_thn  0    0    kakdif_bias_sinkn
 xrepp    vbn_thp  vbn_thp  0    0    kakdif_bias_sinkp
 
 * Sense nodes held at 5 UT, the nominal trip
-* A detector's offset moves its trip by about 0.5 UT, where a saturated sink
-* changes by under 1%, so one operating point gives each sample's ratio.
+* A detector's offset moves its trip by about 0.65 UT for one sigma, and a
+* sink three sigma low at 3 UT still carries about 97% of its current at
+* 5 UT, so the spread is taken at the nominal trip and the offset is left
+* out. The threshold testbench gives each trip at the corners.
 .if (vdd < 1.14)
 .param trip = 0.118
 .elseif (vdd > 1.26)

@@ -62,6 +62,14 @@ meas dc sp_sink_release find i(vtp) at=sp_release
 set sp_release = $&sp_release
 set sp_sink_release = $&sp_sink_release
 
+* gate currents at rest, each detector's drain at its rest level
+alter vdn dc = $supply
+alter vdp dc = 0
+alter vfp dc = $sp_rest
+op
+set sn_gate_rest = $&i(vgn)
+set sp_gate_rest = $&i(vgp)
+
 * rest
 let ut_mv      = $ut * 1e3
 let vg_v       = $vg
@@ -99,8 +107,8 @@ let sn_hysteresis = 1 - $sn_sink_release / $sn_sink_trip
 let sp_hysteresis = $sp_sink_release / $sp_sink_trip - 1
 
 * gate current into each sense node against its sink
-let sn_gate_pct = 100 * abs($sn_gate_max) / $sn_sink_trip
-let sp_gate_pct = 100 * abs($sp_gate_max) / $sp_sink_trip
+let sn_gate_pct = 100 * max(abs($sn_gate_max), abs($sn_gate_rest)) / $sn_sink_trip
+let sp_gate_pct = 100 * max(abs($sp_gate_max), abs($sp_gate_rest)) / $sp_sink_trip
 let gate_pct    = max(sn_gate_pct, sp_gate_pct)
 
 echo "sn_ratio = $&sn_ratio"

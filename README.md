@@ -197,7 +197,7 @@ The tree holds the files below.
 |---|---|
 | cells/ | one subcircuit a file: kakdif_diff, kakdif_buffer, kakdif_core, kakdif_bias, kakdif_event, kakdif_test, kakdif_channel |
 | benches/ | step, margin, dim, ramp, dark, tester, noise, power, loop, startup and settling testbenches, the nodesets that start them from the operating point and their generator nodesets.py, and settled.py, which runs the loop testbench |
-| benches/blocks/ | block testbenches for the splitter, the sense path, a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
+| benches/blocks/ | block testbenches for the splitter, the sense path, the thresholds (threshold.sp with its circuit threshold.inc, and spread.sp for their mismatch), a detector, the test block, the event sink, the leakage at pA nodes, the rppd's thermal noise and the slope of VG against ln I |
 | benches/core_step.sp | step testbench of the drawn core alone, for its own configuration |
 | benches/crossings.py | runner of the block testbenches at the crossings of the ranges |
 | model/kakdif.va | Verilog-A model of the loop and its detectors |
