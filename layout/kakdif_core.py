@@ -487,12 +487,227 @@ def tie_strip(kind, x0, x1, y):
 
 
 # ---------------------------------------------------------------------------
+# Detector blocks
+# ---------------------------------------------------------------------------
+# A detector is drawn as columns of stripes, one device each, all facing the
+# same way with the source on the left. From the left: the reference and
+# read nMOS, the pr bar, the loads in a well on VDD, their switches, the det
+# bar, the output inverter and, for the positive detector, the EVP
+# inverter. pr keeps to the left of the loads' gates and det to the right of
+# their drains, so the two meet only across the load devices themselves. The
+# read device sits above the pr bar, where det leaves to the right over the
+# top dummy of the loads. The MIM on PR lies over the block, with its top
+# plate tab and island right above the pr bar.
+
+READ_PITCH = 1.5                  # last reference to read device
+BREAK_PITCH = 1.1                 # stripes with gate poly of two nets
+
+
+def stripe_device(kind, width, length, x, y):
+    """Places one device and returns its source, gate centre and drain x."""
+    place(pcell(kind, w=um(width), l=um(length), ng="1"), x, y)
+    gate_left, _, drain = unit_shape(width, length)
+    return x + 0.15, x + gate_left + length / 2, x + drain
+
+
+def bridge(x, length, width, y_low, y_high):
+    """Gate poly between stripes at y_low and y_high, as the PCell draws it."""
+    gate_left = unit_shape(width, length)[0]
+    extension = 0.18 if width >= 0.3 else 0.105
+    rect("GatPoly", x + gate_left, y_low - extension, x + gate_left + length, y_high + max(width, 0.3) + extension)
+
+
+def gate_tab(x, length, width, y, contact_y):
+    """Gate poly from a stripe at y up or down to a contact at contact_y."""
+    gate_left = unit_shape(width, length)[0]
+    low, high = sorted((contact_y, y + max(width, 0.3) / 2))
+    rect("GatPoly", x + gate_left, low, x + gate_left + length, high)
+    poly_contact(x + gate_left + length / 2, contact_y)
+    return x + gate_left + length / 2
+
+
+STACK_PAD = 0.39                  # Metal2 to Metal4 pad of a lone via, for the minimum area
+
+
+def claim_pad(layer, net, x, y, size=CUT_PAD):
+    claim(layer, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def wire(layer, net, x0, y0, x1, y1):
+    """A straight wire between two via centres, ends squared beyond them."""
+    half = WIRE / 2
+    claim(layer, net, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def pad_via1(x, y, net):
+    """A Via1 on a device pad, its Metal1 stretched to the minimum area."""
+    rect("Metal1", x - CUT_PAD / 2, y - 0.18, x + CUT_PAD / 2, y + 0.18)
+    via1(x, y, net)
+
+
+def via_stack(x, y, net, top):
+    """Vias from Metal1 up to Metal<top> at one place, with their pads."""
+    rect("Metal1", x - CUT_PAD / 2, y - 0.18, x + CUT_PAD / 2, y + 0.18)
+    for level in range(1, top):
+        square(f"Via{level}", x, y, CUT)
+        claim_pad(f"Metal{level + 1}", net, x, y, STACK_PAD)
+
+
+def detector_rows(y_pr, count):
+    """Stripe and wiring heights of a detector with its pr contact row at y_pr."""
+    rows = {"xpr": y_pr - 0.9, "loads": [y_pr + 0.4 + index * STRIPE_PITCH for index in range(count)]}
+    rows["low"] = rows["xpr"] - BREAK_PITCH
+    rows["high"] = rows["loads"][-1] + BREAK_PITCH
+    rows["out"] = rows["loads"][-1] + 0.1 + 0.3 + 0.45       # switch gate contacts
+    rows["det"] = rows["loads"][-1] + 1.4                    # read device centre
+    rows["tie"] = max(rows["high"] + 1.6, rows["det"] + 1.5)
+    rows["well"] = rows["low"] - 1.0
+    rows["in"] = rows["well"] - 1.0                          # inverter nMOS
+    rows["bottom"] = rows["in"] - 1.05 - RING
+    rows["top"] = rows["tie"] + 1.24
+    return rows
+
+
+def detector(spec, x_n, y_pr, ring_x):
+    """Draws one detector with its pr contact row at y_pr and returns its places."""
+    name, sense, out = spec["name"], spec["sense"], spec["out"]
+    loads = spec["loads"]
+    x_p = x_n + 2.7
+    x_s = x_p + 3.18
+    x_det = x_s + 1.5
+    x_i = x_det + 0.7
+    x_out = x_i + 1.53
+    x_b = x_out + 0.9
+    right = (x_b + 1.68 if "buffer" in spec else x_out + 0.15) + 0.6
+
+    rows = detector_rows(y_pr, len(loads))
+    ys_xpr, ys_load, ys_low, ys_high = rows["xpr"], rows["loads"], rows["low"], rows["high"]
+    y_out, y_det, y_tie, well_bottom, y_in, y_bottom = (rows[key] for key in
+                                                          ("out", "det", "tie", "well", "in", "bottom"))
+
+    # load column, from the bottom: dummy, xpr, pr contact row, loads, dummy
+    for y in [ys_low, ys_xpr] + ys_load + [ys_high]:
+        stripe_device("pmos", 0.5, 2.0, x_p, y)
+    bridge(x_p, 2.0, 0.5, ys_xpr, ys_load[-1])
+    gate_x = x_p + 0.34 + 1.0
+    poly_contact(gate_x, y_pr)
+    rect("Metal1", gate_x - 0.13, y_pr - 0.13, x_p + 2.61, y_pr + 0.13)
+    rect("Metal1", x_p + 2.45, ys_xpr, x_p + 2.61, y_pr + 0.13)
+    via1(gate_x, y_pr, "pr")
+    for y, contact_y in ((ys_low, ys_low - 0.45), (ys_high, ys_high + 0.95)):
+        gate_tab(x_p, 2.0, 0.5, y, contact_y)
+        low, high = sorted((y + 0.25, contact_y))
+        rect("Metal1", x_p + 0.07, contact_y - 0.13, x_p + 2.61, contact_y + 0.13)
+        rect("Metal1", x_p + 2.45, low, x_p + 2.61, high)
+    rect("Metal1", x_p + 0.07, ys_low - 0.58, x_p + 0.23, y_tie + 0.5)
+    tie_centre = tie_strip("ntap1", x_p - 0.4, right - 0.2, y_tie)
+    rect("NWell", x_n + 2.1, well_bottom, right, y_tie + 1.24)
+    rect("pSD", x_p - 0.18, ys_low - 0.3, x_s + 0.99, ys_high + 0.8)
+
+    # switches beside their loads, gate on the output
+    switched = [y for y, kind in zip(ys_load, loads) if kind == "switched"]
+    for y in switched:
+        stripe_device("pmos", 0.3, 0.13, x_s, y + 0.1)
+        rect("Metal1", x_p + 2.45, y + 0.12, x_s + 0.23, y + 0.38)
+        rect("Metal1", x_s + 0.58, y + 0.12, x_det, y + 0.38)
+        via1(x_det, y + 0.25, "det")
+    bridge(x_s, 0.13, 0.3, switched[0] + 0.1, switched[-1] + 0.1)
+    gate_tab(x_s, 0.13, 0.3, switched[-1] + 0.1, y_out)
+    rect("Metal1", x_s + 0.275, y_out - 0.13, x_out, y_out + 0.13)
+    via1(x_out, y_out, out)
+    for y, kind in zip(ys_load, loads):
+        if kind == "fixed":
+            rect("Metal1", x_p + 2.45, y + 0.12, x_det, y + 0.38)
+            via1(x_det, y + 0.25, "det")
+
+    # reference and read nMOS, one dummy at each end
+    ys_ref = [y_pr + 0.25 - 0.15 + index * STRIPE_PITCH for index in range(8)]
+    ys_dummy = ys_ref[0] - STRIPE_PITCH
+    ys_read = y_det - 0.15
+    ys_top = ys_read + 1.6
+    for y in [ys_dummy] + ys_ref + [ys_read, ys_top]:
+        stripe_device("nmos", 0.15, 0.5, x_n, y)
+    bridge(x_n, 0.5, 0.15, ys_dummy, ys_ref[-1])
+    rect("Metal1", x_n + 1.01, ys_ref[0], x_n + 1.17, ys_ref[-1] + 0.3)
+    rect("Metal1", x_n + 1.01, y_pr - 0.145, x_n + 1.17, ys_ref[0] + 0.3)
+    for y, contact_y in ((ys_dummy, ys_dummy - 0.45), (ys_top, ys_top + 0.75)):
+        gate_tab(x_n, 0.5, 0.15, y, contact_y)
+        low, high = sorted((y + 0.15, contact_y))
+        rect("Metal1", x_n + 0.07, contact_y - 0.13, x_n + 1.17, contact_y + 0.13)
+        rect("Metal1", x_n + 1.01, low, x_n + 1.17, high)
+    rect("Metal1", x_n + 0.07, y_bottom + 0.5, x_n + 0.23, ys_top + 0.88)
+    read_gate = gate_tab(x_n, 0.5, 0.15, ys_read, ys_read + 0.75)
+    pad_via1(read_gate, ys_read + 0.75, sense)
+    pad_via1(x_n + 1.09, y_det, "det")
+
+    # pr from the loads' gate row to the bar, and up to the MIM's island
+    wire("Metal2", "pr", x_n + 1.09, y_pr, gate_x, y_pr)
+    via_stack(x_n + 1.09, y_pr, "pr", 4)
+    square("Via4", x_n + 1.09, y_pr, CUT)
+
+    # MIM on PR over the block, its top plate tab over the pr bar
+    mim_x, mim_y = x_n + 1.09 + 3.5, y_pr - 1.0
+    place(pcell("cmim", w=um(CPR), l=um(CPR)), mim_x, mim_y)
+    rect("Metal5", x_n - 0.21, y_pr - 0.7, x_n + 3.19, y_pr + 4.1)
+    rect("TopMetal1", x_n - 0.01, y_pr + 0.7, mim_x + 1.0, y_pr + 3.7)
+    for y in (y_pr + 1.6, y_pr + 2.8):
+        square("TopVia1", x_n + 1.29, y, 0.42)
+
+    # output inverter, pMOS under the tie and nMOS under the well
+    stripe_device("pmos", 0.3, 1.0, x_i, y_det + 0.5)
+    stripe_device("nmos", 0.15, 0.13, x_out - 0.72, y_in)
+    ip_gate = gate_tab(x_i, 1.0, 0.3, y_det + 0.5, y_det)
+    pad_via1(ip_gate, y_det, "det")
+    rect("Metal1", x_i + 0.07, y_det + 0.5, x_i + 0.23, y_tie + 0.5)
+    pad_via1(x_out, y_det + 0.65, out)
+    in_x = x_out - 0.72
+    rect("GatPoly", in_x - 0.6, y_in - 0.65, in_x + 0.5, y_in - 0.35)
+    rect("GatPoly", in_x + 0.37, y_in - 0.65, in_x + 0.5, y_in)
+    poly_contact(in_x - 0.45, y_in - 0.5)
+    pad_via1(in_x - 0.45, y_in - 0.5, "det")
+    rect("Metal1", in_x + 0.07, y_bottom + 0.5, in_x + 0.23, y_in + 0.3)
+    pad_via1(x_out, y_in + 0.15, out)
+    wire("Metal2", "det", x_n + 1.09, y_det, ip_gate, y_det)
+    wire("Metal2", "det", in_x - 0.45, y_in - 0.5, x_det, y_in - 0.5)
+    wire("Metal2", "det", x_det, y_in - 0.5, x_det, y_det)
+    wire("Metal2", out, x_out, y_in + 0.15, x_out, y_det + 0.65)
+
+    # EVP inverter of the positive detector
+    if "buffer" in spec:
+        buffer = spec["buffer"]
+        x_evp = x_b + 1.53
+        for kind, y, contact_y in (("pmos", y_det + 0.5, y_det), ("nmos", y_in, y_in + 0.75)):
+            stripe_device(kind, 0.3, 1.0, x_b, y)
+            gate = gate_tab(x_b, 1.0, 0.3, y, contact_y)
+            rect("Metal1", x_out, contact_y - 0.13, gate + 0.13, contact_y + 0.13)
+            via1(x_out, contact_y, out)
+            pad_via1(x_evp, y + 0.15, buffer)
+        rect("Metal1", x_b + 0.07, y_det + 0.5, x_b + 0.23, y_tie + 0.5)
+        rect("Metal1", x_b + 0.07, y_bottom + 0.5, x_b + 0.23, y_in + 0.3)
+        wire("Metal2", buffer, x_evp, y_in + 0.15, x_evp, y_det + 0.65)
+        port = (x_evp, (y_in + y_det) / 2)
+    else:
+        port = (x_out, (y_in + y_det) / 2)
+    via2(*port, spec.get("buffer", out))
+    claim("Metal3", spec.get("buffer", out), port[0] - CUT_PAD / 2, port[1] - 0.3, port[0] + CUT_PAD / 2,
+          port[1] + 0.3)
+
+    # substrate tie under the block, joined to the ring
+    tie_strip("ptap1", x_n - 0.3, ring_x - 0.3, y_bottom)
+    rect("Metal1", ring_x - 1.0, y_bottom + 0.09, ring_x + RING - 0.14, y_bottom + 0.69)
+    rect("pSD", ring_x - 0.5, y_bottom - 0.03, ring_x + RING, y_bottom + RING + 0.03)
+
+    return {"tie": tie_centre, "sense": (read_gate, ys_read + 0.75), "port": port, "plate": (mim_x, mim_y),
+            "spine": x_s + 0.9}
+
+
+# ---------------------------------------------------------------------------
 # Netlist, group by group
 # ---------------------------------------------------------------------------
 
 LONG_PER_STRIPE  = 4              # W 0.3 um, L 10 um units
-LIMIT_PER_STRIPE = 2
 SHORT_PER_STRIPE = 16             # W 0.15 um, L 0.13 um units
+SINK_PER_STRIPE  = 32             # threshold sink units
 
 MIRROR   = [                      # n2, n3 and COPY, gate X
     ("n2",   "A",    "VSS", 16),
@@ -501,12 +716,12 @@ MIRROR   = [                      # n2, n3 and COPY, gate X
 ]
 FOLLOWER = [("n1",  "X",  "VDD", 8)]                # gate GN, short units
 IBIAS    = [("iba", "G",  "VDD", 4),
-            ("ibb", "G",  "VDD", 8)]                # gate VBP_IB, pMOS, ibb holds xibb and xibc
+            ("ibb", "G",  "VDD", 8)]                # gate VBP_IB, pMOS, ibb holds xib.xb and xib.xc
 FLOOR    = [("fla", "A",  "VDD", 4),
             ("flb", "A",  "VDD", 4)]                # gate VBP_FL, pMOS
-LIMIT    = [("lim", "D1", "VSS", 8)]                # gate VBN_LIM
-SINK_N   = [("thn", "SN", "VSS", 32)]               # gate VBN_THN, short units, in the row
-SINK_P   = [("thp", "SP", "VSS", 64)]               # gate VBN_THP, short units, in the row
+LIMIT    = [("lim", "D1", "VSS", 32)]               # gate VBN_LIM, short units
+SINK_N   = [("thn", "SN", "VSS", 128)]              # gate VBN_THN, W 0.6 um, L 0.13 um, in the row
+SINK_P   = [("thp", "SP", "VSS", 128)]              # gate VBN_THP, W 0.45 um, L 0.13 um, in the row
 
 # kind, W, L, drain, gate, source
 BUFFER = [("pmos", 0.5, 1.0, "VSS", "A", "A_BUF")]  # xpf, well A_BUF
@@ -518,41 +733,39 @@ SWITCHES = [                                        # well VDD, beside p1
     ("pmos", 0.5, 0.13, "A",      "STB",     "INJ_ST"),  # xsst
     ("pmos", 0.5, 0.13, "VSS",    "ST",      "INJ_ST"),  # xsdp
 ]
-TRANSCONDUCTOR = ["D1", "D1", "SN", "SP", "SP"]     # p1 drains, W 0.5 um, L 1 um, well G
-DETECT_N = [
-    ("nmos", 0.5,  2.0,  "detn", "SN",   "VSS"),     # xdn.xmd
-    ("nmos", 0.5,  2.0,  "detp", "SP",   "VSS"),     # xdp.xmd
-    ("nmos", 0.15, 0.13, "EVN",  "detn", "VSS"),     # xdn.xin
-    ("nmos", 0.15, 0.13, "spo",  "detp", "VSS"),     # xdp.xin
-    ("nmos", 0.3,  1.0,  "EVP",  "spo",  "VSS"),     # xip3
-    ("nmos", 0.5,  2.0,  "pr",   "VSS",  "VSS"),     # xref.xmr
-]
-DETECT_P = [
-    ("pmos", 0.3, 1.0,  "EVN",  "detn", "VDD"),      # xdn.xip
-    *[("pmos", 0.5, 2.0, "detn", "pr", "VDD")] * 4,  # xdn.xl1 to xl4
-    *[("pmos", 0.5, 2.0, "detp", "pr", "VDD")] * 4,  # xdp.xl1 to xl4
-    ("pmos", 0.3, 1.0,  "spo",  "detp", "VDD"),      # xdp.xip
-    ("pmos", 0.3, 1.0,  "EVP",  "spo",  "VDD"),      # xip4
-    ("pmos", 0.5, 2.0,  "pr",   "pr",   "VDD"),      # xref.xpr
-]
 
-# Local tracks under the row, in um from it. The sense and detector nodes
-# carry pA and never enter the channel, and A and D1 gather here so that
-# each drops to the channel once, away from the switches' test nets.
-LOCAL = {"A": -1.2, "SN": -1.2, "spo": -1.2, "D1": -2.2, "detn": -2.2, "SP": -3.2, "detp": -4.2}
+# p1 drains from left to right, W 1.5 um, L 3 um, well G, one dummy at
+# each end
+TRANSCONDUCTOR = ["SP", "D1", "SN", "D1", "SP"]
+P1_W, P1_L = 1.5, 3.0
+
+# Detectors, one block each in the column right of Cloop. Every load is a
+# reference current, switched ones carry their switch gate on the output.
+DETECTORS = [
+    {"name": "detn", "sense": "SN", "out": "EVN", "loads": ["fixed"] + ["switched"] * 7},
+    {"name": "detp", "sense": "SP", "out": "spo", "loads": ["fixed"] * 6 + ["switched"] * 2,
+     "buffer": "EVP"},
+]
+CPR = 10.0                        # cap_cmim side, PR to VDD
+
+# Local tracks under the row, in um from it. The sense nodes carry pA and
+# never enter the channel, and A and D1 gather here so that each drops to
+# the channel once, away from the switches' test nets.
+LOCAL = {"A": -1.2, "SN": -1.2, "D1": -2.2, "SP": -3.2}
 
 CLOOP = 57.7                      # cap_cmim side, G to VSS
 CFF   = 25.8                      # cap_cmim side, A to G
 
-PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "EVP", "EVN", "VBP_IB", "VBP_FL", "VBN_LIM", "VBN_THN",
-         "VBN_THP", "VBP_BUF", "INJ_BG", "INJ_ST", "TE", "TEB", "ST", "STB"]
+PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "VBP_IB", "VBP_FL", "VBN_LIM", "VBN_THN", "VBN_THP", "VBP_BUF",
+         "INJ_BG", "INJ_ST", "TE", "TEB", "ST", "STB"]
 EDGE_PORTS = ["G", "GN"]          # on the lower edge, side by side, strapped outside the core
+DETECTOR_PORTS = ["EVN", "EVP"]   # at their detectors
 
 # Tracks from the bottom. The loop nodes take the top tracks, each with an
 # empty track beside it, so that the short devices reach them on short
-# columns. SN and SP never enter the channel.
+# columns. SN, SP and the detector nodes never enter the channel.
 TRACKS = ["VBN_LIM", "VBN_THN", "VBN_THP", "VBP_IB", "VBP_FL", "VDD", "COPY", None, "X", None,
-          "A_BUF", "INJ_ST", "INJ_BG", "ST", "TE", "STB", "TEB", "EVP", "EVN", "bs", "VBP_BUF", "pr", None,
+          "A_BUF", "INJ_ST", "INJ_BG", "ST", "TE", "STB", "TEB", "bs", "VBP_BUF", None,
           "G", None, "D1", None, "VSS", None, "A"]
 
 # ---------------------------------------------------------------------------
@@ -569,7 +782,7 @@ GATE_PITCH = 1.5                   # gate columns rising over the arrays above
 LONG_STRIPE = LONG_PER_STRIPE * unit_shape(0.3, 10.0)[1] + 0.30
 
 SENSE = [                          # device, stacks, per stripe, gate, L, W
-    ("nmos", LIMIT,  LIMIT_PER_STRIPE, "VBN_LIM", 10.0, 0.3),
+    ("nmos", LIMIT,  SHORT_PER_STRIPE, "VBN_LIM", 0.13, 0.15),
 ]
 
 
@@ -719,44 +932,58 @@ vdd_well_left = first - 0.4
 vdd_tie_right = last + 0.6
 
 # p1 in its own well, ringed by a VDD well. Its gates are joined on poly
-# and leave on one column, as does its source, so that each sense drain
-# drops alone and crosses no Metal1 of A.
-P1_PITCH = 2.45
+# and leave on one column beside the left dummy, as does its source, so
+# that each sense drain drops alone and crosses no Metal1 of A. The dummies
+# hold gate, source and drain on G through a contact above them.
+p1_drain = unit_shape(P1_W, P1_L)[2]
+p1_right = p1_drain + 0.15
+P1_PITCH = p1_right + 0.77
+p1_tie_y = row_y + P1_W + 1.0
 ring_left = last + 1.2
 while True:
     g_well_left = ring_left + 1.24 + WELL_SPACE
-    start = g_well_left + 2.6
-    units = [start + index * P1_PITCH for index in range(len(TRANSCONDUCTOR))]
-    d1_x = [x + 1.53 for x, net in zip(units, TRANSCONDUCTOR) if net == "D1"]
-    down = [(start - 1.7, "G"), (start - 1.0, "A"), (d1_x[-1], "D1")]
-    drains = [(x + 1.53, net) for x, net in zip(units, TRANSCONDUCTOR)]
+    dummy_left = g_well_left + 2.6
+    units = [dummy_left + (index + 1) * P1_PITCH for index in range(len(TRANSCONDUCTOR))]
+    dummy_right = units[-1] + P1_PITCH
+    d1_x = [x + p1_drain for x, net in zip(units, TRANSCONDUCTOR) if net == "D1"]
+    down = [(dummy_left - 1.7, "G"), (dummy_left - 1.0, "A"), (d1_x[-1], "D1")]
+    drains = [(x + p1_drain, net) for x, net in zip(units, TRANSCONDUCTOR)]
     if clear_of(blocked, down, channel) and clear_of(blocked, drains, routes):
         break
     ring_left += 0.1
 
-gate_y = row_y - 0.5
+p1_unit = pcell("pmos", w=um(P1_W), l=um(P1_L), ng="1")
+gate_left = unit_shape(P1_W, P1_L)[0]
+gate_y = row_y - 0.6
+pad_y = row_y + P1_W / 2
 for x, drain in zip(units, TRANSCONDUCTOR):
-    place(pcell("pmos", w="0.5u", l="1u", ng="1"), x, row_y)
-    rect("GatPoly", x + 0.34, gate_y - 0.15, x + 1.34, row_y)
-    pad_y = row_y + 0.25
-    for pad_x in (x + 0.15, x + 1.53):
+    place(p1_unit, x, row_y)
+    rect("GatPoly", x + gate_left, gate_y - 0.15, x + gate_left + P1_L, row_y)
+    for pad_x in (x + 0.15, x + p1_drain):
         rect("Metal1", pad_x - 0.145, pad_y - 0.25, pad_x + 0.145, pad_y + 0.145)
-    rect("Metal1", x + 0.07, pad_y, x + 0.23, tie_y + 0.5)
-    via1(x + 1.53, pad_y, drain)
-    routes.drop(drain, x + 1.53, pad_y)
-rect("GatPoly", start - 1.15, gate_y - 0.15, units[-1] + 1.34, gate_y + 0.15)
-poly_contact(start - 1.0, gate_y)
-rect("Metal1", start - 1.145, gate_y - 0.4, start - 0.855, gate_y + 0.145)
+    rect("Metal1", x + 0.07, pad_y, x + 0.23, p1_tie_y + 0.5)
+    via1(x + p1_drain, pad_y, drain)
+    routes.drop(drain, x + p1_drain, pad_y)
+for x in (dummy_left, dummy_right):
+    place(p1_unit, x, row_y)
+    contact_x = x + gate_left + P1_L / 2
+    contact_y = row_y + P1_W + 0.45
+    rect("GatPoly", contact_x - 0.15, row_y + P1_W, contact_x + 0.15, contact_y)
+    poly_contact(contact_x, contact_y)
+    rect("Metal1", x + 0.07, row_y + P1_W - 0.2, x + p1_drain + 0.08, p1_tie_y + 0.5)
+rect("GatPoly", dummy_left - 1.15, gate_y - 0.15, units[-1] + gate_left + P1_L, gate_y + 0.15)
+poly_contact(dummy_left - 1.0, gate_y)
+rect("Metal1", dummy_left - 1.145, gate_y - 0.4, dummy_left - 0.855, gate_y + 0.145)
 channel.drop("D1", d1_x[-1], local.track["D1"])
-via1(start - 1.0, gate_y, "A")
-channel.drop("A", start - 1.0, gate_y)
-via2(start - 1.0, local.track["A"], "A")
-local.reach["A"].append(start - 1.0)
-centre = tie_strip("ntap1", start - 2.1, units[-1] + 1.68 + 0.6, tie_y)
-via1(start - 1.7, centre, "G")
-channel.drop("G", start - 1.7, centre)
+via1(dummy_left - 1.0, gate_y, "A")
+channel.drop("A", dummy_left - 1.0, gate_y)
+via2(dummy_left - 1.0, local.track["A"], "A")
+local.reach["A"].append(dummy_left - 1.0)
+centre = tie_strip("ntap1", dummy_left - 2.1, dummy_right + p1_right + 0.6, p1_tie_y)
+via1(dummy_left - 1.7, centre, "G")
+channel.drop("G", dummy_left - 1.7, centre)
 
-g_well = (g_well_left, row_y - 1.0, units[-1] + 1.68 + 1.0, tie_y + 1.24)
+g_well = (g_well_left, row_y - 1.0, dummy_right + p1_right + 1.0, p1_tie_y + 1.24)
 rect("NWell", *g_well)
 ring_outer = (g_well[0] - WELL_SPACE - 1.24, g_well[1] - WELL_SPACE - 1.24,
               g_well[2] + WELL_SPACE + 1.24, g_well[3] + WELL_SPACE + 1.24)
@@ -776,16 +1003,16 @@ channel.drop("VDD", ring_outer[0] + 0.74, ring_bottom + 0.5)
 
 # both threshold sinks stacked beside p1 on a tie column of their own
 x_column = ring_outer[2] + 1.2
-sinks = [(SINK_N, "VBN_THN"), (SINK_P, "VBN_THP")]
-terminal_count = sum(margin_count(stacks, SHORT_PER_STRIPE, False, "left", 1)["left"] for stacks, _ in sinks)
+sinks = [(SINK_N, "VBN_THN", 0.6), (SINK_P, "VBN_THP", 0.45)]
+terminal_count = sum(margin_count(stacks, SINK_PER_STRIPE, False, "left", 1)["left"] for stacks, _, _ in sinks)
 x_sink = x_column + RING + 0.5 + 1.0 + terminal_count * COLUMN_PITCH
-sink_width = stripe_width(SHORT_PER_STRIPE, 0.13, 0.15)
+sink_width = stripe_width(SINK_PER_STRIPE, 0.13, 0.6)
 y = row_y - 4.0
 tie_rows = [y]
 sink_arrays = []
-for stacks, gate in sinks:
+for stacks, gate, width in sinks:
     y += RING + 0.3
-    sink_arrays.append(series_array("nmos", x_sink, y, stacks, SHORT_PER_STRIPE, gate, length=0.13, width=0.15))
+    sink_arrays.append(series_array("nmos", x_sink, y, stacks, SINK_PER_STRIPE, gate, length=0.13, width=width))
     y = sink_arrays[-1]["outline"][3] + 0.5
     tie_rows.append(y)
 for y in tie_rows:
@@ -797,16 +1024,56 @@ channel.drop("VSS", x_column + RING / 2, tie_rows[0] + RING / 2)
 margins = {"left": Margin(x_sink, -1), "right": Margin(x_sink + sink_width, 1)}
 for index, array in enumerate(sink_arrays):
     wire_array(array, margins, routes, x_column + RING / 2, "left", x_sink + 2.0 + index * GATE_PITCH, 1)
-
-# detector nMOS, then their loads and inverter pMOS in a VDD well
-first, last = short_row(DETECT_N, margins["right"].next() + 1.0, row_y, routes, "ptap1", "VSS", tie_y,
-                        blocked)
-first, last = short_row(DETECT_P, last + 3.0, row_y, routes, "ntap1", "VDD", tie_y, blocked)
-local.finish()
-rect("NWell", first - 0.4, row_y - 1.0, last + 1.0, tie_y + 1.24)
+last = margins["right"].next()
 
 row_top = max(ring_outer[3], sink_top)
 core_right = max(band_right, last + 1.0) + 0.6 + RING
+
+# ---------------------------------------------------------------------------
+# Detectors
+# ---------------------------------------------------------------------------
+# Both detectors stand in the column right of Cloop, SN's at the top. Each
+# sense node comes down a Metal3 lane of its own at the column's left edge,
+# SP's outside SN's, so that the two never cross. VDD reaches them on a
+# Metal4 spine from the channel's VDD track.
+
+lanes = {"SP": cloop_x + CLOOP + 1.2, "SN": cloop_x + CLOOP + 2.0}
+x_detector = lanes["SN"] + 1.2
+core_right = max(core_right, x_detector + 1.09 + 3.5 + CPR + 0.6 + 0.6 + RING)
+ring_x = core_right - RING
+y_top = row_top + 0.5
+detector_places = {}
+for spec in DETECTORS:
+    rows = detector_rows(0.0, len(spec["loads"]))
+    y_pr = y_top - rows["top"]
+    detector_places[spec["name"]] = place_of = detector(spec, x_detector, y_pr, ring_x)
+    y_top = y_pr + rows["bottom"] - 1.0
+
+    # sense lane
+    sense = spec["sense"]
+    gate_x, gate_y = place_of["sense"]
+    lane_x = lanes[sense]
+    wire("Metal2", sense, lane_x, gate_y, gate_x, gate_y)
+    via2(lane_x, gate_y, sense)
+    wire("Metal3", sense, lane_x, gate_y, lane_x, local.track[sense])
+    local.reach[sense].append(lane_x)
+local.finish()
+
+# VDD spine, with the MIM plates and the well ties on it
+spine_x = detector_places[DETECTORS[0]["name"]]["spine"]
+vdd_y = channel.track["VDD"]
+vdd_end = max(channel.reach["VDD"])
+claim_pad("Metal3", "VDD", vdd_end, vdd_y)
+square("Via3", vdd_end, vdd_y, CUT)
+claim("Metal4", "VDD", vdd_end - CUT_PAD / 2, vdd_y - CUT_PAD / 2, spine_x + CUT_PAD / 2, vdd_y + CUT_PAD / 2)
+spine_top = vdd_y
+for place_of in detector_places.values():
+    tie_y = place_of["tie"]
+    via_stack(spine_x, tie_y, "VDD", 4)
+    plate_x, plate_y = place_of["plate"]
+    square("Via4", spine_x, plate_y + CPR / 2, CUT)
+    spine_top = max(spine_top, tie_y)
+claim("Metal4", "VDD", spine_x - WIRE / 2, vdd_y, spine_x + WIRE / 2, spine_top)
 
 # ---------------------------------------------------------------------------
 # Loop and feedforward capacitors
@@ -891,7 +1158,9 @@ for box in shield:
 
 port_places = {net: (min(channel.reach[net]), channel.track[net]) for net in PORTS}
 port_places.update(edge_ports)
-for net in PORTS + EDGE_PORTS:
+for spec in DETECTORS:
+    port_places[spec.get("buffer", spec["out"])] = detector_places[spec["name"]]["port"]
+for net in PORTS + EDGE_PORTS + DETECTOR_PORTS:
     x, y = port_places[net]
     pin, text = PIN_LAYERS["Metal3"]
     top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
