@@ -3,6 +3,8 @@
 * core_step.sp   200 pA steps on the core alone, with a bench bias
 * ---------------------------------------------------------------------------
 
+* The bench bias below uses the cells' own stacks, which the extracted core
+* does not carry, so their file is included here.
 .include cells/kakdif_diff.spice
 
 * supplies, ramped from 0

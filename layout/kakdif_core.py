@@ -489,25 +489,20 @@ def tie_strip(kind, x0, x1, y):
 # ---------------------------------------------------------------------------
 # Detector blocks
 # ---------------------------------------------------------------------------
-# A detector is drawn as columns of stripes, one device each, all facing the
-# same way with the source on the left. From the left: the reference and
-# read nMOS, the pr bar, the loads in a well on VDD, their switches, the det
-# bar, the output inverter and, for the positive detector, the EVP
-# inverter. pr keeps to the left of the loads' gates and det to the right of
-# their drains, so the two meet only across the load devices themselves. The
-# read device sits above the pr bar, where det leaves to the right over the
-# top dummy of the loads. The MIM on PR lies over the block, with its top
-# plate tab and island right above the pr bar.
+# A detector is drawn as columns of stripes, one device to a stripe, all
+# with the source on the left. From the left: the reference and read nMOS,
+# the pr bar, the loads in a well on VDD, their switches, the det bar, the
+# output inverter and, for the positive detector, the EVP inverter. pr stays
+# left of the loads' gates and det right of their drains, so the two meet
+# only across the load devices. det leaves the read device over the loads'
+# top dummy, above the pr bar. The MIM on PR lies over the block, with its
+# top plate tab and island right over the pr bar.
 
-READ_PITCH = 1.5                  # last reference to read device
 BREAK_PITCH = 1.1                 # stripes with gate poly of two nets
 
 
 def stripe_device(kind, width, length, x, y):
-    """Places one device and returns its source, gate centre and drain x."""
     place(pcell(kind, w=um(width), l=um(length), ng="1"), x, y)
-    gate_left, _, drain = unit_shape(width, length)
-    return x + 0.15, x + gate_left + length / 2, x + drain
 
 
 def bridge(x, length, width, y_low, y_high):
@@ -570,8 +565,7 @@ def detector_rows(y_pr, count):
 
 def detector(spec, x_n, y_pr, ring_x):
     """Draws one detector with its pr contact row at y_pr and returns its places."""
-    name, sense, out = spec["name"], spec["sense"], spec["out"]
-    loads = spec["loads"]
+    sense, out, loads = spec["sense"], spec["out"], spec["loads"]
     x_p = x_n + 2.7
     x_s = x_p + 3.18
     x_det = x_s + 1.5
@@ -707,7 +701,7 @@ def detector(spec, x_n, y_pr, ring_x):
 
 LONG_PER_STRIPE  = 4              # W 0.3 um, L 10 um units
 SHORT_PER_STRIPE = 16             # W 0.15 um, L 0.13 um units
-SINK_PER_STRIPE  = 32             # threshold sink units
+SINK_PER_STRIPE  = 16             # threshold sink units
 
 MIRROR   = [                      # n2, n3 and COPY, gate X
     ("n2",   "A",    "VSS", 16),
@@ -720,8 +714,8 @@ IBIAS    = [("iba", "G",  "VDD", 4),
 FLOOR    = [("fla", "A",  "VDD", 4),
             ("flb", "A",  "VDD", 4)]                # gate VBP_FL, pMOS
 LIMIT    = [("lim", "D1", "VSS", 32)]               # gate VBN_LIM, short units
-SINK_N   = [("thn", "SN", "VSS", 128)]              # gate VBN_THN, W 0.6 um, L 0.13 um, in the row
-SINK_P   = [("thp", "SP", "VSS", 128)]              # gate VBN_THP, W 0.45 um, L 0.13 um, in the row
+SINK_N   = [("thn", "SN", "VSS", 128)]              # gate VBN_THN, W 0.6 um, L 0.13 um
+SINK_P   = [("thp", "SP", "VSS", 128)]              # gate VBN_THP, W 0.45 um, L 0.13 um
 
 # kind, W, L, drain, gate, source
 BUFFER = [("pmos", 0.5, 1.0, "VSS", "A", "A_BUF")]  # xpf, well A_BUF
@@ -736,35 +730,41 @@ SWITCHES = [                                        # well VDD, beside p1
 
 # p1 drains from left to right, W 1.5 um, L 3 um, well G, one dummy at
 # each end
-TRANSCONDUCTOR = ["SP", "D1", "SN", "D1", "SP"]
+TRANSCONDUCTOR = ["D1", "SP", "SN", "SP", "D1"]
 P1_W, P1_L = 1.5, 3.0
 
-# Detectors, one block each in the column right of Cloop. Every load is a
-# reference current, switched ones carry their switch gate on the output.
-DETECTORS = [
-    {"name": "detn", "sense": "SN", "out": "EVN", "loads": ["fixed"] + ["switched"] * 7},
-    {"name": "detp", "sense": "SP", "out": "spo", "loads": ["fixed"] * 6 + ["switched"] * 2,
-     "buffer": "EVP"},
-]
+# Detectors. Every load is one reference current, and a switched load has
+# its switch gate on the detector's output.
+DETECT_N = {"name": "detn", "sense": "SN", "out": "EVN", "loads": ["fixed"] + ["switched"] * 7}
+DETECT_P = {"name": "detp", "sense": "SP", "out": "spo", "loads": ["fixed"] * 6 + ["switched"] * 2,
+            "buffer": "EVP"}
 CPR = 10.0                        # cap_cmim side, PR to VDD
+
+# column right of Cloop, from the top: kind, stacks or detector, gate, W
+COLUMN = [
+    ("sink", SINK_P, "VBN_THP", 0.45),
+    ("detector", DETECT_P),
+    ("sink", SINK_N, "VBN_THN", 0.6),
+    ("detector", DETECT_N),
+]
 
 # Local tracks under the row, in um from it. The sense nodes carry pA and
 # never enter the channel, and A and D1 gather here so that each drops to
 # the channel once, away from the switches' test nets.
-LOCAL = {"A": -1.2, "SN": -1.2, "D1": -2.2, "SP": -3.2}
+LOCAL = {"A": -1.2, "SP": -1.2, "D1": -2.2, "SN": -3.2}
 
 CLOOP = 57.7                      # cap_cmim side, G to VSS
 CFF   = 25.8                      # cap_cmim side, A to G
 
-PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "VBP_IB", "VBP_FL", "VBN_LIM", "VBN_THN", "VBN_THP", "VBP_BUF",
-         "INJ_BG", "INJ_ST", "TE", "TEB", "ST", "STB"]
+PORTS = ["VDD", "VSS", "A", "A_BUF", "COPY", "VBP_IB", "VBP_FL", "VBN_LIM", "VBP_BUF", "INJ_BG", "INJ_ST", "TE",
+         "TEB", "ST", "STB"]
 EDGE_PORTS = ["G", "GN"]          # on the lower edge, side by side, strapped outside the core
-DETECTOR_PORTS = ["EVN", "EVP"]   # at their detectors
+COLUMN_PORTS = ["VBN_THP", "EVP", "VBN_THN", "EVN"]    # at their sinks and detectors
 
 # Tracks from the bottom. The loop nodes take the top tracks, each with an
 # empty track beside it, so that the short devices reach them on short
 # columns. SN, SP and the detector nodes never enter the channel.
-TRACKS = ["VBN_LIM", "VBN_THN", "VBN_THP", "VBP_IB", "VBP_FL", "VDD", "COPY", None, "X", None,
+TRACKS = ["VBN_LIM", "VBP_IB", "VBP_FL", "VDD", "COPY", None, "X", None,
           "A_BUF", "INJ_ST", "INJ_BG", "ST", "TE", "STB", "TEB", "bs", "VBP_BUF", None,
           "G", None, "D1", None, "VSS", None, "A"]
 
@@ -773,7 +773,7 @@ TRACKS = ["VBN_LIM", "VBN_THN", "VBN_THP", "VBP_IB", "VBP_FL", "VDD", "COPY", No
 # ---------------------------------------------------------------------------
 # The limit stands on the left with its terminals on the right, and the
 # mirror column stands on the right with its terminals on the left, so that
-# every loop node leaves the band beside the middle tie column, under p1.
+# every loop node leaves the band beside the middle tie column.
 
 RING = 0.78
 SPREAD = 2                         # empty margin columns before each terminal column
@@ -931,26 +931,28 @@ first, last = short_row(SWITCHES, last + 1.0 + WELL_SPACE + 0.8, row_y, routes, 
 vdd_well_left = first - 0.4
 vdd_tie_right = last + 0.6
 
-# p1 in its own well, ringed by a VDD well. Its gates are joined on poly
-# and leave on one column beside the left dummy, as does its source, so
-# that each sense drain drops alone and crosses no Metal1 of A. The dummies
-# hold gate, source and drain on G through a contact above them.
+# p1 in its own well, ringed by a VDD well, at the right end of the row
+# beside the sense column. Its gates are joined on poly and leave on one
+# column beside the left dummy, as does its source, so that each sense
+# drain drops alone and crosses no Metal1 of A. The dummies hold gate,
+# source and drain on G through a contact above them.
 p1_drain = unit_shape(P1_W, P1_L)[2]
 p1_right = p1_drain + 0.15
 P1_PITCH = p1_right + 0.77
 p1_tie_y = row_y + P1_W + 1.0
-ring_left = last + 1.2
+ring_width = 2 * (1.24 + WELL_SPACE) + 2.6 + (len(TRANSCONDUCTOR) + 1) * P1_PITCH + p1_right + 1.0
+ring_left = cloop_x + CLOOP + 0.6 - ring_width
 while True:
     g_well_left = ring_left + 1.24 + WELL_SPACE
     dummy_left = g_well_left + 2.6
     units = [dummy_left + (index + 1) * P1_PITCH for index in range(len(TRANSCONDUCTOR))]
     dummy_right = units[-1] + P1_PITCH
     d1_x = [x + p1_drain for x, net in zip(units, TRANSCONDUCTOR) if net == "D1"]
-    down = [(dummy_left - 1.7, "G"), (dummy_left - 1.0, "A"), (d1_x[-1], "D1")]
+    down = [(dummy_left - 1.7, "G"), (dummy_left - 1.0, "A"), (d1_x[0], "D1")]
     drains = [(x + p1_drain, net) for x, net in zip(units, TRANSCONDUCTOR)]
     if clear_of(blocked, down, channel) and clear_of(blocked, drains, routes):
         break
-    ring_left += 0.1
+    ring_left -= 0.1
 
 p1_unit = pcell("pmos", w=um(P1_W), l=um(P1_L), ng="1")
 gate_left = unit_shape(P1_W, P1_L)[0]
@@ -974,7 +976,7 @@ for x in (dummy_left, dummy_right):
 rect("GatPoly", dummy_left - 1.15, gate_y - 0.15, units[-1] + gate_left + P1_L, gate_y + 0.15)
 poly_contact(dummy_left - 1.0, gate_y)
 rect("Metal1", dummy_left - 1.145, gate_y - 0.4, dummy_left - 0.855, gate_y + 0.145)
-channel.drop("D1", d1_x[-1], local.track["D1"])
+channel.drop("D1", d1_x[0], local.track["D1"])
 via1(dummy_left - 1.0, gate_y, "A")
 channel.drop("A", dummy_left - 1.0, gate_y)
 via2(dummy_left - 1.0, local.track["A"], "A")
@@ -994,95 +996,138 @@ tie_strip("ntap1", ring_outer[0] + 0.24, ring_outer[2] - 0.24, ring_top)
 for x_side in (ring_outer[0] + 0.24, ring_outer[2] - 1.24):
     place(pcell("ntap1", w="1u", l=um(round(ring_top - ring_bottom - 1.6, 3))), x_side, ring_bottom + 1.3)
     rect("Metal1", x_side + 0.16, ring_bottom + 0.5, x_side + 0.84, ring_top + 0.5)
-rect("NWell", vdd_well_left, row_y - 1.0, ring_outer[0] + 1.0, tie_y + 1.24)
+rect("NWell", vdd_well_left, row_y - 1.0, vdd_tie_right + 0.4, tie_y + 1.24)
 for x_side in (ring_outer[0], ring_outer[2] - 1.48):
     rect("nBuLay", x_side, ring_outer[1], x_side + 1.48, ring_outer[3])
-rect("nBuLay", vdd_tie_right, tie_y - 0.24, ring_outer[0] + 0.5, tie_y + 1.24)
 via1(ring_outer[0] + 0.74, ring_bottom + 0.5, "VDD")
 channel.drop("VDD", ring_outer[0] + 0.74, ring_bottom + 0.5)
 
-# both threshold sinks stacked beside p1 on a tie column of their own
-x_column = ring_outer[2] + 1.2
-sinks = [(SINK_N, "VBN_THN", 0.6), (SINK_P, "VBN_THP", 0.45)]
-terminal_count = sum(margin_count(stacks, SINK_PER_STRIPE, False, "left", 1)["left"] for stacks, _, _ in sinks)
-x_sink = x_column + RING + 0.5 + 1.0 + terminal_count * COLUMN_PITCH
+row_top = ring_outer[3]
+core_right = max(band_right, ring_outer[2]) + 0.6 + RING
+
+# ---------------------------------------------------------------------------
+# Sense column
+# ---------------------------------------------------------------------------
+# The threshold sinks and the detectors stand in the column right of Cloop,
+# beside p1, each sink above its own detector and SP's pair on top, because
+# the extracted SP of 8.7 fF with the sinks in the row lost the positive
+# step at slow. Each sense node runs on a Metal3 lane of its own at the
+# column's left edge, SN's outside SP's. SP leaves p1 on the upper local
+# track and SN on the lower, so neither lane crosses the other's track.
+# VDD reaches the detectors on a Metal4 spine from the channel's VDD track.
+
+
+class Lanes:
+    """Vertical Metal3 lanes, one for each sense node, reached on Metal2."""
+
+    def __init__(self, lanes):
+        self.x = dict(lanes)
+        self.ys = {net: [] for net in lanes}
+
+    def drop(self, net, x, y):
+        wire("Metal2", net, x, y, self.x[net], y)
+        via2(self.x[net], y, net)
+        self.ys[net].append(y)
+
+    def finish(self):
+        for net, ys in self.ys.items():
+            wire("Metal3", net, self.x[net], min(ys), self.x[net], max(ys))
+
+
+class ColumnRoutes:
+    """Sends sense nodes to their lanes and labels a bias gate where it is."""
+
+    def __init__(self, lanes):
+        self.lanes = lanes
+        self.ports = {}
+
+    def drop(self, net, x, y):
+        if net in self.lanes.x:
+            self.lanes.drop(net, x, y)
+            return
+        claim_pad("Metal2", net, x, y, STACK_PAD)
+        via2(x, y, net)
+        claim("Metal3", net, x - CUT_PAD / 2, y - 0.3, x + CUT_PAD / 2, y + 0.3)
+        self.ports[net] = (x, y)
+
+
+def cross_tie(x_left, x_right, y):
+    """A substrate tie strip from the tie column at x_left to the ring at x_right."""
+    tie_strip("ptap1", x_left + RING + 0.3, x_right - 0.3, y)
+    for x in (x_left, x_right):
+        rect("Metal1", x + 0.14, y + 0.09, x + RING - 0.14, y + 0.69)
+    rect("Metal1", x_left + 0.14, y + 0.09, x_right + RING - 0.14, y + 0.69)
+    rect("pSD", x_left, y - 0.03, x_right + RING, y + RING + 0.03)
+
+
+lanes = Lanes({"SN": cloop_x + CLOOP + 1.2, "SP": cloop_x + CLOOP + 2.0})
+column_routes = ColumnRoutes(lanes)
+x_detector = lanes.x["SP"] + 1.2
+x_column = lanes.x["SP"] + 1.0
+sink_left = max(margin_count(stacks, SINK_PER_STRIPE, False, "left", 1)["left"]
+                for kind, stacks, *_ in COLUMN if kind == "sink")
+sink_right = max(margin_count(stacks, SINK_PER_STRIPE, False, "left", 1)["right"]
+                 for kind, stacks, *_ in COLUMN if kind == "sink")
+x_sink = x_column + RING + 0.5 + 1.0 + sink_left * COLUMN_PITCH
 sink_width = stripe_width(SINK_PER_STRIPE, 0.13, 0.6)
-y = row_y - 4.0
-tie_rows = [y]
-sink_arrays = []
-for stacks, gate, width in sinks:
-    y += RING + 0.3
-    sink_arrays.append(series_array("nmos", x_sink, y, stacks, SINK_PER_STRIPE, gate, length=0.13, width=width))
-    y = sink_arrays[-1]["outline"][3] + 0.5
-    tie_rows.append(y)
-for y in tie_rows:
-    band_ties(None, x_sink + sink_width + 0.5, y, x_column, "left")
-sink_top = tie_rows[-1] + RING
-place(pcell("ptap1", w=um(RING), l=um(round(sink_top - tie_rows[0], 3))), x_column, tie_rows[0])
-via1(x_column + RING / 2, tie_rows[0] + RING / 2, "VSS")
-channel.drop("VSS", x_column + RING / 2, tie_rows[0] + RING / 2)
-margins = {"left": Margin(x_sink, -1), "right": Margin(x_sink + sink_width, 1)}
-for index, array in enumerate(sink_arrays):
-    wire_array(array, margins, routes, x_column + RING / 2, "left", x_sink + 2.0 + index * GATE_PITCH, 1)
-last = margins["right"].next()
-
-row_top = max(ring_outer[3], sink_top)
-core_right = max(band_right, last + 1.0) + 0.6 + RING
-
-# ---------------------------------------------------------------------------
-# Detectors
-# ---------------------------------------------------------------------------
-# Both detectors stand in the column right of Cloop, SN's at the top. Each
-# sense node comes down a Metal3 lane of its own at the column's left edge,
-# SP's outside SN's, so that the two never cross. VDD reaches them on a
-# Metal4 spine from the channel's VDD track.
-
-lanes = {"SP": cloop_x + CLOOP + 1.2, "SN": cloop_x + CLOOP + 2.0}
-x_detector = lanes["SN"] + 1.2
-core_right = max(core_right, x_detector + 1.09 + 3.5 + CPR + 0.6 + 0.6 + RING)
+core_right = max(core_right, x_detector + 1.09 + 3.5 + CPR + 0.6 + 0.6 + RING,
+                 x_sink + sink_width + 1.0 + sink_right * COLUMN_PITCH + 0.5 + RING)
 ring_x = core_right - RING
+
 y_top = row_top + 0.5
 detector_places = {}
-for spec in DETECTORS:
+for kind, *item in COLUMN:
+    if kind == "sink":
+        stacks, gate, width = item
+        stripes = sum(units for *_, units in stacks) // SINK_PER_STRIPE
+        y_bottom = y_top - array_height(stripes, width) - 0.3 - RING
+        array = series_array("nmos", x_sink, y_bottom + RING + 0.3, stacks, SINK_PER_STRIPE, gate, length=0.13,
+                             width=width)
+        cross_tie(x_column, ring_x, y_bottom)
+        place(pcell("ptap1", w=um(RING), l=um(round(y_top - y_bottom, 3))), x_column, y_bottom)
+        margins = {"left": Margin(x_sink, -1), "right": Margin(x_sink + sink_width, 1)}
+        wire_array(array, margins, column_routes, x_column + RING / 2, "left", x_sink + 2.0, 1)
+        y_top = y_bottom - 1.0
+        continue
+
+    spec, = item
     rows = detector_rows(0.0, len(spec["loads"]))
     y_pr = y_top - rows["top"]
     detector_places[spec["name"]] = place_of = detector(spec, x_detector, y_pr, ring_x)
+    lanes.drop(spec["sense"], *place_of["sense"])
+    column_routes.ports[spec.get("buffer", spec["out"])] = place_of["port"]
     y_top = y_pr + rows["bottom"] - 1.0
 
-    # sense lane
-    sense = spec["sense"]
-    gate_x, gate_y = place_of["sense"]
-    lane_x = lanes[sense]
-    wire("Metal2", sense, lane_x, gate_y, gate_x, gate_y)
-    via2(lane_x, gate_y, sense)
-    wire("Metal3", sense, lane_x, gate_y, lane_x, local.track[sense])
-    local.reach[sense].append(lane_x)
+for net in lanes.x:
+    lanes.ys[net].append(local.track[net])
+    local.reach[net].append(lanes.x[net])
+lanes.finish()
 local.finish()
 
 # VDD spine, with the MIM plates and the well ties on it
-spine_x = detector_places[DETECTORS[0]["name"]]["spine"]
+spine_x = next(iter(detector_places.values()))["spine"]
 vdd_y = channel.track["VDD"]
 vdd_end = max(channel.reach["VDD"])
 claim_pad("Metal3", "VDD", vdd_end, vdd_y)
 square("Via3", vdd_end, vdd_y, CUT)
 claim("Metal4", "VDD", vdd_end - CUT_PAD / 2, vdd_y - CUT_PAD / 2, spine_x + CUT_PAD / 2, vdd_y + CUT_PAD / 2)
-spine_top = vdd_y
+spine = [vdd_y]
 for place_of in detector_places.values():
-    tie_y = place_of["tie"]
-    via_stack(spine_x, tie_y, "VDD", 4)
+    via_stack(spine_x, place_of["tie"], "VDD", 4)
     plate_x, plate_y = place_of["plate"]
     square("Via4", spine_x, plate_y + CPR / 2, CUT)
-    spine_top = max(spine_top, tie_y)
-claim("Metal4", "VDD", spine_x - WIRE / 2, vdd_y, spine_x + WIRE / 2, spine_top)
+    claim_pad("Metal4", "VDD", spine_x, plate_y + CPR / 2, STACK_PAD)
+    spine += [place_of["tie"], plate_y + CPR / 2]
+wire("Metal4", "VDD", spine_x, min(spine), spine_x, max(spine))
 
 # ---------------------------------------------------------------------------
 # Loop and feedforward capacitors
 # ---------------------------------------------------------------------------
 # The capacitors lie over the band and the channel, which use no metal
 # above Metal4. Cloop's bottom plate (VSS) then shields what lies under it,
-# and Cff stands on the left over the limit, so that its plates reach A and
-# G beside p1. Tabs leave Cff at its upper edge and drop on Metal4, and
-# Cloop's bottom plate reaches VSS through a Via4 under it.
+# and Cff stands on the left over the limit. Tabs leave Cff at its upper
+# edge and drop to the A and G tracks on Metal4, and Cloop's bottom plate
+# reaches VSS through a Via4 under it.
 
 place(pcell("cmim", w=um(CFF), l=um(CFF)), cff_x, cap_y)
 place(pcell("cmim", w=um(CLOOP), l=um(CLOOP)), cloop_x, cap_y)
@@ -1103,7 +1148,7 @@ channel.drop_top("A", cff_x + 6.2, cap_top + 3.5)
 
 # G: Cloop top plate to the Cff bottom plate, then up
 rect("Metal5", cff_x + CFF - 6.0, cap_top + 0.5, cff_x + CFF + 0.6, cap_top + 5.0)
-rect("TopMetal1", cff_x + CFF - 3.0, cap_top + 1.4, cloop_x + 1.0, cap_top + 3.6)
+rect("TopMetal1", cff_x + CFF - 3.0, cap_top + 1.7, cloop_x + 1.0, cap_top + 3.6)
 top_via1(cff_x + CFF - 1.6, cap_top + 2.5)
 top_via1(cff_x + CFF - 0.5, cap_top + 2.5)
 square("Via4", cff_x + CFF - 4.5, cap_top + 3.5, CUT)
@@ -1143,11 +1188,20 @@ channel.finish()
 
 # The shield is VSS on TopMetal2 over what the capacitor plates leave open,
 # because p1's well junction collects light as a photodiode on G. It stays
-# off the MIM, where the kit forbids the slits that TopMetal2 would need,
-# and every piece is under 30 um wide so that it needs none. Under the gap
-# between the capacitors and beside Cff lie only ties and Metal2.
-shield = [
-    (1.7,                       cap_top + 1.0,          cloop_x - 0.6,          core_top),
+# off Cloop, where the kit forbids the slits that TopMetal2 would need, and
+# every piece is under 30 um wide so that it needs none. Under the gap
+# between the capacitors and beside Cff lie only ties and Metal2. The piece
+# over the sense column covers the PR capacitors too.
+# Cff's side may change. The piece above Cff then reaches down over the
+# limit once Cff no longer covers it, and is split beside the switches once
+# it would be 30 um wide, where only the channel's metal lies under the gap.
+limit_box = sense_arrays[0]["outline"]
+left_bottom = cap_top + 1.0 if cap_top + 0.6 >= limit_box[3] else limit_box[1] - 1.0
+shield = [(1.7, left_bottom, cloop_x - 0.6, core_top)]
+if min(cloop_x - 2.3, core_top - left_bottom) >= 30.0:
+    split = vdd_tie_right + 1.0
+    shield = [(1.7, left_bottom, split, core_top), (split + 2.0, left_bottom, cloop_x - 0.6, core_top)]
+shield += [
     (cloop_x - 0.6,             cap_y + CLOOP + 0.6,    cloop_x + CLOOP + 0.6,  core_top),
     (cloop_x + CLOOP + 0.6,     0.0,                    core_right,             core_top),
 ]
@@ -1158,9 +1212,8 @@ for box in shield:
 
 port_places = {net: (min(channel.reach[net]), channel.track[net]) for net in PORTS}
 port_places.update(edge_ports)
-for spec in DETECTORS:
-    port_places[spec.get("buffer", spec["out"])] = detector_places[spec["name"]]["port"]
-for net in PORTS + EDGE_PORTS + DETECTOR_PORTS:
+port_places.update(column_routes.ports)
+for net in PORTS + EDGE_PORTS + COLUMN_PORTS:
     x, y = port_places[net]
     pin, text = PIN_LAYERS["Metal3"]
     top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
