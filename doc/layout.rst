@@ -7,65 +7,89 @@ kakdif core layout
 
 The drawn core is kakdif_core, placed and wired by ``layout/kakdif_core.py``
 from the PCells of the kit (library SG13_dev) and written to
-``build/layout/kakdif_core.gds`` by ``make layout``. It measures 114.2 um by
-73.6 um (0.0084 mm2, 8,417 um2 as signoff reports it).
+``build/layout/kakdif_core.gds`` by ``make layout``. It measures 110.5 um by
+74.8 um (0.0083 mm2, 8,281 um2 as signoff reports it).
 
 The long devices sit in a band at the bottom. Each series stack is a chain of
 PCells whose source and drain regions coincide, folded into stripes of four
 long units (W = 0.3 um, L = 10 um) or sixteen short units (W = 0.15 um,
-L = 0.13 um). The stripes of one gate net share their gate poly, which is
-contacted on one row in the middle of the group. The mirror column on the
-right holds n2, n3 and COPY in one common-centroid row (n2, n3, COPY, COPY,
-n3, n2, twice) with a dummy stripe at each end, whose every terminal is on
-VSS. Above it are n1, one stripe of eight short units, and the Ibias and
-floor sources in a pMOS well. Ibias is drawn as a 4-stack (xiba) and an
-8-stack whose jumper is the node ibm between xibc and xibb. The series limit stands on the left, folded
-two units to a stripe. Its terminals face right and those of the mirror
-column face left, so that A, G, X and D1 leave the band beside the tie column
-between them.
+L = 0.13 um). The shared regions carry the PCell's contacts but no wire. The
+stripes of one gate net share their gate poly, which is contacted on one row
+in the middle of the group. The mirror column on the right holds n2, n3 and
+COPY in one common-centroid row (n2, n3, COPY, COPY, n3, n2, twice) with a
+dummy stripe at each end, whose every terminal is on VSS. Above it are n1,
+one stripe of eight short units, and the Ibias and floor sources in a pMOS
+well. Ibias is drawn as the 4-stack xib.xa and an 8-stack whose jumper is
+the node ibm between xib.xc and xib.xb. The series limit (32 short units in
+two stripes) stands on the left under Cff. Its terminals face right and
+those of the mirror column face left, so that A, G, X and D1 leave the band
+beside the tie column between them.
 
 A channel of Metal3 tracks, one for each net, runs above the band. Every
 terminal reaches its track on a Metal2 column. The loop nodes G, D1 and A
 take the top tracks with an empty track beside each, and VSS lies between D1
 and A.
 
-The short devices stand in one row above the channel, from left to right:
-the buffer follower in its own well on A_BUF, the buffer source and the
-injector switches in a VDD well, p1's five units in one well on G ringed by
-an n-well on VDD, the two threshold sinks stacked on a tie column of their
-own, the detector and inverter nMOS, and the detector loads and inverter
-pMOS in a VDD well. SP, SN, both detector nodes and the inverter output spo
-run on local Metal3 tracks under the row and never enter the channel. A and
-D1 gather on local tracks too and drop to the channel once each, so that no
-switch drain runs down beside its test net.
+The short devices stand in one row above the channel. On the left are the
+buffer follower in its own well on A_BUF, and the buffer source and the
+injector switches in a VDD well. p1 stands at the right end of the row in
+one well on G, ringed by an n-well on VDD. Its five units (W = 1.5 um,
+L = 3 um) face the same way in the order D1, SP, SN, SP, D1, with a dummy at
+each end whose gate, source and drain are on G. Their gates share one poly
+row on A. Local Metal3 tracks under the row carry SP, D1 and SN from the
+drains, and gather A from the switches and p1, so that A and D1 drop to the
+channel once each.
+
+The threshold sinks and the detectors stand in a column right of Cloop,
+beside p1. From the top these are the SP sink, the SP detector, the SN sink
+and the SN detector. Each sink is a stack of 128 short units folded into
+eight stripes of sixteen, on a tie column of its own. SP and SN come down
+Metal3 lanes at the column's left edge, which their sinks and read devices
+reach on short Metal2 stubs. SP leaves p1 on the upper local track and SN on
+the lower one, so neither lane crosses the other's track.
+
+Each detector is drawn as columns of stripes, one device to a stripe, all
+with the source on the left. The reference's eight nMOS and the read nMOS
+form one column with a dummy at each end, and the reference pMOS and the
+eight loads form another in a VDD well, again with a dummy at each end. The
+switches of the switched loads stand beside their loads with their gate on
+the output, and the inverter (and, for SP, the EVP inverter) follows on the
+right. pr runs only on the left of the loads' gates and det only on the
+right of their drains. The 10 um MIM on PR lies over the block, and its top
+plate tab drops to the pr bar through an island and a via stack right over
+the bar.
+VDD reaches both detectors on a Metal4 spine from the channel's VDD track.
 
 Cff (left) and Cloop (cap_cmim) lie over the band and the channel, which use
 no metal above Metal4. The row stands 1.5 um clear of Cloop, whose plates
-would otherwise add about a fF to every pA node of the sense cluster.
-Cloop's bottom plate (VSS) shields what lies under it, and Cff's bottom plate
-is G. Tabs at the upper edge of Cff reach A and G on Metal4, and Cloop
-reaches VSS through a Via4 under its plate.
+would otherwise add about a fF to every pA node under them. Cloop's bottom
+plate (VSS) shields what lies under it, and Cff's bottom plate is G. Tabs at
+the upper edge of Cff reach A and G on Metal4, and Cloop reaches VSS through
+a Via4 under its plate.
 
 A substrate tie ring surrounds the core, and tie strips run between the
-long groups. TopMetal2 on VSS covers what the capacitor plates leave open,
-because p1's well junction collects light as a photodiode on G. It is drawn
-in three pieces under 30 um wide, because TopMetal2 over a MIM would need
-slits that the kit forbids there. Every active area of a device lies under a
-capacitor plate or the shield, and only substrate ties are left open.
+long groups, the sinks and the detectors. TopMetal2 on VSS covers what
+Cloop and Cff leave open, because p1's well junction collects light as a
+photodiode on G. It is drawn in pieces under 30 um wide, because TopMetal2
+over a MIM would need slits that the kit forbids there. The piece over the
+sense column covers the PR capacitors as well. Every active area of a
+device lies under a capacitor plate or the shield, and only substrate ties
+are left open.
 
 Every port is labelled on Metal3 in the top cell. Most are labelled on
-their channel tracks. G and GN are separate nets in the core and are
+their channel tracks. VBN_THN, VBN_THP, EVN and EVP are labelled at their
+sinks and detectors. G and GN are separate nets in the core and are
 labelled 1 um apart at the lower edge, where the channel joins them with a
 short strap and the loop testbench can open it. n1's gate row runs left to
 an empty margin column and GN drops from there to the edge, so GN never
-enters the channel. G reaches the edge on the column of xiba's drain.
+enters the channel. G reaches the edge on the column of xib.xa's drain.
 
 2. Bringing in a new netlist
 ============================
 
 The groups are drawn from the lists under "Netlist, group by group" in the
-script. The following edits bring in the changes still expected of the sense
-path.
+script. The edits that bring in the changes still expected of the sense
+path are listed below.
 
 +---------------------------------+------------------------------------------+
 | Change                          | Edit                                     |
@@ -73,18 +97,21 @@ path.
 | Unit count of a stack           | count in MIRROR, FOLLOWER, IBIAS, FLOOR, |
 |                                 | LIMIT, SINK_N or SINK_P                  |
 +---------------------------------+------------------------------------------+
-| Units to a stripe               | LONG_PER_STRIPE, LIMIT_PER_STRIPE,       |
-|                                 | SHORT_PER_STRIPE                         |
+| Units to a stripe               | LONG_PER_STRIPE, SHORT_PER_STRIPE,       |
+|                                 | SINK_PER_STRIPE                          |
 +---------------------------------+------------------------------------------+
-| p1 unit count or drain split    | TRANSCONDUCTOR, one drain net a unit     |
+| p1 unit count, size or order    | TRANSCONDUCTOR (one drain net a unit),   |
+|                                 | P1_W, P1_L                               |
 +---------------------------------+------------------------------------------+
-| Detector devices                | rows of DETECT_N and DETECT_P, and a new |
-|                                 | pA node added to LOCAL                   |
+| Detector loads                  | loads of DETECT_N and DETECT_P           |
 +---------------------------------+------------------------------------------+
-| Cff or Cloop size               | CFF or CLOOP (side in um)                |
+| Order of the sense column       | COLUMN                                   |
 +---------------------------------+------------------------------------------+
-| New port                        | PORTS and TRACKS, or EDGE_PORTS with its |
-|                                 | own route to the lower edge              |
+| Cff, Cloop or PR capacitor size | CFF, CLOOP or CPR (side in um)           |
++---------------------------------+------------------------------------------+
+| New port                        | PORTS and TRACKS, EDGE_PORTS with its    |
+|                                 | own route to the lower edge, or          |
+|                                 | COLUMN_PORTS                             |
 +---------------------------------+------------------------------------------+
 
 A stack's unit count must be a multiple of its units to a stripe, and a
@@ -92,52 +119,69 @@ common-centroid row needs an even stripe count for each stack. The script
 stops on a Metal2, Metal3 or Metal4 crossing of two nets, because such a
 short passes DRC.
 
+Cff's side is the one constant CFF. Cloop, the sense column and the core's
+width follow it, the shield piece above Cff reaches down over the limit once
+Cff no longer covers it, and that piece is split beside the switches once
+it would be 30 um wide. Sides of 22, 30 and 34 um were drawn and passed the
+kit's DRC, with LVS differing in Cff's size alone.
+
 3. Wiring of the pA nodes
 =========================
 
 The wiring of the loop and sense nodes in the extraction of the drawn core
-(``signoff extract``, capacitance only) is listed below, with every coupling
-of 0.5 fF or more. The A to G and G to VSS figures include the fringe
+is listed below, with every coupling of 0.5 fF or more. It comes from the
+sign-off run of commit 4d5652b (``signoff run signoff/kakdif_core.toml``,
+capacitance only). The A to G and G to VSS figures include the fringe
 between the plates of Cff and of Cloop, which the extraction counts as
 wiring.
 
 ======  ==========  ===================================================
 Node    Total (fF)  Couplings of 0.5 fF or more (fF)
 ======  ==========  ===================================================
-SP      5.46        VSS 3.22, SN 0.87
-SN      4.07        VSS 2.42, SP 0.87
-D1      5.47        VSS 3.66, G 0.75
-G       48.39       VSS 33.66, A 8.09, VDD 2.21, GN 0.99, VBN_LIM 0.93,
-                    D1 0.75, X 0.56
-GN      4.27        VSS 2.16, G 0.99, X 0.56
-A       32.56       VSS 17.99, G 8.09, X 1.73, VDD 1.38, A_BUF 0.56,
-                    INJ_BG 0.55, INJ_ST 0.54
-X       65.71       VSS 57.46, COPY 2.19, A 1.73, VDD 0.89, GN 0.56,
-                    G 0.56
+SP      4.66        VSS 2.05, D1 0.85, G 0.57
+SN      6.53        VSS 4.43, D1 0.55, VDD 0.52
+D1      14.44       VSS 8.71, G 2.23, SP 0.85, SN 0.55, INJ_BG 0.54
+G       56.19       VSS 33.26, A 12.97, VDD 3.18, D1 2.23, X 1.14,
+                    GN 0.99, SP 0.57
+GN      4.27        VSS 2.15, G 0.99, X 0.56
+A       41.82       VSS 21.89, G 12.97, X 1.70, VDD 1.51, INJ_ST 0.66,
+                    A_BUF 0.59, INJ_BG 0.53
+X       65.22       VSS 56.49, COPY 2.13, A 1.70, G 1.14, VDD 0.89,
+                    GN 0.56
 ======  ==========  ===================================================
 
-GN's coupling to X lies across n1's gate and source and adds to the
-device's own overlap capacitance. G and GN run down to the lower edge on
-Metal2 columns 1 um apart.
+An earlier draw of the same netlist put the sinks in the row beside p1 and
+the detectors alone in the column. SP then carried 8.7 fF on a 58 um local
+track, and the extracted core lost the positive step at slow, which the
+schematic flags. D1 grew from 11.4 fF to 14.4 fF when p1 moved to the right
+end of the row, because its channel track now runs from the limit to p1.
 
-The detector nodes carry pA as well. Their wiring totals are 6.53 fF on the
-negative detector's node, 8.13 fF on the positive detector's node and
-5.61 fF on spo. Both detector nodes share the span from the read nMOS to the
-loads, so they couple 0.94 fF to each other, and the negative one couples
-1.42 fF to spo.
+Each detector's reference node pr carries 10.4 fF of wiring beside its MIM
+(VSS 5.4 fF, VDD 4.4 fF). Its couplings to the nets that swing rail to rail
+are listed below.
+
+========  ==========  ====================================================
+Node      Total (fF)  Couplings to full-swing nets (fF)
+========  ==========  ====================================================
+pr, SN    10.42       det 0.22, EVN 0.03, seven switch nodes 0.02 each
+pr, SP    10.36       det 0.31, switch nodes 0.04, spo 0.01
+========  ==========  ====================================================
+
+The detector nodes det carry 3.93 fF (SN) and 4.21 fF (SP) of wiring, spo
+3.06 fF, EVN 2.53 fF and EVP 1.38 fF.
 
 4. Sign-off
 ===========
 
 ``signoff run signoff/kakdif_core.toml`` judges the core alone on its
-extraction. The results of that run on the present layout are listed below.
+extraction. The results of the run of commit 4d5652b are listed below.
 
 ============================  ==============================================
 Check                         Result
 ============================  ==============================================
 DRC (main and maximal deck)   pass, zero errors
 LVS                           match, 21 ports with G and GN apart
-core_response_time            0.82 ms, pass at every corner
+core_response_time            0.84 ms, pass at every corner
 Planted jumper via fault      caught by LVS
 Verdict                       SIGNOFF PASS
 ============================  ==============================================
@@ -145,48 +189,57 @@ Verdict                       SIGNOFF PASS
 The core step testbench (``benches/core_step.sp``) holds the core with a
 bench bias of ideal currents into diodes of the receivers' own units, and a
 200 pA step up and down on a 1 nA background after 200 ms of settling. G
-and GN are strapped in the testbench. Its bias currents are listed below.
+and GN are strapped in the testbench. The diodes are the stacks of the
+differentiator's cells, whose file the testbench includes, because the
+extracted core carries none of them. Its bias currents are listed below.
 
 ==========  ============  ==============================================
 Receiver    Current (pA)  Diode
 ==========  ============  ==============================================
-Ibias       40            long pMOS 4-stack, the unit of xiba
+Ibias       40            long pMOS 4-stack, the unit of xib.xa
 Floor       500           two long pMOS 4-stacks in parallel
-Limit       60            long nMOS 8-stack
-SN sink     36            32 short nMOS in series
-SP sink     16            64 short nMOS in series
+Limit       60            32 short nMOS in series
+SN sink     19            128 nMOS of W 0.6 um, L 0.13 um in series
+SP sink     16            128 nMOS of W 0.45 um, L 0.13 um in series
 ==========  ============  ==============================================
 
-The Ibias diode matches xiba alone, and the 8-stack of xibb and xibc adds
-its share to G, as the channel's splitter feeds them.
+The Ibias diode matches xib.xa alone, and the 8-stack of xib.xb and xib.xc
+adds its share to G, as the channel's splitter feeds them.
 
 The figures of the core step testbench on the extracted core come from the
-sign-off run above (``core_step``, each corner). The same deck with the
-schematic of the core in place of the extraction was run by hand with
-ngspice and measured by the same script. Both are listed below.
+sign-off run above (``core_step``, each corner). The schematic columns come
+from ``signoff sim signoff/kakdif_core.toml core_step --corner C --schematic
+--samples 0`` with the cells and testbench of the same commit. Both are
+listed below.
 
 ======  ==============  ==============  ==========  ==============  ==========
 Corner  Response (ms),  EVT delay (ms)  Flagged     EVT delay (ms)  Flagged
         drawn           drawn           drawn       schematic       schematic
 ======  ==============  ==============  ==========  ==============  ==========
-tt      1.20, 0.82      0.68, 0.57      2 of 2      0.47, 0.51      2 of 2
-slow    1.20, 0.82      1.65, missed    1 of 2      0.86, missed    1 of 2
-fast    1.21, 0.85      0.50, 0.52      2 of 2      0.39, 0.47      2 of 2
+tt      1.13, 0.92      0.75, 0.29      2 of 2      0.52, 0.25      2 of 2
+slow    1.11, 0.84      1.35, 0.33      2 of 2      0.83, 0.27      2 of 2
+fast    1.21, 1.12      0.56, 0.26      2 of 2      0.49, 0.17      2 of 2
 ======  ==============  ==============  ==========  ==============  ==========
 
 Each pair gives the positive step first and the negative step second. The
-negative step is missed at slow on the schematic as well, so it belongs to
-the netlist rather than to the layout (section 27 of the failure notes). On
-the drawn core EVT chatters after it first asserts, where the schematic
-gives one clean pulse. The pulses are listed below, and the testbench's
-release figure is the end of the first pulse.
+positive step waits on SP, which slews from its rest level to the read
+device's trip on its sink current, so SP's wiring sets most of the extra
+delay on the drawn core.
+
+Every step gives one EVT pulse on the drawn core and on the
+schematic, because each detector has hysteresis from its switched loads and
+a reference of its own. The pulses were counted from EVT in each run's
+waveform at half the supply and are listed below.
 
 ======  ========  ======  ================================
 Corner  Step      Pulses  Span after the step (ms)
 ======  ========  ======  ================================
-tt      positive  6       0.68 to 2.30
-slow    positive  13      1.65 to 2.28
-fast    negative  5       0.52 to 0.78
+tt      positive  1       0.75 to 1.94
+tt      negative  1       0.29 to 2.78
+slow    positive  1       1.35 to 2.01
+slow    negative  1       0.33 to 4.20
+fast    positive  1       0.56 to 1.78
+fast    negative  1       0.26 to 3.10
 ======  ========  ======  ================================
 
 5. Rule figures
@@ -196,12 +249,12 @@ fast    negative  5       0.52 to 0.78
 of the kit deck. It measures the distance to the nearest substrate tie from
 every point of N+ active outside a well, on a 0.1 um grid, because the kit's
 LU.b flags only shapes that reach no tie at all. The figures of ``make
-layout`` are listed below.
+layout`` at commit 4d5652b are listed below.
 
 ========  ===========================================  ==========  =========
 Rule      Figure                                       Value (um)  Limit (um)
 ========  ===========================================  ==========  =========
-LU.b      largest distance from N+ to a tie            7.00        20 max
+LU.b      largest distance from N+ to a tie            8.15        20 max
 M1.e      Metal1 space beside lines over 0.3 um        0.59        0.22 min
 M1.f      Metal1 beside lines over 10 um               none        0.60 min
 Mn.e      Metal2 to Metal4 beside lines over 0.39 um   over 0.72   0.24 min
@@ -210,13 +263,15 @@ M5.f      Metal5 beside lines over 10 um               1.50        0.60 min
 TM2.bR    TopMetal2 beside lines over 5 um             over 15     5.00 min
 ========  ===========================================  ==========  =========
 
+The largest LU.b distance lies in the reference column of the SN detector.
+
 6. Area
 =======
 
-Cloop sets the height of the core, as the band and the channel under it
-fill 43 um of its 57.7 um and the row must stand clear of it. The row of
-short devices sets the width, 114 um against the 89 um of the two
-capacitors side by side.
+Cloop and the row above it set the height of the core, as the band and the
+channel under Cloop fill 43 um of its 57.7 um and the row must stand clear
+of it. p1's ring sets the row's height. The width is that of Cff and Cloop
+side by side with the sense column, about 20 um wide, on the right.
 
 7. Picture
 ==========
