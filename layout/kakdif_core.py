@@ -496,9 +496,7 @@ def tie_strip(kind, x0, x1, y):
 # left of the loads' gates and det right of their drains, so the two meet
 # only across the load devices. det leaves the read device over the loads'
 # top dummy, above the pr bar. The MIM on PR lies over the block, with its
-# top plate tab and island right over the pr bar. The MIM on det lies under
-# the block's tie, right-aligned with PR's, and the det column runs down to
-# its tab.
+# top plate tab and island right over the pr bar.
 
 BREAK_PITCH = 1.1                 # stripes with gate poly of two nets
 
@@ -562,8 +560,6 @@ def detector_rows(y_pr, count):
     rows["in"] = rows["well"] - 1.0                          # inverter nMOS
     rows["bottom"] = rows["in"] - 1.05 - RING
     rows["top"] = rows["tie"] + 1.24
-    rows["cap"] = y_pr - 6.5 - CDET                          # MIM on det, lower edge
-    rows["base"] = min(rows["bottom"], rows["cap"] - 1.0)
     return rows
 
 
@@ -695,33 +691,6 @@ def detector(spec, x_n, y_pr, ring_x):
     rect("Metal1", ring_x - 1.0, y_bottom + 0.09, ring_x + RING - 0.14, y_bottom + 0.69)
     rect("pSD", ring_x - 0.5, y_bottom - 0.03, ring_x + RING, y_bottom + RING + 0.03)
 
-    # MIM on det under the tie, its bottom plate up to the tie and its top
-    # plate tab over an island at the foot of the det column
-    cap_x, cap_y = mim_x + CPR - CDET, rows["cap"]
-    place(pcell("cmim", w=um(CDET), l=um(CDET)), cap_x, cap_y)
-    tie_x = cap_x + CDET / 2
-    via_stack(tie_x, y_bottom + 0.39, "VSS", 4)
-    square("Via4", tie_x, y_bottom + 0.39, CUT)
-    rect("Metal5", tie_x - 0.5, cap_y + CDET, tie_x + 0.5, y_bottom + 0.8)
-    foot_x, foot_y = x_det, cap_y + CDET / 2
-    wire("Metal2", "det", x_det, y_in - 0.5, foot_x, foot_y)
-    claim_pad("Metal2", "det", foot_x, foot_y, STACK_PAD)
-    for level in (2, 3):
-        square(f"Via{level}", foot_x, foot_y, CUT)
-        claim_pad(f"Metal{level + 1}", "det", foot_x, foot_y, STACK_PAD)
-    square("Via4", foot_x, foot_y, CUT)
-    rect("Metal5", foot_x - 0.4, foot_y - 0.6, foot_x + 1.9, foot_y + 0.6)
-    square("TopVia1", foot_x + 1.3, foot_y, 0.42)
-    rect("TopMetal1", foot_x + 0.4, foot_y - 0.9, cap_x + 1.0, foot_y + 0.9)
-
-    # TopMetal1 guard on VSS between the two MIMs, up to the shield
-    # The thick top plates coupled 0.2 fF of det into pr across 4.5 um
-    # without it, as much as the rest of the block.
-    guard_top = mim_y - 0.1 - 1.64
-    rect("TopMetal1", foot_x - 1.2, guard_top - 2.0, mim_x + CPR + 0.04, guard_top)
-    for x in (foot_x, cap_x + CDET / 2):
-        square("TopVia2", x, guard_top - 1.0, 0.9)
-
     return {"tie": tie_centre, "sense": (read_gate, ys_read + 0.75), "port": port, "plate": (mim_x, mim_y),
             "spine": x_s + 0.9}
 
@@ -770,7 +739,6 @@ DETECT_N = {"name": "detn", "sense": "SN", "out": "EVN", "loads": ["fixed"] * 6 
 DETECT_P = {"name": "detp", "sense": "SP", "out": "spo", "loads": ["fixed"] * 6 + ["switched"] * 2,
             "buffer": "EVP"}
 CPR = 10.0                        # cap_cmim side, PR to VDD
-CDET = 4.0                        # cap_cmim side, det to VSS
 
 # column right of Cloop, from the top: kind, stacks or detector, gate, W
 COLUMN = [
@@ -1128,7 +1096,7 @@ for kind, *item in COLUMN:
     detector_places[spec["name"]] = place_of = detector(spec, x_detector, y_pr, ring_x)
     lanes.drop(spec["sense"], *place_of["sense"])
     column_routes.ports[spec.get("buffer", spec["out"])] = place_of["port"]
-    y_top = y_pr + rows["base"] - 1.0
+    y_top = y_pr + rows["bottom"] - 1.0
 
 for net in lanes.x:
     lanes.ys[net].append(local.track[net])
