@@ -59,14 +59,8 @@ gates and det only on the right of their drains. The 10 um MIM on PR lies
 over the block, and its top plate tab drops to the pr bar through an island
 and a via stack right over the bar.
 
-The 4 um MIM on det lies under the block's substrate tie, right-aligned
-with the MIM on PR. The det column runs down beside the inverter to an
-island at the MIM's height, where a TopMetal1 tab joins the top plate, and
-the bottom plate reaches the tie through a via stack. A TopMetal1 strip on
-VSS lies between the two MIMs and is tied to the shield through TopVia2,
-because the thick top plates coupled 0.2 fF of det into pr across the gap
-without it. VDD reaches both detectors on a Metal4 spine from the channel's
-VDD track.
+The det node has no capacitor of its own. VDD reaches both detectors on a
+Metal4 spine from the channel's VDD track.
 
 Cff (left) and Cloop (cap_cmim) lie over the band and the channel, which use
 no metal above Metal4. The row stands 1.5 um clear of Cloop, whose plates
@@ -115,7 +109,7 @@ path are listed below.
 +---------------------------------+------------------------------------------+
 | Order of the sense column       | COLUMN                                   |
 +---------------------------------+------------------------------------------+
-| Cff, Cloop, PR or det capacitor | CFF, CLOOP, CPR or CDET (side in um)     |
+| Cff, Cloop or PR capacitor      | CFF, CLOOP or CPR (side in um)           |
 +---------------------------------+------------------------------------------+
 | New port                        | PORTS and TRACKS, EDGE_PORTS with its    |
 |                                 | own route to the lower edge, or          |
@@ -138,7 +132,7 @@ kit's DRC, with LVS differing in Cff's size alone.
 
 The wiring of the loop and sense nodes in the extraction of the drawn core
 is listed below, with every coupling of 0.5 fF or more. It comes from the
-sign-off run of commit dc0ca9e (``signoff run signoff/kakdif_core.toml``,
+sign-off run of commit 1036d66 (``signoff run signoff/kakdif_core.toml``,
 capacitance only). The A to G and G to VSS figures include the fringe
 between the plates of Cff and of Cloop, which the extraction counts as
 wiring.
@@ -147,9 +141,9 @@ wiring.
 Node    Total (fF)  Couplings of 0.5 fF or more (fF)
 ======  ==========  ===================================================
 SP      4.66        VSS 2.05, D1 0.85, G 0.57
-SN      7.09        VSS 4.92, VDD 0.58, D1 0.55
+SN      6.52        VSS 4.43, D1 0.55, VDD 0.51
 D1      14.44       VSS 8.71, G 2.23, SP 0.85, SN 0.55, INJ_BG 0.54
-G       56.19       VSS 33.26, A 12.97, VDD 3.18, D1 2.23, X 1.14,
+G       56.19       VSS 33.25, A 12.97, VDD 3.18, D1 2.23, X 1.14,
                     GN 0.99, SP 0.57
 GN      4.27        VSS 2.15, G 0.99, X 0.56
 A       41.82       VSS 21.89, G 12.97, X 1.70, VDD 1.51, INJ_ST 0.66,
@@ -164,34 +158,36 @@ track, and the extracted core lost the positive step at slow, which the
 schematic flags. D1 grew from 11.4 fF to 14.4 fF when p1 moved to the right
 end of the row, because its channel track now runs from the limit to p1.
 
-SN grew from 6.5 fF to 7.1 fF when the SN detector took two more loads and
-its MIM on det, because its lane now runs further down the column.
+SN carries 6.5 fF as at commit 4d5652b. The MIM on det of commit dc0ca9e
+lengthened its lane and raised it to 7.1 fF.
 
 Each detector's reference node pr carries about 11 fF of wiring beside its
-MIM (VSS 5.7 fF, VDD 4.8 fF for SN, VSS 5.6 fF, VDD 4.4 fF for SP). Its
+MIM (VSS 5.4 fF, VDD 4.9 fF for SN, VSS 5.3 fF, VDD 4.4 fF for SP). Its
 couplings to the nets that swing rail to rail are listed below.
 
 ========  ==========  ====================================================
 Node      Total (fF)  Couplings to full-swing nets (fF)
 ========  ==========  ====================================================
-pr, SN    11.06       det 0.29, EVN 0.02, four switch nodes 0.02 each
-pr, SP    10.64       det 0.30, two switch nodes 0.02 each, spo 0.01
+pr, SN    10.87       det 0.30, EVN 0.02, four switch nodes 0.02 each
+pr, SP    10.36       det 0.31, two switch nodes 0.02 each, spo 0.01
 ========  ==========  ====================================================
 
-The detector nodes det carry 7.29 fF (SN) and 7.13 fF (SP) of wiring beside
-their MIMs, spo 3.08 fF, EVN 2.48 fF and EVP 1.39 fF.
+The coupling of det into pr lies across the load devices. A TopMetal1 strip
+on VSS below the MIM on PR changed it by 0.01 fF in a trial extraction and
+is not drawn. The detector nodes det carry 4.48 fF (SN) and 4.21 fF (SP) of
+wiring, spo 3.06 fF, EVN 2.47 fF and EVP 1.38 fF.
 
 4. Sign-off
 ===========
 
 ``signoff run signoff/kakdif_core.toml`` judges the core alone on its
-extraction. The results of the run of commit dc0ca9e are listed below.
+extraction. The results of the run of commit 1036d66 are listed below.
 
 ============================  ==============================================
 Check                         Result
 ============================  ==============================================
 DRC (main and maximal deck)   pass, zero errors
-LVS                           match, 432 devices and 21 ports with G and GN
+LVS                           match, 430 devices and 21 ports with G and GN
                               apart
 core_response_time            0.84 ms, pass at every corner
 Planted jumper via fault      caught by LVS
@@ -228,22 +224,19 @@ listed below.
 Corner  Response (ms),  EVT delay (ms)  Flagged     EVT delay (ms)  Flagged
         drawn           drawn           drawn       schematic       schematic
 ======  ==============  ==============  ==========  ==============  ==========
-tt      1.13, 0.92      0.77, 0.30      2 of 2      0.54, 0.25      2 of 2
-slow    1.11, 0.84      none, 0.35      1 of 2      1.75, 0.28      2 of 2
+tt      1.13, 0.92      0.75, 0.29      2 of 2      0.52, 0.25      2 of 2
+slow    1.11, 0.84      1.35, 0.33      2 of 2      0.83, 0.27      2 of 2
 fast    1.21, 1.12      0.56, 0.27      2 of 2      0.49, 0.18      2 of 2
 ======  ==============  ==============  ==========  ==============  ==========
 
 Each pair gives the positive step first and the negative step second. The
 positive step waits on SP, which dips from its rest level for about 2 ms
 after the step. The read device then releases det, which the fixed loads
-must charge, MIM included, to the inverter's trip before SP returns. At
-slow the schematic reaches the trip 1.75 ms after the step and holds EVT for
-0.17 ms only, and the drawn core does not reach it. The extracted deck of
-the slow corner flags the positive step at 1.71 ms once the wiring of SP
-and det is removed, and still misses it with only det's wiring removed.
-The margin at slow is thus smaller than SP's 4.7 fF of wiring, which is
-unchanged since commit 4d5652b, whose drawn core had no MIM on det and
-flagged the same step at 1.35 ms.
+must charge to the inverter's trip before SP returns. The drawn core is
+slowest at slow, where it asserts EVT 1.35 ms after the positive step and
+holds it for 0.66 ms, as at commit 4d5652b. The schematic asserts it after
+0.83 ms at the same corner. With the MIM on det of commit dc0ca9e the drawn
+core did not reach the trip at slow.
 
 The pulses were counted from EVT in each run's waveform at half the supply
 and are listed below. Every flagged step gives one pulse on the drawn core
@@ -253,12 +246,12 @@ switched loads and a reference of its own.
 ======  ========  ======  ================================
 Corner  Step      Pulses  Span after the step (ms)
 ======  ========  ======  ================================
-tt      positive  1       0.77 to 1.95
-tt      negative  1       0.30 to 2.57
-slow    positive  0       none
-slow    negative  1       0.35 to 4.06
+tt      positive  1       0.75 to 1.94
+tt      negative  1       0.29 to 2.51
+slow    positive  1       1.35 to 2.01
+slow    negative  1       0.33 to 3.03
 fast    positive  1       0.56 to 1.78
-fast    negative  1       0.27 to 2.54
+fast    negative  1       0.27 to 2.52
 ======  ========  ======  ================================
 
 5. Rule figures
@@ -268,7 +261,7 @@ fast    negative  1       0.27 to 2.54
 of the kit deck. It measures the distance to the nearest substrate tie from
 every point of N+ active outside a well, on a 0.1 um grid, because the kit's
 LU.b flags only shapes that reach no tie at all. The figures of ``make
-layout`` at commit dc0ca9e are listed below.
+layout`` at commit 1036d66 are listed below.
 
 ========  ===========================================  ==========  =========
 Rule      Figure                                       Value (um)  Limit (um)
@@ -277,14 +270,13 @@ LU.b      largest distance from N+ to a tie            9.05        20 max
 M1.e      Metal1 space beside lines over 0.3 um        0.59        0.22 min
 M1.f      Metal1 beside lines over 10 um               none        0.60 min
 Mn.e      Metal2 to Metal4 beside lines over 0.39 um   over 0.72   0.24 min
-M5.e      Metal5 beside lines over 0.39 um             0.71        0.24 min
+M5.e      Metal5 beside lines over 0.39 um             over 0.72   0.24 min
 M5.f      Metal5 beside lines over 10 um               1.50        0.60 min
 TM2.bR    TopMetal2 beside lines over 5 um             over 15     5.00 min
 ========  ===========================================  ==========  =========
 
 The largest LU.b distance lies in the reference column of the SN detector,
-whose two added loads raise it. The M5.e figure is the space between the
-island on det and the bottom plate of the MIM on det.
+whose two added loads raise it.
 
 6. Area
 =======
