@@ -42,6 +42,11 @@ cana   ana_out 0  10p
 
 xdut   vdd 0 a iref evt ten tstp asel ana_out kakdif_channel
 
+* Power-ups run at a charge tolerance of 1e-15, because at the sign-off's
+* 1e-17 the 100 ms settling run at slow took over 15 CPU minutes against
+* 7 at 1e-15, and its detectors snap only once.
+.option chgtol=1e-15
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -541,7 +541,9 @@ The fourth revision moves the thresholds for a 150 pA step in every
 mismatch sample and gives each detector hysteresis and its own reference
 (failure note 49). The plan's findings R17 to R22 and the way the design
 answers them are listed first. The figures come from ``signoff sim`` on the
-schematic at commit 3e57b4c unless a row names another run.
+schematic at commits f625fb3 (threshold and spread testbenches), 9305dea
+(sign-off run with its mismatch draw) and 5eeb0b2 (single runs) unless a
+row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -561,16 +563,18 @@ schematic at commit 3e57b4c unless a row names another run.
        128 devices, p1 units of 1.5/3, and 150 pA as the target step.
      - Spread testbench, 100 samples at tt: sigma 0.068 (SN), 0.066 (SP),
        rows threshold_spread_sn and _sp met. Margin testbench: both
-       150 pA steps flagged at every corner (row margin_150_flagged),
-       RESULT_MARGIN.
+       150 pA steps flagged at tt, slow and fast (row
+       margin_150_flagged). Step testbench: both steps flagged in all 20
+       tt samples (9305dea).
    * - R18
      - A lower SP threshold leaves SP too little charge to reach its trip.
      - Serious
      - SP stays at 0.67 times its units, its read gate is 0.075 um²
        (was 1 um²), and the trip sits near 5 UT, well under SP's rest.
      - Threshold testbench: SP ratio 0.635, 0.651 and 0.656 (tt, slow,
-       fast). Margin testbench at slow: RESULT_MARGIN_SLOW. The charge
-       budget itself was not computed as a figure.
+       fast). Margin testbench at slow (5eeb0b2): both 150 pA steps
+       flagged, the positive one after 1.08 ms. The charge budget itself
+       was not computed as a figure.
    * - R19
      - The rest rule fails on the kit's stack at a 4 UT trip, the 30% row
        undoes the new thresholds, and hysteresis can hold EVT.
@@ -580,22 +584,27 @@ schematic at commit 3e57b4c unless a row names another run.
        4.8 UT, not 2.9 UT (finding U1 below).
      - Threshold testbench rows threshold_trip (4.83, 4.89, 5.39 UT) and
        threshold_ratio (at most 4.7%, 2.3% and 5.4% at tt, slow and
-       fast). Dark, startup and tester rows: RESULT_DARK.
+       fast). Dark at fast: no event, release 10.5 ms. Startup: 51.8 and
+       46.2 ms at tt, 24.0 and 20.1 ms at fast. Tester: both injected
+       steps flagged at every corner and in samples 1 to 19 (9305dea).
    * - R20
      - Thirty minutes of CI with every channel testbench on the extracted
        core.
      - Serious
      - The margin testbench runs at the three corners, the sigma rows on
        a block testbench of one operating point.
-     - CI run time: RESULT_CI. The channel still simulates the core's
-       schematic (pending row extracted_channel).
+     - CI run time, printed by .ci/run (pending row ci_time). The channel
+       still simulates the core's schematic (pending row
+       extracted_channel).
    * - R21
      - Raising the trip with more loads costs power.
      - Moderate
      - The read device is W 0.15 um, L 0.5 um, a third of the old one's
        current at VGS = 0, but each detector's reference is eight such
        devices, so the power rose (finding U4).
-     - Power testbench at tt: RESULT_POWER.
+     - Power testbench at tt (9305dea): 8.10 nW, under the
+       specification's 120 nW and over the 7 nW budget (pending row
+       power_budget).
    * - R22
      - Nodesets alone do not stop the fall back on ngspice's transient op.
      - Moderate
@@ -628,7 +637,8 @@ that review. Its findings are listed below.
      - Four of ten loads switched: trip 5.4 UT, release 4.8 UT at tt.
      - Threshold testbench: SN release 4.84, 4.89 and 5.40 UT (tt, slow,
        fast), about 5 sigma above rest at tt. Step and tester mismatch
-       rows: RESULT_MC.
+       rows: met in the sign-off draw of 9305dea, whose SN detector
+       already had ten loads.
    * - U2
      - The sense testbench no longer ran (it instantiated the removed
        detector cell), so sense_sink, sense_headroom and sense_rest had no
@@ -652,7 +662,8 @@ that review. Its findings are listed below.
      - Not fixed in this revision. A stack of short devices as the read
        and reference devices would lower the current at VGS = 0 for the
        same trip.
-     - Power testbench at tt: RESULT_POWER. Listed in signoff/pending.
+     - Power testbench at tt (9305dea): 8.10 nW. Listed in
+       signoff/pending (power_budget).
    * - U5
      - The threshold testbench read the gate current with the detector's
        drain at mid-supply, but at rest SN's detector drain sits at VDD,

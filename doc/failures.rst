@@ -857,6 +857,11 @@ testbench at tt (91.7 ms) and the startup testbench at tt (51.2 ms)
 stopped with "timestep too small" on the photodiode's area diode, just as
 a detector snapped over and EVT fell in about 0.1 us. Second-order gear at
 a charge tolerance of 1e-15 stopped too, and gear at 1e-16, the core's own
-options, ran through, so the sign-off options went back to those. The
-step testbench then took 25 s at tt (trapezoidal, before the change) and
-the channel's other testbenches ran through at every corner tried.
+options, ran through every corner but stopped in tt mismatch sample 17 of
+the sign-off draw, 2.2 ms after the negative step. A 4 um MIM capacitor on
+each detector's drain slowed the snap and let that sample run, but it
+delayed the SP detector at slow from 0.82 to 1.72 ms, and the margin
+testbench then missed the positive 150 pA step there. The capacitors were
+removed, and the sign-off runs use gear at a charge tolerance of 1e-17,
+with which sample 17 runs through (its deck run by hand) and the step,
+margin and tester testbenches took about as long as at 1e-16.
