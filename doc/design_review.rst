@@ -644,16 +644,23 @@ that review. Its findings are listed below.
        detector cell), so sense_sink, sense_headroom and sense_rest had no
        value.
      - Serious
-     - Sense testbench rebuilt on the core's own sense nodes.
-     - RESULT_SENSE
+     - Rebuild the sense testbench on the core's own sense nodes. Not
+       finished in this revision.
+     - Pending rows sense_sink, sense_headroom and sense_rest. The
+       threshold testbench's rows cover the sinks' ratio, the trips and
+       the gate currents in the meantime.
    * - U3
      - With the SN sink 30% low, SN rested at 68.1 mV at tt against half
        the 2.9 UT-release design's trip, 66.8 mV, and 6.9 mV under its
        release.
      - Serious
      - The higher trip and release of U1 (half the trip is now 70 mV at
-       tt).
-     - Sense testbench row sense_rest: RESULT_SENSE.
+       tt). A first rebuild of the sense testbench then showed that SN's
+       unit carries about 14.7 pA at rest, not 11.3 pA, because SP's units
+       rest starved by their sink, so SN's sink is only about 1.45 times
+       its true rest current and a 30%-low pair of sinks trips SN at rest.
+       Raising the SN feed to about 25 pA is the likely fix, not yet made.
+     - Pending row sense_rest.
    * - U4
      - The detectors draw 2.4 nA at tt and 214 nA at fast, so the channel
        takes 8.11 nW at tt against the 7 nW target (the specification's
