@@ -655,9 +655,10 @@ that review. Its findings are listed below.
        release.
      - Serious
      - The higher trip and release of U1 (half the trip is now 70 mV at
-       tt). A first rebuild of the sense testbench then showed that SN's
-       unit carries about 14.7 pA at rest, not 11.3 pA, because SP's units
-       rest starved by their sink, so SN's sink is only about 1.45 times
+       tt). A first rebuild of the sense testbench then put SN at 329% of
+       its trip with both sink references at 0.7. SP's units rest starved
+       by their sink, so by hand SN's unit carries about (60 - 16) / 3 =
+       14.7 pA at rest, not 11.3 pA, and SN's sink is only about 1.45 times
        its true rest current and a 30%-low pair of sinks trips SN at rest.
        Raising the SN feed to about 25 pA is the likely fix, not yet made.
      - Pending row sense_rest.
