@@ -98,9 +98,13 @@ the spread, and from commit 5eeb0b2 for the SN detector's trip of 5.43 UT
 The drawn core is signed off on its own in signoff/kakdif_core.toml
 (doc/layout.rst gives its run, area and rule figures). The channel's
 configuration still simulates the core's schematic (pending row
-extracted_channel), and the mismatch rows of the previous revisions' step
-and tester testbenches, which missed a step in 4 of 20 samples, are met in
-the sign-off draw. The CI run's CPU time is in signoff/pending (row ci_time).
+extracted_channel). The mismatch rows of the step and tester testbenches,
+which missed a step in 4 of 20 samples before this revision, were met in
+the sign-off draw of commit 9305dea. In the CI run of commit f264e16
+sample 3 of the draw got no operating point in the step and tester
+testbenches, and tester samples 6 and 12 and the dark testbench at slow
+stopped with "timestep too small" at a detector's hysteresis snap, so
+those rows stand in signoff/pending (failure note 53). The CI run's CPU time is in signoff/pending (row ci_time).
 
 ## 3. Use
 
