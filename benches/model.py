@@ -83,13 +83,14 @@ def subcircuit(text, name):
 
 
 def p1_shares(text):
-    # p1's units are the pMOS with gate A and both source and well on G
+    # p1's units are the kakdif_diff_unit instances of kakdif_diff_p1 with
+    # gate A and source (and well) on G
     counts = {}
-    for line in subcircuit(text, "kakdif_diff"):
+    for line in subcircuit(text, "kakdif_diff_p1"):
         words = line.split()
-        if len(words) >= 6 and words[5].lower() == "sg13_lv_pmos":
-            drain, gate, source, well = (word.lower() for word in words[1:5])
-            if (gate, source, well) == ("a", "g", "g"):
+        if len(words) >= 5 and words[4].lower() == "kakdif_diff_unit":
+            drain, gate, source = (word.lower() for word in words[1:4])
+            if (gate, source) == ("a", "g"):
                 counts[drain] = counts.get(drain, 0) + 1
     if set(counts) != {"d1", "sp", "sn"}:
         raise ModelError(f"p1's units drive {sorted(counts) or 'nothing'}, expected d1, sp and sn")

@@ -23,18 +23,19 @@ IBIAS, C0, CFF, CLOOP = 60e-12, 0.02e-12, 1.0e-12, 5.0e-12
 VG_HOLD, VDD = 0.6, 1.2
 
 NETLIST = """* cells
-.subckt kakdif_diff VDD VSS A G GN X D1 SP SN COPY VBP_IB VBP_FL VBN_LIM VBN_THN VBN_THP
-xn3a  X  X  n3m VSS kakdif_diff_n8
+.subckt kakdif_diff_unit d g s
+xm d g s s sg13_lv_pmos w=1.5u l=3u
+.ends kakdif_diff_unit
+.subckt kakdif_diff_p1 D1 SP SN A G
 * p1 units
-xp1a  D1 A  G  G  sg13_lv_pmos w=0.5u l=1u
-xp1b  D1 A  G  G  sg13_lv_pmos w=0.5u l=1u
-xp1c  SP A  G  G  sg13_lv_pmos w=0.5u l=1u
-xp1d  SP A  G
-+     G  sg13_lv_pmos w=0.5u l=1u
-xp1e  SN A  G  G  sg13_lv_pmos w=0.5u l=1u
-xiba  G  VBP_IB VDD VDD kakdif_diff_p4
-xbuf  A_BUF A VDD VDD sg13_lv_pmos w=0.5u l=1u
-.ends kakdif_diff
+xua  D1 A  G  kakdif_diff_unit
+xub  D1 A  G  kakdif_diff_unit
+xuc  SP A  G  kakdif_diff_unit
+xud  SP A
++    G  kakdif_diff_unit
+xue  SN A  G  kakdif_diff_unit
+xbuf A_BUF A VDD kakdif_diff_unit
+.ends kakdif_diff_p1
 """
 
 
@@ -96,16 +97,16 @@ def test_shares_count_p1_units_only():
 
 
 def test_shares_follow_a_moved_unit():
-    shares, counts = model.p1_shares(NETLIST.replace("xp1b  D1 A", "xp1b  SN A"))
+    shares, counts = model.p1_shares(NETLIST.replace("xub  D1 A", "xub  SN A"))
     assert counts == {"d1": 1, "sp": 2, "sn": 2}
     assert shares["sn"] == pytest.approx(0.4)
 
 
 def test_shares_fail_without_the_subcircuit():
     with pytest.raises(model.ModelError):
-        model.p1_shares(NETLIST.replace(".ends kakdif_diff", ""))
+        model.p1_shares(NETLIST.replace(".ends kakdif_diff_p1", ""))
     with pytest.raises(model.ModelError):
-        model.p1_shares(NETLIST.replace("xp1e  SN A  G  G", "xp1e  SN A  G  VDD"))
+        model.p1_shares(NETLIST.replace("xue  SN A  G  kakdif", "xue  SN A  VDD  kakdif"))
 
 
 # ---------------------------------------------------------------------------
