@@ -57,8 +57,8 @@ xip   OUT  DET VDD VDD sg13_lv_pmos w=0.3u  l=1u    as=0.10p  ad=0.10p  ps=1.28u
 * The core ties H to OUT, so four of its ten loads drop out while SN is
 * above the trip (the threshold testbench holds H instead). The release
 * stays about five sigma of the read device's offset above SN's rest
-* level. Eight of ten loads switched put it there at 2.9 UT, two sigma in
-* the channel at tt, where a die could keep EVT asserted.
+* level. Seven of eight loads switched, as first drawn, put it at 2.9 UT,
+* two sigma in the channel at tt, where a die could keep EVT asserted.
 .subckt kakdif_core_detn VDD VSS S OUT H
 xref  VDD  VSS  pr   kakdif_core_ref
 xrd   VDD  VSS  S    det  OUT  kakdif_core_read
