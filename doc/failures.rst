@@ -865,3 +865,18 @@ testbench then missed the positive 150 pA step there. The capacitors were
 removed, and the sign-off runs use gear at a charge tolerance of 1e-17,
 with which sample 17 runs through (its deck run by hand) and the step,
 margin and tester testbenches took about as long as at 1e-16.
+
+54. SP's wiring on the drawn core
+=================================
+
+On the extracted core the positive 150 pA step is missed at tt and slow,
+and the positive 200 pA step is missed in a tt mismatch sample, while the
+schematic core flags them. SP's threshold is set by charge: SP rests near
+VG and must be pulled down to its detector's trip while p1's two SP units
+carry less than the SP sink. The drawn core adds wiring capacitance on SP
+(to VSS, D1 and G), which the schematic leaves out, so SP stops short of
+the trip. The threshold testbench builds the sense path from the schematic
+cells and the channel's sign-off runs simulate the core's schematic, so no
+project testbench carries that load. It is not fixed in this revision: the
+threshold testbench must carry SP's drawn load before the SP sink and the
+wiring on SP are sized again. Row 1 stays in the pending list.

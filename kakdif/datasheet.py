@@ -457,11 +457,14 @@ def section_conditions(corners, ends):
     lines = heading("4. Operating conditions", "=")
     lines += paragraph("The channel is specified over the conditions below. No row takes trim. The background "
                        "range is the one over which the step testbench flags both 200 pA steps at every corner "
-                       "(schematic, make sweeps), narrower than the plan's 80 pA to 5 nA.")
+                       "(schematic, make sweeps), narrower than the plan's 80 pA to 5 nA. The response time, "
+                       "the undershoot and the phase margin are given at a 1 nA background. At 80 pA the "
+                       "negative step's undershoot exceeds 10%, while both steps are still flagged.")
     lines += rst_table(["Parameter", "Range"], [
         ("Supply VDD", "1.08 to 1.32 V"),
         ("Temperature", "0 to 70 C"),
         ("Photocurrent background, 200 pA steps", f"{number(low)} to {number(high)} pA"),
+        ("Photodiode at IN", "the kit's dpantenna junction, 8 um by 8 um"),
         ("Reference current IREF", "10 nA"),
         ("EVT load", "1 Mohm pull-up, 1 pF"),
         ("ANA_OUT load", "10 pF, 1 Gohm voltmeter or 0.45 V through 10 kohm"),

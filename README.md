@@ -49,7 +49,7 @@ The top ports are listed below.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IN | analog in | node A, the photodiode's anode |
+| IN | analog in | node A, the photodiode's anode (figures hold for the kit's dpantenna junction, 8 um by 8 um) |
 | IREF | analog in | 10 nA reference current into the splitter |
 | EVT | open-drain out | asserted low while an event lasts |
 | TEST_EN, TEST_STEP, ANA_SEL | static digital in | test mode controls |
@@ -58,16 +58,21 @@ The top ports are listed below.
 ## 2. Results
 
 The table below gives each row of the specification with its limit and its
-figures on the schematic of the fourth revision (failure note 49), whose
-sense path is sized for a 150 pA step in every mismatch sample. The corner
-columns come from single runs at commit 5eeb0b2 (`signoff sim
-signoff/kakdif.toml BENCH --corner C --samples 0`, schematic) where the row
-names no other run. The mismatch column gives the worst of the 20 tt
-samples of the sign-off draw, from `signoff run signoff/kakdif.toml` at
-commit 9305dea, whose detectors still carried a 4 um capacitor on each
-drain (removed at 5eeb0b2, because it slowed the SP detector at slow). The
-corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives)
-and fast (ff, 1.32 V, 70 C, best-case passives).
+figures on the schematic of the fourth revision (failure note 49). Its
+sense path is sized for a 150 pA step in every mismatch sample, and that
+sizing and the mismatch column hold on the schematic. On the extracted
+core the positive 150 pA step is missed at tt and slow, and the positive
+200 pA step is missed in a tt mismatch sample, so row 1 is not met on the
+extracted core. The drawn core's wiring adds capacitance on SP, which the
+schematic leaves out (failure note 54). The corner columns come from
+single runs at commit 5eeb0b2 (`signoff sim signoff/kakdif.toml BENCH
+--corner C --samples 0`, schematic) where the row names no other run. The
+mismatch column gives the worst of the 20 tt samples of the sign-off draw,
+from `signoff run signoff/kakdif.toml` at commit 9305dea, whose detectors
+still carried a 4 um capacitor on each drain (removed at 5eeb0b2, because
+it slowed the SP detector at slow). The corners are tt (1.2 V, 27 C), slow
+(ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C,
+best-case passives).
 
 | Row | Limit | tt | slow | fast | Worst of 20 at tt (9305dea) | Testbench |
 |---|---|---|---|---|---|---|
