@@ -876,7 +876,9 @@ VG and must be pulled down to its detector's trip while p1's two SP units
 carry less than the SP sink. The drawn core adds wiring capacitance on SP
 (to VSS, D1 and G), which the schematic leaves out, so SP stops short of
 the trip. The threshold testbench builds the sense path from the schematic
-cells and the channel's sign-off runs simulate the core's schematic, so no
-project testbench carries that load. It is not fixed in this revision: the
+cells and the channel's sign-off runs simulate the core's schematic, so
+neither carries that load. Only the drawn core's own step testbench runs
+on the extraction, with 200 pA steps and no mismatch, and it flags both
+steps (CI run of commit 8dc5f3e). It is not fixed in this revision: the
 threshold testbench must carry SP's drawn load before the SP sink and the
 wiring on SP are sized again. Row 1 stays in the pending list.
